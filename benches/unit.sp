@@ -1,0 +1,187 @@
+* unit: bench of one cmp_unit (the unit comparator)
+* A plain deck for sign-off: models, temperature and the cmp_unit netlist come from the tool;
+* the supply is the parameter vdd. Figures are printed as "name = value".
+*
+* Stimulus (8 ns periods, 125 MHz; clk_u rises at 1.5 ns into each period, high 4 ns; clk_g is
+* clk_u delayed by 30 ps in selected periods and stays low in deselected ones; en and hi move at
+* 0.6 ns into a period, as the range finders and drivers make them):
+*   comparator kk: pair A = (vinp, a_kk), pair B = (vinn, b_(64-kk)), threshold T = (kk-32) LSB.
+*   Vin = T + 1/8 LSB in even periods, T - 1/8 LSB in odd ones (the input moves 3.5 ns before
+*   the strobe, through 50 ohm with 100 ps edges); hi = 1 in odd periods, 0 in even ones, so a
+*   preloaded hi is always the wrong answer and must be overwritten by the decision.
+*   periods 0-2   selected, warm-up (discarded: latches start from an undefined state)
+*   periods 3-6   selected: decision time, wrong decisions, supply current, decision energy
+*   periods 7-10  deselected (en = 0, clk_g low): out must be hi; supply current
+*   periods 11-13 selected again (en rises 0.9 ns before the strobe): decision time, wrong decisions
+*   (the run ends 0.5 ns into period 14, after period 13's held value is read)
+* Small-signal figures (preamp gain and pole, second-stage gain, input capacitance) come from an AC
+* run at the operating point of t = 0 (selected, clocks low, Vin = T + 1/8 LSB).
+
+.param kk=63
+.param vcm=0.75 lsb=12.5m od={lsb/8}
+.param thr={(kk-32)*lsb}
+.param vpp={vcm+(thr+od)/2} vpm={vcm+(thr-od)/2}
+.param vnp={vcm-(thr+od)/2} vnm={vcm-(thr-od)/2}
+.param vtapa={0.55+kk*lsb/2} vtapb={0.55+(64-kk)*lsb/2}
+
+* supplies: the unit alone on vddu (its current and energy), the bias references on vddb
+Vddu vddu 0 {vdd}
+Vddb vddb 0 {vdd}
+Vss  vss  0 0
+
+* bias: ideal 5 uA into a diode-connected unit device of each kind (bias convention of the macro)
+Ibn vddb vbn 5u
+XMbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+Ibf vbf vss 5u
+XMbf vbf vbf vddb vddb sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* ladder taps of comparator kk: ideal sources
+Vra vra 0 {vtapa}
+Vrb vrb 0 {vtapb}
+
+* inputs: ideal sources through 50 ohm, 100 ps edges, moving at 6 ns into each period
+Vsp sp 0 dc {vpp} ac 1 pwl(0 {vpp}
++ 6n {vpp} 6.1n {vpm} 14n {vpm} 14.1n {vpp} 22n {vpp} 22.1n {vpm} 30n {vpm} 30.1n {vpp}
++ 38n {vpp} 38.1n {vpm} 46n {vpm} 46.1n {vpp} 54n {vpp} 54.1n {vpm} 62n {vpm} 62.1n {vpp}
++ 70n {vpp} 70.1n {vpm} 78n {vpm} 78.1n {vpp} 86n {vpp} 86.1n {vpm} 94n {vpm} 94.1n {vpp}
++ 102n {vpp} 102.1n {vpm})
+Vsn sn 0 dc {vnp} pwl(0 {vnp}
++ 6n {vnp} 6.1n {vnm} 14n {vnm} 14.1n {vnp} 22n {vnp} 22.1n {vnm} 30n {vnm} 30.1n {vnp}
++ 38n {vnp} 38.1n {vnm} 46n {vnm} 46.1n {vnp} 54n {vnp} 54.1n {vnm} 62n {vnm} 62.1n {vnp}
++ 70n {vnp} 70.1n {vnm} 78n {vnm} 78.1n {vnp} 86n {vnp} 86.1n {vnm} 94n {vnm} 94.1n {vnp}
++ 102n {vnp} 102.1n {vnm})
+Rsp sp vinp 50
+Rsn sn vinn 50
+
+* clocks, 50 ps edges: clk_u every period; clk_g 30 ps later, only in selected periods
+Vclku clk_u 0 pulse(0 {vdd} 1.5n 50p 50p 3.95n 8n)
+Vclkg clk_g 0 pwl(0 0
++ 1.53n 0 1.58n {vdd} 5.53n {vdd} 5.58n 0
++ 9.53n 0 9.58n {vdd} 13.53n {vdd} 13.58n 0
++ 17.53n 0 17.58n {vdd} 21.53n {vdd} 21.58n 0
++ 25.53n 0 25.58n {vdd} 29.53n {vdd} 29.58n 0
++ 33.53n 0 33.58n {vdd} 37.53n {vdd} 37.58n 0
++ 41.53n 0 41.58n {vdd} 45.53n {vdd} 45.58n 0
++ 49.53n 0 49.58n {vdd} 53.53n {vdd} 53.58n 0
++ 89.53n 0 89.58n {vdd} 93.53n {vdd} 93.58n 0
++ 97.53n 0 97.58n {vdd} 101.53n {vdd} 101.58n 0
++ 105.53n 0 105.58n {vdd} 109.53n {vdd} 109.58n 0)
+* en: selected in periods 0-6 and 11-13 (moves at 0.6 ns into a period, 50 ps edges)
+Ven en 0 pwl(0 {vdd} 56.6n {vdd} 56.65n 0 88.6n 0 88.65n {vdd})
+* hi: 1 in odd periods, 0 in even ones
+Vhi hi 0 pulse(0 {vdd} 8.6n 50p 50p 7.95n 16n)
+
+Xdut vinp vinn vra vrb clk_u clk_g en hi vbn vbf out vddu vss cmp_unit
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+* ---- small signal at the operating point of t = 0
+op
+let i2st = 2*v(vddu) - v(xdut.o2p) - v(xdut.o2n)
+ac dec 20 1meg 20g
+let vpre = v(xdut.p1p)-v(xdut.p1n)
+let v2nd = v(xdut.o2p)-v(xdut.o2n)
+let gpre = mag(vpre)
+let gpren = gpre/gpre[0]
+let g2 = mag(v2nd)/mag(vpre)
+let gain_pre = gpre[0]
+let gain_2nd = g2[0]
+meas ac f3pre when gpren=0.70711 fall=1
+let tau_pre_ns = 1e9/(2*pi*f3pre)
+* input capacitance at vinp at 10 MHz (the source current over j*omega, the 50 ohm is negligible)
+let yin = -i(vsp)/v(vinp)
+let yinim = imag(yin)
+meas ac yim find yinim at=10meg
+let cin_ff = yim/(2*pi*10meg)*1e15
+echo "gain_pre = $&gain_pre"
+echo "tau_pre_ns = $&tau_pre_ns"
+echo "gain_2nd = $&gain_2nd"
+echo "cin_ff = $&cin_ff"
+
+* ---- transient
+tran 2p 114n
+let vd = v(vddu)
+let outn = v(out)/vd
+let idd = -i(vddu)
+* decision time and correctness in the selected measured periods
+let tdec_max = 0
+let wrong = 0
+let fail_meas = 0
+foreach k 3 4 5 6 11 12 13
+  let tclk = 8e-9*$k + 1.525e-9
+  let ta = tclk
+  let tb = tclk + 3.9e-9
+  meas tran tlast when outn=0.5 cross=LAST from=$&ta to=$&tb
+  let td = tlast - tclk
+  if td > tdec_max
+    let tdec_max = td
+  end
+  let tchk1 = tclk + 3.9e-9
+  let tchk2 = tclk + 7.9e-9
+  meas tran o1 find outn at=$&tchk1
+  meas tran o2 find outn at=$&tchk2
+  let expect = 1
+  let odd = $k - 2*floor($k/2)
+  if odd > 0.5
+    let expect = 0
+  end
+  if abs(o1 - expect) > 0.5
+    let wrong = wrong + 1
+  end
+  if abs(o2 - expect) > 0.5
+    let wrong = wrong + 1
+  end
+end
+* deselected periods 7-10: out must equal hi from 1 ns after the strobe to the next strobe
+let forced = 0
+foreach k 7 8 9 10
+  let tclk = 8e-9*$k + 1.525e-9
+  let ta = tclk + 1e-9
+  let tb = tclk + 7.9e-9
+  meas tran omin min outn from=$&ta to=$&tb
+  meas tran omax max outn from=$&ta to=$&tb
+  let hiexp = $k - 2*floor($k/2)
+  if hiexp > 0.5
+    if omin < 0.5
+      let forced = forced + 1
+    end
+  else
+    if omax > 0.5
+      let forced = forced + 1
+    end
+  end
+end
+* supply current, averaged over whole periods
+meas tran isel avg idd from=24n to=56n
+meas tran ides avg idd from=64n to=88n
+let i_sel_ua = isel*1e6
+let i_desel_ua = ides*1e6
+* decision energy in period 4: supply energy above the quiet current (taken while the decision
+* is held), plus the charge the unit's clock pins draw on their rising edges, at vdd
+meas tran iq avg idd from=36n to=37.4n
+let pdyn = (idd - iq)*vd
+meas tran edyn integ pdyn from=33n to=41n
+let iclk = -i(vclkg) - i(vclku)
+meas tran qclk integ iclk from=33.45n to=34.5n
+let e_latch_fj = (edyn + qclk*vd[0])*1e15
+* tail settling: second-stage load current from floor to 90 % after en rises at 88.6 ns
+let i2 = (2*vd - v(xdut.o2p) - v(xdut.o2n))
+meas tran i2a find i2 at=88.6n
+let i2b = op1.i2st
+let i2n = (i2 - i2a)/(i2b - i2a)
+meas tran t90 when i2n=0.9 rise=1 from=88.6n to=89.5n
+let t_en_ns = (t90 - 88.625e-9)*1e9
+let t_dec_ns = tdec_max*1e9
+let forced_errors = forced
+let wrong_decisions = wrong
+echo "t_dec_ns = $&t_dec_ns"
+echo "i_sel_ua = $&i_sel_ua"
+echo "i_desel_ua = $&i_desel_ua"
+echo "e_latch_fj = $&e_latch_fj"
+echo "t_en_ns = $&t_en_ns"
+echo "forced_errors = $&forced_errors"
+echo "wrong_decisions = $&wrong_decisions"
+.endc
+.end
