@@ -20,3 +20,5 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build spec
+
+include rtl/rtl.mk

@@ -104,8 +104,8 @@ C {lab_pin.sym} 620 -650 0 0 {name=l56 lab=vss}
 
 T {LOWER EDGE STRONGARM on clk_rf. pl falls when Vin >= lower edge, nl when below; both precharged high while clk_rf is low.} -1300 -560 0 0 0.22 0.22 {}
 T {M14,M15: latch input pair W/L 2u/0.2u: 8.7 mV pair sigma, /preamp gain ~3 = 2.9 mV input-referred; small, for the 50 uA budget (dynamic share <= 10 uA)} -1300 -535 0 0 0.18 0.18 {}
-T {M13: clock tail 1u/0.13u (decides in ~70 ps at 4 LSB); M16-M19 regenerative pair 1u/0.13u; M20-M23 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M13: clock tail 1.5u/0.13u (decides in ~100 ps at 4 LSB, slow corners); M16-M19 regenerative pair 1u/0.13u; M20-M23 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -180 0 0 {name=l57 lab=lsx}
 C {lab_pin.sym} -820 -150 0 0 {name=l58 lab=clk_rf}
 C {lab_pin.sym} -780 -120 0 0 {name=l59 lab=vss}
@@ -162,7 +162,7 @@ C {lab_pin.sym} -380 -270 0 0 {name=l99 lab=lxn}
 C {lab_pin.sym} -380 -300 0 0 {name=l100 lab=vdd}
 
 T {UPPER EDGE STRONGARM: same sizes as the lower one (M24-M34). ph falls when Vin >= upper edge, nh when below.} 0 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 0 {name=l101 lab=hsx}
 C {lab_pin.sym} 380 -150 0 0 {name=l102 lab=clk_rf}
 C {lab_pin.sym} 420 -120 0 0 {name=l103 lab=vss}
@@ -326,63 +326,63 @@ C {lab_pin.sym} -720 1150 0 0 {name=l222 lab=ph}
 C {lab_pin.sym} -680 1180 0 0 {name=l223 lab=flhi}
 C {lab_pin.sym} -680 1150 0 0 {name=l224 lab=vdd}
 
-T {M55-M66: dnlo = NAND3(use_lo, pl, nl), dnhi = NAND3(use_hi, ph, nh): an edge has decided (or is unused); n 0.5u, p 1u} -300 680 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 800 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M55-M66: dnlo = NAND3(use_lo, pl, nl), dnhi = NAND3(use_hi, ph, nh): an edge has decided (or is unused); off the critical path (the other edge has >= 12 LSB): n 0.3u, p 0.5u} -300 680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 800 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 770 0 0 {name=l225 lab=dnlo}
 C {lab_pin.sym} -320 800 0 0 {name=l226 lab=pl}
 C {lab_pin.sym} -280 830 0 0 {name=l227 lab=g5}
 C {lab_pin.sym} -280 800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 950 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 950 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 920 0 0 {name=l229 lab=g5}
 C {lab_pin.sym} -320 950 0 0 {name=l230 lab=nl}
 C {lab_pin.sym} -280 980 0 0 {name=l231 lab=g6}
 C {lab_pin.sym} -280 950 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1100 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1070 0 0 {name=l233 lab=g6}
 C {lab_pin.sym} -320 1100 0 0 {name=l234 lab=use_lo}
 C {lab_pin.sym} -280 1130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} -280 1100 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 800 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 800 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 770 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} -120 800 0 0 {name=l238 lab=pl}
 C {lab_pin.sym} -80 830 0 0 {name=l239 lab=dnlo}
 C {lab_pin.sym} -80 800 0 0 {name=l240 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 950 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 950 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 920 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} -120 950 0 0 {name=l242 lab=nl}
 C {lab_pin.sym} -80 980 0 0 {name=l243 lab=dnlo}
 C {lab_pin.sym} -80 950 0 0 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1100 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1100 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1070 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} -120 1100 0 0 {name=l246 lab=use_lo}
 C {lab_pin.sym} -80 1130 0 0 {name=l247 lab=dnlo}
 C {lab_pin.sym} -80 1100 0 0 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 770 0 0 {name=l249 lab=dnhi}
 C {lab_pin.sym} 80 800 0 0 {name=l250 lab=nh}
 C {lab_pin.sym} 120 830 0 0 {name=l251 lab=g7}
 C {lab_pin.sym} 120 800 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 950 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 950 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 920 0 0 {name=l253 lab=g7}
 C {lab_pin.sym} 80 950 0 0 {name=l254 lab=ph}
 C {lab_pin.sym} 120 980 0 0 {name=l255 lab=g8}
 C {lab_pin.sym} 120 950 0 0 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=M63 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1070 0 0 {name=l257 lab=g8}
 C {lab_pin.sym} 80 1100 0 0 {name=l258 lab=use_hi}
 C {lab_pin.sym} 120 1130 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 120 1100 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M64 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 280 800 0 0 {name=l262 lab=nh}
 C {lab_pin.sym} 320 830 0 0 {name=l263 lab=dnhi}
 C {lab_pin.sym} 320 800 0 0 {name=l264 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 950 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 950 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 920 0 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 280 950 0 0 {name=l266 lab=ph}
 C {lab_pin.sym} 320 980 0 0 {name=l267 lab=dnhi}
 C {lab_pin.sym} 320 950 0 0 {name=l268 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=M66 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 280 1100 0 0 {name=l270 lab=use_hi}
 C {lab_pin.sym} 320 1130 0 0 {name=l271 lab=dnhi}
@@ -452,8 +452,8 @@ C {lab_pin.sym} 1080 950 0 0 {name=l318 lab=dnlo}
 C {lab_pin.sym} 1120 980 0 0 {name=l319 lab=rb}
 C {lab_pin.sym} 1120 950 0 0 {name=l320 lab=vdd}
 
-T {HOLD: NAND SR latch M79-M86 (q = NAND(sb, qb), qb = NAND(rb, q); sb, rb high between decisions: holds to the next decision); n 1u p 1u.} 900 160 0 0 0.18 0.18 {}
-T {M87-M90: win = NAND(qb, sb): rises one gate after sb on a set, falls one gate after qb on a reset; n 2u p 2u for the drivers' inputs and wire} 900 185 0 0 0.18 0.18 {}
+T {HOLD: NAND SR latch M79-M86 (q = NAND(sb, qb), qb = NAND(rb, q); sb, rb high between decisions: holds to the next decision); n 1u, p 1u (qb side p 2u: reset path)} 900 160 0 0 0.18 0.18 {}
+T {M87-M90: win = NAND(qb, sb): rises one gate after sb on a set, falls one gate after qb on a reset; n 3u (series) p 2u for the drivers' inputs and wire} 900 185 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=l321 lab=q}
 C {lab_pin.sym} 880 450 0 0 {name=l322 lab=sb}
@@ -484,22 +484,22 @@ C {lab_pin.sym} 1520 570 0 0 {name=l341 lab=g14}
 C {lab_pin.sym} 1480 600 0 0 {name=l342 lab=q}
 C {lab_pin.sym} 1520 630 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=M85 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 0 {name=l345 lab=vdd}
 C {lab_pin.sym} 1680 300 0 0 {name=l346 lab=rb}
 C {lab_pin.sym} 1720 330 0 0 {name=l347 lab=qb}
 C {lab_pin.sym} 1720 300 0 0 {name=l348 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=M86 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 270 0 0 {name=l349 lab=vdd}
 C {lab_pin.sym} 1880 300 0 0 {name=l350 lab=q}
 C {lab_pin.sym} 1920 330 0 0 {name=l351 lab=qb}
 C {lab_pin.sym} 1920 300 0 0 {name=l352 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M87 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M87 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 0 {name=l353 lab=win}
 C {lab_pin.sym} 1480 800 0 0 {name=l354 lab=sb}
 C {lab_pin.sym} 1520 830 0 0 {name=l355 lab=g15}
 C {lab_pin.sym} 1520 800 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=M88 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=M88 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l357 lab=g15}
 C {lab_pin.sym} 1480 950 0 0 {name=l358 lab=qb}
 C {lab_pin.sym} 1520 980 0 0 {name=l359 lab=vss}
