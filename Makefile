@@ -1,4 +1,4 @@
-# Monwin build: netlists the xschem leaf cells, builds the encoder for d_cosim.
+# Monwin build: netlists the xschem leaf cells, builds the encoder for d_cosim (rtl/rtl.mk).
 # Every target writes under build/ only.
 
 PDK_ROOT ?= /opt/pdk
@@ -7,7 +7,7 @@ CELLS    := ladder cmp_unit rf_window cc_driver clkgen bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist clean
-all: netlist
+all: netlist cosim
 
 netlist: $(NETLISTS)
 

@@ -18,7 +18,7 @@ Monwin encoder d_cosim view: thermometer patterns in, codes out
 *   8    5, therm40 high (lone bit)                 5
 *   9    DR-7 two-bit: one-hot 53 and 58           56
 *  10    DR-7 three-bit: one-hot 53 and 58         55
-*  11    62->1, odd groups old                     31
+*  11    62->1, odd groups old                     32
 *  12    clean 33                                  33
 *  13    clean 0                                    0
 
@@ -41,7 +41,8 @@ xenc clk
 bcode code 0 v = (v(d0) > {vdd}/2) + 2*(v(d1) > {vdd}/2) + 4*(v(d2) > {vdd}/2)
 + + 8*(v(d3) > {vdd}/2) + 16*(v(d4) > {vdd}/2) + 32*(v(d5) > {vdd}/2)
 
-* Patterns: therm<k> is bit k-1 of each row above; a source steps only where its bit changes.
+* Patterns of the table above, one a period: therm<k> is {vdd} where comparator k reads 1;
+* each source steps only where its bit changes, 50 ps edges at clk_u.
 vt1 therm1 0 pwl(0 0 9.5n 0 9.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt2 therm2 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 89.5n {vdd}
 + 89.55n 0 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
@@ -56,7 +57,7 @@ vt6 therm6 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd
 vt7 therm7 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
 + 65.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt8 therm8 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
-+ 65.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
++ 65.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt9 therm9 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
 + 65.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt10 therm10 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
@@ -72,7 +73,7 @@ vt14 therm14 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {v
 vt15 therm15 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
 + 65.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt16 therm16 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
-+ 65.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
++ 65.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt17 therm17 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
 + 65.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt18 therm18 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 65.5n {vdd}
@@ -90,8 +91,7 @@ vt23 therm23 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {v
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0
 + 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt24 therm24 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
-+ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0
-+ 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
++ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt25 therm25 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt26 therm26 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
@@ -107,7 +107,8 @@ vt30 therm30 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {v
 vt31 therm31 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt32 therm32 0 pwl(0 0 9.5n 0 9.55n {vdd} 25.5n {vdd} 25.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
-+ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 105.5n {vdd} 105.55n 0)
++ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0
++ 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
 vt33 therm33 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0
 + 97.5n 0 97.55n {vdd} 105.5n {vdd} 105.55n 0)
@@ -124,7 +125,7 @@ vt38 therm38 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {v
 vt39 therm39 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0)
 vt40 therm40 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
-+ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 65.5n 0 65.55n {vdd} 89.5n {vdd} 89.55n 0)
++ 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 65.5n 0 65.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt41 therm41 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 49.5n 0 49.55n {vdd} 57.5n {vdd} 57.55n 0 73.5n 0 73.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt42 therm42 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
@@ -140,7 +141,7 @@ vt46 therm46 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {v
 vt47 therm47 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 73.5n 0 73.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt48 therm48 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
-+ 41.55n 0 73.5n 0 73.55n {vdd} 97.5n {vdd} 97.55n 0)
++ 41.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0)
 vt49 therm49 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 73.5n 0 73.55n {vdd} 89.5n {vdd} 89.55n 0)
 vt50 therm50 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
@@ -156,7 +157,7 @@ vt54 therm54 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {v
 vt55 therm55 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0)
 vt56 therm56 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
-+ 41.55n 0 73.5n 0 73.55n {vdd} 81.5n {vdd} 81.55n 0)
++ 41.55n 0 73.5n 0 73.55n {vdd} 81.5n {vdd} 81.55n 0 89.5n 0 89.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt57 therm57 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
 + 41.55n 0 73.5n 0 73.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt58 therm58 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {vdd} 41.5n {vdd}
@@ -171,21 +172,19 @@ vt62 therm62 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0 33.5n 0 33.55n {v
 + 41.55n 0 89.5n 0 89.55n {vdd} 97.5n {vdd} 97.55n 0)
 vt63 therm63 0 pwl(0 0 9.5n 0 9.55n {vdd} 17.5n {vdd} 17.55n 0)
 
-.option method=gear
 .control
 set num_threads=1
 tran 10p 120n
-compose expect values 0 63 32 1 62 21 42 20 5 56 55 31 33 0
+compose expect values 0 63 32 1 62 21 42 20 5 56 55 32 33 0
 let errors = 0
 let k = 0
 while k < 14
-  * read in period k+1: at 6 ns (the code) and at 7.5 ns (held after the next pattern came)
+  * read in period k+1 at 6 ns (the code) and at 7.5 ns (held after the next pattern came):
+  * the first time point after each instant (the code is flat there)
   let t_read = (k + 1) * 8e-9 + 6e-9
   let t_hold = (k + 1) * 8e-9 + 7.5e-9
-  let c_read = -1
-  let c_hold = -1
-  meas tran c_read find v(code) at=$&t_read
-  meas tran c_hold find v(code) at=$&t_hold
+  let c_read = v(code)[mean(time lt t_read) * length(time)]
+  let c_hold = v(code)[mean(time lt t_hold) * length(time)]
   let want = expect[k]
   if abs(c_read - want) > 0.1
     let errors = errors + 1

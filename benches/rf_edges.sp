@@ -101,10 +101,14 @@ while k < 26
     let extra = extra + ne - 1
   end
   let ts = t0 + 7.5n
+  let wv = -1
   meas tran wv find v(win) at=$&ts
   let wd = 0
   if wv > vh
     let wd = 1
+  end
+  if wv < 0
+    let wd = 2
   end
   if wd <> expw[k]
     let wrong = wrong + 1

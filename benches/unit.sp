@@ -13,10 +13,14 @@
 *   periods 3-6   selected: decision time, wrong decisions, supply current, decision energy
 *   periods 7-10  deselected (en = 0, clk_g low): out must be hi; supply current
 *   periods 11-13 selected again (en rises 0.9 ns before the strobe): decision time, wrong decisions
-*   (the run ends 0.5 ns into period 14, after period 13's held value is read)
+*   (the run ends at 114 ns, after period 13's held value is read at 113.4 ns)
 * Small-signal figures (preamp gain and pole, second-stage gain, input capacitance) come from an AC
-* run at the operating point of t = 0 (selected, clocks low, Vin = T + 1/8 LSB).
+* run at the operating point of t = 0 (selected, clocks low, Vin = T + 1/8 LSB), with vinp and vinn
+* driven in antiphase (the input capacitance then includes the Miller part the preamp gain adds).
+* The decision energy is that of period 4, whose preload (hi = 0) is the wrong answer: the output
+* latch toggles twice, the worst case for a selected unit.
 
+* comparator 63: pair A at 0.95 V and pair B at 0.55 V common mode, the least headroom (slow_hot)
 .param kk=63
 .param vcm=0.75 lsb=12.5m od={lsb/8}
 .param thr={(kk-32)*lsb}
@@ -40,12 +44,12 @@ Vra vra 0 {vtapa}
 Vrb vrb 0 {vtapb}
 
 * inputs: ideal sources through 50 ohm, 100 ps edges, moving at 6 ns into each period
-Vsp sp 0 dc {vpp} ac 1 pwl(0 {vpp}
+Vsp sp 0 dc {vpp} ac 0.5 pwl(0 {vpp}
 + 6n {vpp} 6.1n {vpm} 14n {vpm} 14.1n {vpp} 22n {vpp} 22.1n {vpm} 30n {vpm} 30.1n {vpp}
 + 38n {vpp} 38.1n {vpm} 46n {vpm} 46.1n {vpp} 54n {vpp} 54.1n {vpm} 62n {vpm} 62.1n {vpp}
 + 70n {vpp} 70.1n {vpm} 78n {vpm} 78.1n {vpp} 86n {vpp} 86.1n {vpm} 94n {vpm} 94.1n {vpp}
 + 102n {vpp} 102.1n {vpm})
-Vsn sn 0 dc {vnp} pwl(0 {vnp}
+Vsn sn 0 dc {vnp} ac 0.5 180 pwl(0 {vnp}
 + 6n {vnp} 6.1n {vnm} 14n {vnm} 14.1n {vnp} 22n {vnp} 22.1n {vnm} 30n {vnm} 30.1n {vnp}
 + 38n {vnp} 38.1n {vnm} 46n {vnm} 46.1n {vnp} 54n {vnp} 54.1n {vnm} 62n {vnm} 62.1n {vnp}
 + 70n {vnp} 70.1n {vnm} 78n {vnm} 78.1n {vnp} 86n {vnp} 86.1n {vnm} 94n {vnm} 94.1n {vnp}
@@ -79,7 +83,9 @@ Xdut vinp vinn vra vrb clk_u clk_g en hi vbn vbf out vddu vss cmp_unit
 set num_threads=1
 * ---- small signal at the operating point of t = 0
 op
+* second-stage load drop with the tail settled (selected), kept for the en settling figure
 let i2st = 2*v(vddu) - v(xdut.o2p) - v(xdut.o2n)
+set i2st_s = "$&i2st"
 ac dec 20 1meg 20g
 let vpre = v(xdut.p1p)-v(xdut.p1n)
 let v2nd = v(xdut.o2p)-v(xdut.o2n)
@@ -90,7 +96,7 @@ let gain_pre = gpre[0]
 let gain_2nd = g2[0]
 meas ac f3pre when gpren=0.70711 fall=1
 let tau_pre_ns = 1e9/(2*pi*f3pre)
-* input capacitance at vinp at 10 MHz (the source current over j*omega, the 50 ohm is negligible)
+* input capacitance at vinp at 10 MHz: the source current over j*omega*v(vinp) (50 ohm negligible)
 let yin = -i(vsp)/v(vinp)
 let yinim = imag(yin)
 meas ac yim find yinim at=10meg
@@ -108,7 +114,6 @@ let idd = -i(vddu)
 * decision time and correctness in the selected measured periods
 let tdec_max = 0
 let wrong = 0
-let fail_meas = 0
 foreach k 3 4 5 6 11 12 13
   let tclk = 8e-9*$k + 1.525e-9
   let ta = tclk
@@ -127,12 +132,16 @@ foreach k 3 4 5 6 11 12 13
   if odd > 0.5
     let expect = 0
   end
+  * a period is wrong if out differs from the expected level just before clk_u falls or when held
+  * just before the next strobe
+  let bad = 0
   if abs(o1 - expect) > 0.5
-    let wrong = wrong + 1
+    let bad = 1
   end
   if abs(o2 - expect) > 0.5
-    let wrong = wrong + 1
+    let bad = 1
   end
+  let wrong = wrong + bad
 end
 * deselected periods 7-10: out must equal hi from 1 ns after the strobe to the next strobe
 let forced = 0
@@ -166,10 +175,11 @@ meas tran edyn integ pdyn from=33n to=41n
 let iclk = -i(vclkg) - i(vclku)
 meas tran qclk integ iclk from=33.45n to=34.5n
 let e_latch_fj = (edyn + qclk*vd[0])*1e15
-* tail settling: second-stage load current from floor to 90 % after en rises at 88.6 ns
+* tail settling: the second stage's load drop (its current times R2) from the floor to 90 % of
+* its selected value (operating point) after en rises at 88.6 ns
 let i2 = (2*vd - v(xdut.o2p) - v(xdut.o2n))
 meas tran i2a find i2 at=88.6n
-let i2b = op1.i2st
+let i2b = $i2st_s
 let i2n = (i2 - i2a)/(i2b - i2a)
 meas tran t90 when i2n=0.9 rise=1 from=88.6n to=89.5n
 let t_en_ns = (t90 - 88.625e-9)*1e9

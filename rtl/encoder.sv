@@ -10,7 +10,7 @@
 // 2. Ones-count of the corrected word (design review DR-7): a bubble moves the code only by the
 //    bits it holds, and a word that lies bitwise between two clean codes (a step caught with
 //    skewed group clocks) counts to a code between them. A one-hot ROM would OR two codes instead.
-//    The count is a tree of adders: 8 groups of 8 bits (the comparator groups), then 4 levels.
+//    The count is a tree of adders: eight 8-bit counts, then three levels of pairwise sums.
 // 3. Output register on clk rising: dout changes one clock after the sample.
 //
 // No reset: dout is undefined until the first clk edge; benches discard the first conversions.
@@ -35,7 +35,7 @@ module encoder (
     end
 
     // Ones-count: eight 8-bit group counts (0..8, 4 bits; the last group has 7 bits), then
-    // pairwise sums of 5, 6 and 7 bits; the total is at most 63 and fits in 6 bits.
+    // pairwise sums of 5 and 6 bits; the total is at most 63 and fits in 6 bits.
     logic [63:0] word;
     assign word = {1'b0, therm_c};
 

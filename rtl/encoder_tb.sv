@@ -12,7 +12,8 @@
 //   runs     every clean code with every contiguous run of 2 and 3 flipped bits
 //   dr7      the design review's falling-step words (DR-7): two-bit and three-bit bubbles
 //            between one-hot positions 53 and 58, and steps 62->1, 1->62, 40->24, 36->28 with
-//            each of the 256 mixes of old and new groups of eight (skewed group clocks)
+//            each of the 256 mixes of old and new groups (group g = comparators 8g..8g+7,
+//            skewed group clocks)
 //   between  random words bitwise between two clean codes: the code lies between them
 //   random   random words: the code is the ones-count of the corrected word
 // Every case checks that the code equals the reference: the ones-count of the word after the
@@ -224,7 +225,7 @@ module encoder_tb;
         w[57:56] = '1;
         check("dr7 53/58 three-bit", w, 1'b1);
         if (prev_code < 53 || prev_code > 58) fail("dr7: outside 53..58", w, prev_code, 53);
-        // steps with every mix of old and new groups (group g = therm[8g+7:8g])
+        // steps with every mix of old and new groups (group g = comparators 8g..8g+7)
         for (int s = 0; s < 4; s++) begin
             int a, b;
             case (s)
@@ -237,7 +238,8 @@ module encoder_tb;
             hi = (a < b) ? b : a;
             for (int m = 0; m < 256; m++) begin
                 mask = '0;
-                for (int k = 0; k < 63; k++) mask[k] = m[k/8];    // groups holding the new code
+                // bit k is comparator k+1, in group (k+1)/8; m's bit g: group g holds the new code
+                for (int k = 0; k < 63; k++) mask[k] = m[(k+1)/8];
                 w = (clean(b) & mask) | (clean(a) & ~mask);
                 check($sformatf("dr7 step %0d->%0d", a, b), w, 1'b0);
                 if (prev_code < lo || prev_code > hi)

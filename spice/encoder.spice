@@ -27,7 +27,7 @@
 * 0.66 V); the rails are full swing, so a fixed 0.5/0.6 V band is enough. Between the two, the
 * bit is unknown. 10 ps, the same for clk and therm, keeps their timing (therm changes at clk_u,
 * >= 4 ns before the capturing clk edge).
-abr_clk %vd(clk vss) dclk enc_in
+abr_clk [%vd(clk vss)] [dclk] enc_in
 abr_therm [
 + %vd(therm63 vss) %vd(therm62 vss) %vd(therm61 vss) %vd(therm60 vss) %vd(therm59 vss)
 + %vd(therm58 vss) %vd(therm57 vss) %vd(therm56 vss) %vd(therm55 vss) %vd(therm54 vss)
@@ -51,18 +51,20 @@ abr_therm [
 .model enc_in adc_bridge in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * The encoder. Inputs in the order of encoder_cosim's ports: clk, therm[62:32], therm[31:0].
-* delay: clock to dout, about a sg13g2 flip-flop's at typical (d_cosim's default is 1 ns).
+* delay: clk to dout, about sg13g2_dfrbpq_1's clock-to-Q at typical (0.16-0.26 ns into 1-40 fF);
+* d_cosim's default would be 1 ns.
 acosim [dclk
 + dt63 dt62 dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48
 + dt47 dt46 dt45 dt44 dt43 dt42 dt41 dt40 dt39 dt38 dt37 dt36 dt35 dt34 dt33 dt32
 + dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16
 + dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1
 + ] [dd5 dd4 dd3 dd2 dd1 dd0] enc_vlog
-.model enc_vlog d_cosim simulation="ivlng" delay=100p
+.model enc_vlog d_cosim simulation="ivlng" delay=200p
 + sim_args=["$ROOT/build/encoder/encoder.vvp"]
 
-* Outputs to vdd levels: dac_bridge gives 0/1 V (0.5 V while dout is unknown, before the first
-* clk edge), then each output is that fraction of v(vdd, vss). 50 ps edges.
+* Outputs to vdd levels: dac_bridge gives 0/1 V (d_cosim starts its outputs at 0, so d0..d5 read
+* 0 until the first clk edge; an unknown bit would give vdd/2), then each output is that fraction
+* of v(vdd, vss). 50 ps edges.
 adac [dd0 dd1 dd2 dd3 dd4 dd5] [nd0 nd1 nd2 nd3 nd4 nd5] enc_out
 .model enc_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
 bd0 d0 vss v = v(nd0) * v(vdd, vss)

@@ -23,7 +23,7 @@ C {opin.sym} -1000 300 0 0 {name=p11 lab=clk_g}
 C {iopin.sym} -1100 340 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1100 380 0 0 {name=p13 lab=vss}
 
-T {M1-M6: na = NOR3(w_lo, w_mid, w_hi); n 0.5u, p 1.5u (three in series); drives the en NAND only} -800 -120 0 0 0.18 0.18 {}
+T {M1-M6: na = NOR3(w_lo, w_mid, w_hi); n 0.5u, p 3u (three in series); drives the en NAND only} -800 -120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 270 0 0 {name=l1 lab=na}
 C {lab_pin.sym} -620 300 0 0 {name=l2 lab=w_lo}
@@ -39,17 +39,17 @@ C {lab_pin.sym} -180 270 0 0 {name=l9 lab=na}
 C {lab_pin.sym} -220 300 0 0 {name=l10 lab=w_hi}
 C {lab_pin.sym} -180 330 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -180 300 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=w_lo}
 C {lab_pin.sym} -780 30 0 0 {name=l15 lab=a1}
 C {lab_pin.sym} -780 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 120 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 120 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 90 0 0 {name=l17 lab=a1}
 C {lab_pin.sym} -820 120 0 0 {name=l18 lab=w_mid}
 C {lab_pin.sym} -780 150 0 0 {name=l19 lab=a2}
 C {lab_pin.sym} -780 120 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 240 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 240 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 210 0 0 {name=l21 lab=a2}
 C {lab_pin.sym} -820 240 0 0 {name=l22 lab=w_hi}
 C {lab_pin.sym} -780 270 0 0 {name=l23 lab=na}
@@ -77,56 +77,56 @@ C {lab_pin.sym} -20 120 0 0 {name=l38 lab=none}
 C {lab_pin.sym} 20 150 0 0 {name=l39 lab=nb}
 C {lab_pin.sym} 20 120 0 0 {name=l40 lab=vdd}
 
-T {M11-M14: en = NAND2(na, nb); n 2u (series) p 2u: drives 100 fF of tail-switch gates and wire, < 0.2 ns at the slow corners} 400 -120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M11-M14: en = NAND2(na, nb); n 4u (series) p 3u: drives 100 fF of tail-switch gates and wire} 400 -120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l41 lab=en}
 C {lab_pin.sym} 380 300 0 0 {name=l42 lab=na}
 C {lab_pin.sym} 420 330 0 0 {name=l43 lab=c1}
 C {lab_pin.sym} 420 300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 0 {name=l45 lab=c1}
 C {lab_pin.sym} 380 450 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 420 480 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 450 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l50 lab=na}
 C {lab_pin.sym} 420 30 0 0 {name=l51 lab=en}
 C {lab_pin.sym} 420 0 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l54 lab=nb}
 C {lab_pin.sym} 620 30 0 0 {name=l55 lab=en}
 C {lab_pin.sym} 620 0 0 0 {name=l56 lab=vdd}
 
-T {M15-M18: gb = NAND2(clk_u, en), clk_u on the upper (output-side) NMOS, en below it; n 2u p 1.5u} 800 -120 0 0 0.18 0.18 {}
-T {M19,M20: clk_g = not gb; n 4u p 8u for 150 fF with ~30 ps edges} 800 -95 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M15-M18: gb = NAND2(clk_u, en), clk_u on the upper (output-side) NMOS, en below it; n 3u p 2u} 800 -120 0 0 0.18 0.18 {}
+T {M19,M20: clk_g = not gb; n 6u p 16u: 150 fF in a few tens of ps} 800 -95 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l57 lab=gb}
 C {lab_pin.sym} 780 300 0 0 {name=l58 lab=clk_u}
 C {lab_pin.sym} 820 330 0 0 {name=l59 lab=c2}
 C {lab_pin.sym} 820 300 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M16 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 420 0 0 {name=l61 lab=c2}
 C {lab_pin.sym} 780 450 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 820 480 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 820 450 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l66 lab=clk_u}
 C {lab_pin.sym} 820 30 0 0 {name=l67 lab=gb}
 C {lab_pin.sym} 820 0 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l70 lab=en}
 C {lab_pin.sym} 1020 30 0 0 {name=l71 lab=gb}
 C {lab_pin.sym} 1020 0 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M19 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M19 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l73 lab=clk_g}
 C {lab_pin.sym} 1180 300 0 0 {name=l74 lab=gb}
 C {lab_pin.sym} 1220 330 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M20 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M20 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=gb}
 C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=clk_g}

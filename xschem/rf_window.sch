@@ -26,7 +26,7 @@ C {iopin.sym} -1600 -380 0 0 {name=p14 lab=vss}
 T {LOWER EDGE PREAMP (DDA). Pair A (vinp, vla), pair B (vinn, vlb); lon falls when Vin > v(vla)-v(vlb).} -1300 -1060 0 0 0.22 0.22 {}
 T {M1-M4: input pairs W/L 20u/2u = 40 um^2 (offset 0.62 mV a device, DR-6); wide so that Vgs ~0.27 V at ss -20 C keeps tails >= 0.28 V at 0.55 V inputs} -1300 -1035 0 0 0.18 0.18 {}
 T {M5,M6: 10 uA tails = 2 bias units (W 2u L 1u, m=2) as the vbn convention} -1300 -620 0 0 0.18 0.18 {}
-T {R1,R2: rppd 0.5u x 50u = 25.8 kohm: gain gm*R ~2.5-3.5, CM drop 0.26 V keeps the 0.95 V input pair saturated at 1.08 V} -1300 -1010 0 0 0.18 0.18 {}
+T {R1,R2: rppd 0.5u x 50u = 25.8 kohm: gain gm*R 2.5 tt (2.0-2.9 over corners); CM drop 0.27 V keeps the 0.95 V input pair saturated at 1.08 V (Vds >= 0.18 V at slow_hot)} -1300 -1010 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -1200 -950 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1200 -980 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -1200 -920 0 0 {name=l2 lab=lop}
@@ -103,8 +103,8 @@ C {lab_pin.sym} 620 -620 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 -650 0 0 {name=l56 lab=vss}
 
 T {LOWER EDGE STRONGARM on clk_rf. pl falls when Vin >= lower edge, nl when below; both precharged high while clk_rf is low.} -1300 -560 0 0 0.22 0.22 {}
-T {M14,M15: latch input pair W/L 2u/0.2u: 8.7 mV pair sigma, /preamp gain ~3 = 2.9 mV input-referred; small, for the 50 uA budget (dynamic share <= 10 uA)} -1300 -535 0 0 0.18 0.18 {}
-T {M13: clock tail 1.5u/0.13u (decides in ~100 ps at 4 LSB, slow corners); M16-M19 regenerative pair 1u/0.13u; M20-M23 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
+T {M14,M15: latch input pair W/L 2u/0.2u: 8.7 mV pair sigma, /preamp gain 2.5 = 3.5 mV input-referred; small, for the 50 uA budget (dynamic share <= 10 uA)} -1300 -535 0 0 0.18 0.18 {}
+T {M13: clock tail 1.5u/0.13u (decides in ~100 ps at 4 LSB, slow corners); M16-M19 regenerative pair 0.6u/0.13u (small: the latch energy counts in the 50 uA); M20-M23 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -180 0 0 {name=l57 lab=lsx}
 C {lab_pin.sym} -820 -150 0 0 {name=l58 lab=clk_rf}
@@ -120,22 +120,22 @@ C {lab_pin.sym} -580 -280 0 0 {name=l65 lab=lxn}
 C {lab_pin.sym} -620 -250 0 0 {name=l66 lab=lon}
 C {lab_pin.sym} -580 -220 0 0 {name=l67 lab=lsx}
 C {lab_pin.sym} -580 -250 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -350 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -350 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -380 0 0 {name=l69 lab=pl}
 C {lab_pin.sym} -1020 -350 0 0 {name=l70 lab=nl}
 C {lab_pin.sym} -980 -320 0 0 {name=l71 lab=lxp}
 C {lab_pin.sym} -980 -350 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -350 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -350 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -380 0 0 {name=l73 lab=nl}
 C {lab_pin.sym} -620 -350 0 0 {name=l74 lab=pl}
 C {lab_pin.sym} -580 -320 0 0 {name=l75 lab=lxn}
 C {lab_pin.sym} -580 -350 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -450 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -450 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -480 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -1020 -450 0 0 {name=l78 lab=nl}
 C {lab_pin.sym} -980 -420 0 0 {name=l79 lab=pl}
 C {lab_pin.sym} -980 -450 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -450 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -450 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -480 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -620 -450 0 0 {name=l82 lab=pl}
 C {lab_pin.sym} -580 -420 0 0 {name=l83 lab=nl}
@@ -177,22 +177,22 @@ C {lab_pin.sym} 620 -280 0 0 {name=l109 lab=hxn}
 C {lab_pin.sym} 580 -250 0 0 {name=l110 lab=hon}
 C {lab_pin.sym} 620 -220 0 0 {name=l111 lab=hsx}
 C {lab_pin.sym} 620 -250 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -350 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -350 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l113 lab=ph}
 C {lab_pin.sym} 180 -350 0 0 {name=l114 lab=nh}
 C {lab_pin.sym} 220 -320 0 0 {name=l115 lab=hxp}
 C {lab_pin.sym} 220 -350 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -350 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -350 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -380 0 0 {name=l117 lab=nh}
 C {lab_pin.sym} 580 -350 0 0 {name=l118 lab=ph}
 C {lab_pin.sym} 620 -320 0 0 {name=l119 lab=hxn}
 C {lab_pin.sym} 620 -350 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 180 -450 0 0 {name=l122 lab=nh}
 C {lab_pin.sym} 220 -420 0 0 {name=l123 lab=ph}
 C {lab_pin.sym} 220 -450 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 580 -450 0 0 {name=l126 lab=ph}
 C {lab_pin.sym} 620 -420 0 0 {name=l127 lab=nh}
@@ -242,85 +242,85 @@ C {lab_pin.sym} -920 50 0 0 {name=l158 lab=use_hi}
 C {lab_pin.sym} -880 80 0 0 {name=l159 lab=uhb}
 C {lab_pin.sym} -880 50 0 0 {name=l160 lab=vdd}
 
-T {M39-M46: pslo = NAND(use_lo, pl) (above lower edge or no lower edge), pshi = NAND(use_hi, nh) (below upper edge or none); n 1u p 1u, one PMOS lifts the output} -700 220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 450 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M39-M46: pslo = NAND(use_lo, pl) (above lower edge or no lower edge), pshi = NAND(use_hi, nh) (below upper edge or none); n 0.5u p 0.5u (light latch load; every gate toggles each strobe, so widths are kept small for the 50 uA budget)} -700 220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 450 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 420 0 0 {name=l161 lab=pslo}
 C {lab_pin.sym} -720 450 0 0 {name=l162 lab=pl}
 C {lab_pin.sym} -680 480 0 0 {name=l163 lab=g1}
 C {lab_pin.sym} -680 450 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 570 0 0 {name=l165 lab=g1}
 C {lab_pin.sym} -720 600 0 0 {name=l166 lab=use_lo}
 C {lab_pin.sym} -680 630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} -680 600 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 300 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 300 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 270 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} -720 300 0 0 {name=l170 lab=pl}
 C {lab_pin.sym} -680 330 0 0 {name=l171 lab=pslo}
 C {lab_pin.sym} -680 300 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 300 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 270 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} -520 300 0 0 {name=l174 lab=use_lo}
 C {lab_pin.sym} -480 330 0 0 {name=l175 lab=pslo}
 C {lab_pin.sym} -480 300 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 420 0 0 {name=l177 lab=pshi}
 C {lab_pin.sym} -320 450 0 0 {name=l178 lab=nh}
 C {lab_pin.sym} -280 480 0 0 {name=l179 lab=g2}
 C {lab_pin.sym} -280 450 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 0 {name=l181 lab=g2}
 C {lab_pin.sym} -320 600 0 0 {name=l182 lab=use_hi}
 C {lab_pin.sym} -280 630 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} -280 600 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 270 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} -320 300 0 0 {name=l186 lab=nh}
 C {lab_pin.sym} -280 330 0 0 {name=l187 lab=pshi}
 C {lab_pin.sym} -280 300 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 270 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} -120 300 0 0 {name=l190 lab=use_hi}
 C {lab_pin.sym} -80 330 0 0 {name=l191 lab=pshi}
 C {lab_pin.sym} -80 300 0 0 {name=l192 lab=vdd}
 
-T {M47-M54: fllo = NOR(ulb, nl) (lower edge fails), flhi = NOR(uhb, ph) (upper edge fails); n 0.5u, p 2u in series} -1300 680 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 800 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M47-M54: fllo = NOR(ulb, nl) (lower edge fails), flhi = NOR(uhb, ph) (upper edge fails); n 0.3u, p 1u in series} -1300 680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 800 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 770 0 0 {name=l193 lab=fllo}
 C {lab_pin.sym} -1120 800 0 0 {name=l194 lab=nl}
 C {lab_pin.sym} -1080 830 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} -1080 800 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 800 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 800 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 770 0 0 {name=l197 lab=fllo}
 C {lab_pin.sym} -920 800 0 0 {name=l198 lab=ulb}
 C {lab_pin.sym} -880 830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} -880 800 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1000 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1000 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 970 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -1120 1000 0 0 {name=l202 lab=ulb}
 C {lab_pin.sym} -1080 1030 0 0 {name=l203 lab=g3}
 C {lab_pin.sym} -1080 1000 0 0 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1150 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1150 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 1120 0 0 {name=l205 lab=g3}
 C {lab_pin.sym} -1120 1150 0 0 {name=l206 lab=nl}
 C {lab_pin.sym} -1080 1180 0 0 {name=l207 lab=fllo}
 C {lab_pin.sym} -1080 1150 0 0 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 770 0 0 {name=l209 lab=flhi}
 C {lab_pin.sym} -720 800 0 0 {name=l210 lab=ph}
 C {lab_pin.sym} -680 830 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -680 800 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 800 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 800 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 770 0 0 {name=l213 lab=flhi}
 C {lab_pin.sym} -520 800 0 0 {name=l214 lab=uhb}
 C {lab_pin.sym} -480 830 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} -480 800 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 1000 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 1000 0 0 {name=M53 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 970 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} -720 1000 0 0 {name=l218 lab=uhb}
 C {lab_pin.sym} -680 1030 0 0 {name=l219 lab=g4}
 C {lab_pin.sym} -680 1000 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 1150 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 1150 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 1120 0 0 {name=l221 lab=g4}
 C {lab_pin.sym} -720 1150 0 0 {name=l222 lab=ph}
 C {lab_pin.sym} -680 1180 0 0 {name=l223 lab=flhi}
@@ -388,108 +388,108 @@ C {lab_pin.sym} 280 1100 0 0 {name=l270 lab=use_hi}
 C {lab_pin.sym} 320 1130 0 0 {name=l271 lab=dnhi}
 C {lab_pin.sym} 320 1100 0 0 {name=l272 lab=vdd}
 
-T {M67-M70: sb = NAND(pslo, pshi): set when both edges pass; n 1u (series) p 0.5u} 100 220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M67-M70: sb = NAND(pslo, pshi): set when both edges pass; n 0.5u (series) p 0.3u} 100 220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M67 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 420 0 0 {name=l273 lab=sb}
 C {lab_pin.sym} 80 450 0 0 {name=l274 lab=pslo}
 C {lab_pin.sym} 120 480 0 0 {name=l275 lab=g9}
 C {lab_pin.sym} 120 450 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=M68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l277 lab=g9}
 C {lab_pin.sym} 80 600 0 0 {name=l278 lab=pshi}
 C {lab_pin.sym} 120 630 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 120 600 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l282 lab=pslo}
 C {lab_pin.sym} 320 330 0 0 {name=l283 lab=sb}
 C {lab_pin.sym} 320 300 0 0 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=M70 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 480 300 0 0 {name=l286 lab=pshi}
 C {lab_pin.sym} 520 330 0 0 {name=l287 lab=sb}
 C {lab_pin.sym} 520 300 0 0 {name=l288 lab=vdd}
 
-T {M71-M78: rb = AOI22(fllo, dnhi, flhi, dnlo): reset when one edge fails and the other is done; n 1u (series) p 1u} 500 680 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M71-M78: rb = AOI22(fllo, dnhi, flhi, dnlo): reset when one edge fails and the other is done; n 0.5u (series) p 0.5u} 500 680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l289 lab=rb}
 C {lab_pin.sym} 480 800 0 0 {name=l290 lab=fllo}
 C {lab_pin.sym} 520 830 0 0 {name=l291 lab=g10}
 C {lab_pin.sym} 520 800 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 950 0 0 {name=M72 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 950 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 920 0 0 {name=l293 lab=g10}
 C {lab_pin.sym} 480 950 0 0 {name=l294 lab=dnhi}
 C {lab_pin.sym} 520 980 0 0 {name=l295 lab=vss}
 C {lab_pin.sym} 520 950 0 0 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l297 lab=rb}
 C {lab_pin.sym} 680 800 0 0 {name=l298 lab=flhi}
 C {lab_pin.sym} 720 830 0 0 {name=l299 lab=g11}
 C {lab_pin.sym} 720 800 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 950 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 950 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 920 0 0 {name=l301 lab=g11}
 C {lab_pin.sym} 680 950 0 0 {name=l302 lab=dnlo}
 C {lab_pin.sym} 720 980 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 720 950 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l305 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l306 lab=fllo}
 C {lab_pin.sym} 920 830 0 0 {name=l307 lab=g12}
 C {lab_pin.sym} 920 800 0 0 {name=l308 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=M76 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 770 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1080 800 0 0 {name=l310 lab=dnhi}
 C {lab_pin.sym} 1120 830 0 0 {name=l311 lab=g12}
 C {lab_pin.sym} 1120 800 0 0 {name=l312 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 950 0 0 {name=M77 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 920 0 0 {name=l313 lab=g12}
 C {lab_pin.sym} 880 950 0 0 {name=l314 lab=flhi}
 C {lab_pin.sym} 920 980 0 0 {name=l315 lab=rb}
 C {lab_pin.sym} 920 950 0 0 {name=l316 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=M78 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 920 0 0 {name=l317 lab=g12}
 C {lab_pin.sym} 1080 950 0 0 {name=l318 lab=dnlo}
 C {lab_pin.sym} 1120 980 0 0 {name=l319 lab=rb}
 C {lab_pin.sym} 1120 950 0 0 {name=l320 lab=vdd}
 
-T {HOLD: NAND SR latch M79-M86 (q = NAND(sb, qb), qb = NAND(rb, q); sb, rb high between decisions: holds to the next decision); n 1u, p 1u (qb side p 2u: reset path)} 900 160 0 0 0.18 0.18 {}
+T {HOLD: NAND SR latch M79-M86 (q = NAND(sb, qb), qb = NAND(rb, q); sb, rb high between decisions: holds to the next decision); n 0.5u, p 0.5u (qb side p 1u: reset path)} 900 160 0 0 0.18 0.18 {}
 T {M87-M90: win = NAND(qb, sb): rises one gate after sb on a set, falls one gate after qb on a reset; n 3u (series) p 2u for the drivers' inputs and wire} 900 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=l321 lab=q}
 C {lab_pin.sym} 880 450 0 0 {name=l322 lab=sb}
 C {lab_pin.sym} 920 480 0 0 {name=l323 lab=g13}
 C {lab_pin.sym} 920 450 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M80 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l325 lab=g13}
 C {lab_pin.sym} 880 600 0 0 {name=l326 lab=qb}
 C {lab_pin.sym} 920 630 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l328 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=M81 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l330 lab=sb}
 C {lab_pin.sym} 1120 330 0 0 {name=l331 lab=q}
 C {lab_pin.sym} 1120 300 0 0 {name=l332 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=M82 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 1280 300 0 0 {name=l334 lab=qb}
 C {lab_pin.sym} 1320 330 0 0 {name=l335 lab=q}
 C {lab_pin.sym} 1320 300 0 0 {name=l336 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=M83 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=l337 lab=qb}
 C {lab_pin.sym} 1480 450 0 0 {name=l338 lab=rb}
 C {lab_pin.sym} 1520 480 0 0 {name=l339 lab=g14}
 C {lab_pin.sym} 1520 450 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M84 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M84 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l341 lab=g14}
 C {lab_pin.sym} 1480 600 0 0 {name=l342 lab=q}
 C {lab_pin.sym} 1520 630 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=M85 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 0 {name=l345 lab=vdd}
 C {lab_pin.sym} 1680 300 0 0 {name=l346 lab=rb}
 C {lab_pin.sym} 1720 330 0 0 {name=l347 lab=qb}
 C {lab_pin.sym} 1720 300 0 0 {name=l348 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=M86 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 270 0 0 {name=l349 lab=vdd}
 C {lab_pin.sym} 1880 300 0 0 {name=l350 lab=q}
 C {lab_pin.sym} 1920 330 0 0 {name=l351 lab=qb}

@@ -1,0 +1,230 @@
+"""Monwin macro benches: stimulus, segmented ngspice runs and measurement on the circuit's own nodes.
+
+Used by the command benches (ramp, staircase, step, power, modes, overrange, aperture). Each bench
+writes its decks into $SIGNOFF_DIR (or build/bench/NAME when run by hand), loads the macro through
+macro.inc (written by procedure/ngspice_backend.tcl, the same loader the trim procedure uses), and
+runs up to four segments side by side, each with its own warm-up (DR-11). Every figure comes from
+the saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
+from the drivers' outputs, window edges from the range finders' outputs.
+
+Timing: clk rises at 1 ns + 8 ns * n. Conversion n samples at the n-th rise of clk_u; the encoder
+registers it at the next rise of clk_rf, and dout is read 3 ns after that. Conversions 0..2 of each
+segment are discarded (architecture, "Environment of every bench").
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 0.0125
+PERIOD = 8e-9
+T0 = 1e-9           # first rise of clk
+WARMUP = 3          # conversions discarded at the start of each segment
+APERTURE = 1.65e-9  # nominal clk -> clk_u at tt (clkgen bench); only places slow ramps
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The corner this run is for: sign-off's environment, or typical when run by hand."""
+
+    def __init__(self, name):
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "bench" / name)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def tcl(args, folder):
+    """Runs a Tcl entry point of the project; its failure is this bench's failure."""
+    try:
+        done = subprocess.run(["tclsh", *map(str, args)], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        fail("tclsh is not installed")
+    if done.returncode:
+        fail(f"{' '.join(map(str, args))} failed: {done.stderr.strip() or done.stdout.strip()}")
+    return done.stdout
+
+
+def trim_words(corner):
+    """The words that the production procedure finds at 1.2 V and 27 C of this corner's process."""
+    folder = corner.folder / "trim"
+    folder.mkdir(exist_ok=True)
+    out = tcl([ROOT / "procedure" / "trim.tcl", "--no-report"], folder)
+    words = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    try:
+        return int(words["trim_lo"]), int(words["trim_hi"])
+    except (KeyError, ValueError):
+        fail(f"the trim procedure printed no words: {out!r}")
+
+
+def prelude(corner, vdd=None, temp=None):
+    out = tcl([ROOT / "procedure" / "ngspice_backend.tcl", "prelude", corner.folder,
+               vdd or corner.vdd, corner.temp if temp is None else temp], corner.folder)
+    return out.strip().splitlines()[-1]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+SAVED = (["clk_u", "clk_rf"] + [f"en{g}" for g in range(8)] + [f"hi{g}" for g in range(8)]
+         + [f"w{j}" for j in range(8)] + [f"t{k}" for k in range(1, 64)]
+         + ["a28", "b36", "a36", "b28"])  # middle edge taps (DR-10: disturbance at clk_u)
+
+
+def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="", vcm=0.75, period=PERIOD):
+    """A deck of the whole macro: differential input vin_points through 50 ohm on each side."""
+    lo, hi = words
+    bits = lambda word, n: corner.vdd * ((word >> n) & 1)
+    allon = pwl(allon_points) if allon_points else "0"
+    vp = [(t, vcm + v / 2) for t, v in vin_points]
+    vn = [(t, vcm - v / 2) for t, v in vin_points]
+    saves = " ".join(f"v(xdut.{n})" for n in SAVED) + " " + " ".join(f"v(d{b})" for b in range(6))
+    lines = [
+        "* Monwin macro bench segment (benches/macro.py)",
+        f'.include "{include}"',
+        "vdd vdd 0 {vdd}",
+        "vrp refp 0 0.95",
+        "vrn refn 0 0.55",
+        "ib vdd ibias 20u",
+        f"vclk clk 0 pulse(0 {{vdd}} {T0:g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        f"vip ip 0 {pwl(vp)}",
+        f"vin in 0 {pwl(vn)}",
+        "rsp ip vinp 50",
+        "rsn in vinn 50",
+        *[f"vtl{n} tl{n} 0 {bits(lo, n):g}" for n in range(4)],
+        *[f"vth{n} th{n} 0 {bits(hi, n):g}" for n in range(4)],
+        f"val allon 0 {allon}",
+        "xdut vinp vinn refp refn ibias clk tl3 tl2 tl1 tl0 th3 th2 th1 th0 allon d5 d4 d3 d2 d1 d0 vdd 0 monwin",
+        extra,
+        f".save {saves} i(vdd) i(vrp) i(vrn) i(ib)",
+        f".tran 0.1n {tstop:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata wave.txt {saves} i(vdd) i(vrp) i(vrn)",
+        "echo @@FINISHED",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_segments(corner, decks):
+    """Runs each deck in its own folder, side by side (one thread each); returns their folders."""
+    folders, procs = [], []
+    for n, text in enumerate(decks):
+        folder = corner.folder / f"seg{n}"
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        for model in corner.folder.glob("*.vvp"):  # the encoder's image, named relative to the deck
+            (folder / model.name).unlink(missing_ok=True)
+            (folder / model.name).symlink_to(model.resolve())
+        log = open(folder / "run.log", "w")
+        env = os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(corner.folder))}
+        procs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT), log))
+        folders.append(folder)
+    for proc, log in procs:
+        proc.wait()
+        log.close()
+    for folder, (proc, _) in zip(folders, procs):
+        text = (folder / "run.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if any(word in line for word in ("Error", "ERROR", "error:", "Timestep too small", "aborted", "Fatal"))]
+        if proc.returncode or bad or "@@FINISHED" not in text or not (folder / "wave.txt").exists():
+            fail(f"simulation in {folder} failed: {(bad or text.splitlines()[-3:])[:3]}")
+    return folders
+
+
+class Wave:
+    """The saved vectors of one segment (wrdata: a time column before each vector)."""
+
+    def __init__(self, folder, vdd):
+        data = np.loadtxt(folder / "wave.txt")
+        names = [f"xdut.{n}" for n in SAVED] + [f"d{b}" for b in range(6)] + ["i_vdd", "i_vrp", "i_vrn"]
+        if data.ndim != 2 or data.shape[1] != 2 * len(names):
+            fail(f"{folder}/wave.txt has {data.shape} columns, expected {2 * len(names)}")
+        self.t = data[:, 0]
+        self.v = {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+        self.vdd = vdd
+        self.half = vdd / 2
+
+    def at(self, name, when):
+        return np.interp(when, self.t, self.v[name])
+
+    def rises(self, name):
+        x = self.v[name] > self.half
+        idx = np.nonzero(~x[:-1] & x[1:])[0]
+        return self._cross(name, idx)
+
+    def edges(self, name):
+        x = self.v[name] > self.half
+        idx = np.nonzero(x[:-1] != x[1:])[0]
+        return self._cross(name, idx)
+
+    def _cross(self, name, idx):
+        y, t = self.v[name], self.t
+        return t[idx] + (self.half - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+
+    def conversions(self):
+        """One record per conversion after the warm-up: sampling instant, code, the therm bits the
+        encoder took, and each group's enable and force level at the unit-latch instant."""
+        strobes = self.rises("xdut.clk_u")
+        captures = self.rises("xdut.clk_rf")
+        records = []
+        for n, ts in enumerate(strobes):
+            later = captures[captures > ts]
+            if n < WARMUP or len(later) == 0 or later[0] + 3e-9 > self.t[-1]:
+                continue
+            tc = later[0]
+            code = sum(int(self.at(f"d{b}", tc + 3e-9) > self.half) << b for b in range(6))
+            therm = [int(self.at(f"xdut.t{k}", tc - 20e-12) > self.half) for k in range(1, 64)]
+            en = [int(self.at(f"xdut.en{g}", ts) > self.half) for g in range(8)]
+            hi = [int(self.at(f"xdut.hi{g}", ts) > self.half) for g in range(8)]
+            records.append(dict(n=n, ts=ts, tc=tc, code=code, therm=therm, en=en, hi=hi))
+        return records
+
+    def window_changes(self, start):
+        """Window edges beyond the first one after each range-finder strobe, from `start` on."""
+        strobes = self.rises("xdut.clk_rf")
+        extra = 0
+        for j in range(8):
+            edges = self.edges(f"xdut.w{j}")
+            edges = edges[edges >= start]
+            slot = np.searchsorted(strobes, edges, side="right")
+            _, counts = np.unique(slot, return_counts=True)
+            extra += int(np.sum(counts - 1))
+        return extra
+
+
+def group(k):
+    return k // 8
+
+
+def deselected_errors(record):
+    """Invariant 1: deselected comparators whose bit, as the encoder takes it, is not the forced level."""
+    return sum(1 for k in range(1, 64)
+               if not record["en"][group(k)] and record["therm"][k - 1] != record["hi"][group(k)])
+
+
+def span(record, code):
+    """Codes by which the enabled comparators reach beyond the input code, below and above."""
+    enabled = [k for k in range(1, 64) if record["en"][group(k)]]
+    if not enabled:
+        return 0, 0
+    below = 63 if min(enabled) == 1 else code - min(enabled)
+    above = 63 if max(enabled) == 63 else max(enabled) - code
+    return below, above
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,0 +1,55 @@
+"""Staircase bench (every corner): trim held, then the 64 mid-code DC levels (c - 31.5) LSB.
+
+Each level is held one period: it changes 0.5 ns after the previous strobe, so the input has settled
+through 50 ohm (tau <= 1 ns) and the preamps have recovered from a 1 LSB move by the next strobe. Four segments of 16 levels run side by side, each with three
+warm-up conversions at its first level. The enabled span is read from the drivers' enables at the
+unit-latch instant of the judged conversion. The clock period may be set by STAIRCASE_PERIOD_NS
+(the stretch row's 150 MS/s run uses the same bench).
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro as m
+
+SEGMENTS, PER_SEGMENT, HOLD = 4, 16, 1
+period = float(os.environ.get("STAIRCASE_PERIOD_NS", "8")) * 1e-9
+
+corner = m.Corner("staircase")
+words = m.trim_words(corner)
+include = m.prelude(corner)
+decks = []
+for s in range(SEGMENTS):
+    points = []
+    for i in range(PER_SEGMENT):
+        c = s * PER_SEGMENT + i
+        level = (c - 31.5) * m.LSB
+        # change 0.5 ns after the strobe before the level's conversion (100 ps edge)
+        t_change = m.T0 + m.APERTURE + (m.WARMUP + HOLD * i - 1) * period + 0.5e-9
+        if i == 0:
+            points.append((0, level))
+        else:
+            points += [(t_change, points[-1][1]), (t_change + 100e-12, level)]
+    tstop = m.T0 + (m.WARMUP + HOLD * PER_SEGMENT + 1) * period + 4e-9
+    points.append((tstop, points[-1][1]))
+    decks.append(m.deck(corner, include, points, tstop, words, period=period))
+wrong, spans, below_min, above_min, codes = 0, [], 63, 63, []
+for s, folder in enumerate(m.run_segments(corner, decks)):
+    records = m.Wave(folder, corner.vdd).conversions()
+    if len(records) < HOLD * PER_SEGMENT:
+        m.fail(f"{folder}: {len(records)} conversions, expected {HOLD * PER_SEGMENT}")
+    for i in range(PER_SEGMENT):
+        c = s * PER_SEGMENT + i
+        r = records[HOLD * i + HOLD - 1]
+        codes.append(r["code"])
+        wrong += r["code"] != c
+        below, above = m.span(r, c)
+        below_min, above_min = min(below_min, below), min(above_min, above)
+m.show("trim_lo", words[0])
+m.show("trim_hi", words[1])
+m.show("wrong_codes", wrong)
+m.show("span_codes", min(below_min, above_min))
+m.show("span_below_codes", below_min)
+m.show("span_above_codes", above_min)
+(corner.folder / "codes.txt").write_text(" ".join(map(str, codes)) + "\n")

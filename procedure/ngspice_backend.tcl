@@ -1,0 +1,197 @@
+# ngspice back end of the Monwin trim procedure: one interactive ngspice session (pipe mode) on the
+# whole macro (spice/monwin.spice), as a tester would drive it: one long transient that stops every
+# two periods, where the words and the DC level are changed (alter) before it resumes. The first
+# three conversions are discarded (architecture, "Environment of every bench"). A level applied at a
+# stop (4.5 ns into a period, after the strobe) is sampled by the next conversion, which the encoder
+# registers one clock later; the next stop reads it from dout. Every failure (no ngspice, a
+# simulation error, no value) is an error.
+
+namespace eval ::monwin::ngspice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 8e-9
+    variable count 0
+}
+
+# The text of the bench around the macro: ideal sources, 50 ohm into each input, 20 uA bias, clk
+# with its first rise at 1 ns. Parameters: vin (differential DC level), tlo, thi (words), allon.
+proc ::monwin::ngspice::circuit {period} {
+    set half [expr {$period / 2.0}]
+    return [string map [list @P@ $period @W@ [expr {$half - 50e-12}]] {
+vdd vdd 0 {vdd}
+vrp refp 0 0.95
+vrn refn 0 0.55
+ib vdd ibias 20u
+vclk clk 0 pulse(0 {vdd} 1n 50p 50p @W@ @P@)
+vip ip 0 dc 0.75
+vin in 0 dc 0.75
+rsp ip vinp 50
+rsn in vinn 50
+vtl3 tl3 0 dc 0
+vtl2 tl2 0 dc 0
+vtl1 tl1 0 dc {vdd}
+vtl0 tl0 0 dc {vdd}
+vth3 th3 0 dc 0
+vth2 th2 0 dc 0
+vth1 th1 0 dc {vdd}
+vth0 th0 0 dc {vdd}
+val allon 0 dc 0
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+xdut vinp vinn refp refn ibias clk tl3 tl2 tl1 tl0 th3 th2 th1 th0 allon d5 d4 d3 d2 d1 d0 vdd 0 monwin
+}]
+}
+
+# Reads a project SPICE file with its .include lines written out (paths relative to the file), and
+# the encoder's compiled model linked into the run folder under a lower-case name (ngspice lowers
+# the case of a path in sim_args).
+proc ::monwin::ngspice::expand {path folder} {
+    variable root
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> inc]} {
+            append out [expand [file join [file dirname $path] $inc] $folder] \n
+            continue
+        }
+        if {[regexp {\$ROOT/([^"\s]+)} $line -> rel]} {
+            set target [file join $root $rel]
+            if {![file exists $target]} { error "missing $target (run make first)" }
+            set link [file join $folder [string tolower [file tail $target]]]
+            file delete $link
+            file link -symbolic $link $target
+            set line [regsub {\$ROOT/[^"\s]+} $line "./[file tail $link]"]
+        }
+        append out $line \n
+    }
+    return $out
+}
+
+# Models, cells, kit cells and the macro, written to FOLDER/macro.inc for every deck of a run. Under
+# sign-off (a command bench) the models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the
+# header's supply and temperature replaced by VDD and TEMP (the procedure runs at 1.2 V and 27 C on
+# the corner's process); elsewhere from the kit's typical corner and the netlists the Makefile writes.
+proc ::monwin::ngspice::prelude {folder vdd temp} {
+    variable root
+    set lines [list "* Monwin macro at $vdd V, $temp C (written by procedure/ngspice_backend.tcl)"]
+    if {[info exists ::env(SIGNOFF_HEADER)] && [info exists ::env(SIGNOFF_NETLIST)]} {
+        set f [open $::env(SIGNOFF_HEADER)]
+        set header [read $f]
+        close $f
+        if {![regsub -all -line {^\.temp .*$} $header ".temp $temp" header] ||
+            ![regsub -all -line {^\.param vdd=.*$} $header ".param vdd=$vdd" header]} {
+            error "no .temp or vdd line in $::env(SIGNOFF_HEADER)"
+        }
+        lappend lines $header ".include \"$::env(SIGNOFF_NETLIST)\""
+    } else {
+        if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+            # ngspice's start-up file: one thread, the kit's compiled device models
+            set f [open [file join $folder .spiceinit] w]
+            puts $f "set num_threads=1\nset ng_nomodcheck"
+            foreach osdi [lsort [glob $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] { puts $f "osdi $osdi" }
+            close $f
+        }
+        set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+        lappend lines ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
+            ".lib $models/cornerCAP.lib cap_typ" ".temp $temp" ".param vdd=$vdd" ".option reltol=1e-3 klu xtrtol=7"
+        foreach cell {ladder cmp_unit rf_window cc_driver clkgen bias_mirror} {
+            set p [file join $root build xschem $cell.spice]
+            if {![file exists $p]} { error "missing $p (run make first)" }
+            lappend lines ".include \"$p\""
+        }
+    }
+    lappend lines ".include \"$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
+    lappend lines [expand [file join $root spice monwin.spice] $folder]
+    set f [open [file join $folder macro.inc] w]
+    puts $f [join $lines \n]
+    close $f
+    return [file join $folder macro.inc]
+}
+
+proc ::monwin::ngspice::open_backend {folder vdd temp} {
+    variable count
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
+    variable period
+    set inc [prelude $folder $vdd $temp]
+    set name [file join $folder trim_backend.sp]
+    set f [open $name w]
+    puts $f "* Monwin trim back end\n.include \"$inc\"\n[circuit $period]\n.end"
+    close $f
+    set chan [open [list | ngspice -p $name 2>@1] r+]
+    fconfigure $chan -buffering line
+    set cmd ::monwin::ngspice::be[incr count]
+    variable state
+    set state($cmd,stop) [expr {1e-9 + 3 * $period + 4.5e-9}]
+    set state($cmd,vdd) $vdd
+    interp alias {} $cmd {} ::monwin::ngspice::dispatch $chan $cmd
+    run $chan "set num_threads=1\nstop when time > $state($cmd,stop)\ntran 0.1n 1e-3"
+    return $cmd
+}
+
+# Sends commands and reads up to a marker; any error line of ngspice is an error here.
+proc ::monwin::ngspice::run {chan commands} {
+    puts $chan $commands
+    puts $chan "echo @@DONE"
+    set out {}
+    while {1} {
+        if {[gets $chan line] < 0} { error "ngspice ended unexpectedly:\n[join [lrange $out end-20 end] \n]" }
+        if {[string match "@@DONE*" $line]} { break }
+        lappend out $line
+        if {[regexp -nocase {(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|not available} $line]} {
+            error "ngspice: $line"
+        }
+    }
+    return $out
+}
+
+proc ::monwin::ngspice::dispatch {chan cmd verb args} {
+    variable period
+    variable state
+    set vdd $state($cmd,vdd)
+    switch -- $verb {
+        words {
+            lassign $args lo hi
+            ::monwin::check_word trim_lo $lo
+            ::monwin::check_word trim_hi $hi
+            set lines {}
+            foreach n {0 1 2 3} {
+                lappend lines "alter vtl$n dc = [expr {(($lo >> $n) & 1) * $vdd}]" \
+                    "alter vth$n dc = [expr {(($hi >> $n) & 1) * $vdd}]"
+            }
+            run $chan [join $lines \n]
+        }
+        allon { run $chan "alter val dc = [expr {[lindex $args 0] ? $vdd : 0}]" }
+        code {
+            set vin [lindex $args 0]
+            if {![string is double -strict $vin] || abs($vin) > 1.0} { error "trim: level '$vin' is not a volt level within +-1 V" }
+            set state($cmd,stop) [expr {$state($cmd,stop) + 2 * $period}]
+            set out [run $chan [join [list "alter vip dc = [expr {0.75 + $vin / 2.0}]" \
+                "alter vin dc = [expr {0.75 - $vin / 2.0}]" "delete all" "stop when time > $state($cmd,stop)" resume \
+                "let last = length(time) - 1" "let hv = $vdd / 2" \
+                "let code = 32*(v(d5)\[last\] gt hv)+16*(v(d4)\[last\] gt hv)+8*(v(d3)\[last\] gt hv)+4*(v(d2)\[last\] gt hv)+2*(v(d1)\[last\] gt hv)+(v(d0)\[last\] gt hv)" \
+                "let tnow = time\[last\]" {echo @@CODE $&code} {echo @@TIME $&tnow}] \n]]
+            set line [lsearch -inline -glob $out "@@CODE *"]
+            set when [lindex [lsearch -inline -glob $out "@@TIME *"] 1]
+            if {$line eq "" || ![string is double -strict [lindex $line 1]]} { error "ngspice gave no code" }
+            if {![string is double -strict $when] || $when < $state($cmd,stop) - $period} {
+                error "the transient did not reach [format %.3g $state($cmd,stop)] s (at '$when')"
+            }
+            return [expr {int([lindex $line 1])}]
+        }
+        close { catch {puts $chan quit; close $chan} }
+        default { error "back end: unknown verb $verb" }
+    }
+}
+
+# Command line: tclsh procedure/ngspice_backend.tcl prelude FOLDER VDD TEMP
+# writes FOLDER/macro.inc for the project's bench scripts, so that every deck loads the macro alike.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] ne "prelude" || [llength $::argv] != 4} {
+        puts stderr "usage: tclsh procedure/ngspice_backend.tcl prelude FOLDER VDD TEMP"
+        exit 2
+    }
+    if {[catch {puts [::monwin::ngspice::prelude {*}[lrange $::argv 1 end]]} msg]} {
+        puts stderr "backend: $msg"
+        exit 1
+    }
+}
