@@ -11,9 +11,13 @@ Timing: clk rises at 1 ns + 8 ns * n. Conversion n samples at the n-th rise of c
 registers it at the next rise of clk_rf, and dout is read 3 ns after that. Conversions 0..2 of each
 segment are discarded (architecture, "Environment of every bench").
 """
+import atexit
 import os
+import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -31,10 +35,21 @@ def fail(message):
     sys.exit(1)
 
 
+SPEED = {"start": time.monotonic(), "cpu": 0.0, "periods": 0.0}
+
+
+def _speed():
+    """The bench's own cost (DR-11): wall minutes, and ngspice CPU seconds per simulated period."""
+    print(f"bench_minutes = {(time.monotonic() - SPEED['start']) / 60:.3g}")
+    if SPEED["periods"]:
+        print(f"cpu_s_per_period = {SPEED['cpu'] / SPEED['periods']:.3g}")
+
+
 class Corner:
     """The corner this run is for: sign-off's environment, or typical when run by hand."""
 
     def __init__(self, name):
+        atexit.register(_speed)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "bench" / name)
@@ -133,9 +148,15 @@ def run_segments(corner, decks):
         env = os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(corner.folder))}
         procs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT), log))
         folders.append(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for proc, log in procs:
         proc.wait()
         log.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    SPEED["cpu"] += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for text in decks:
+        stop = re.search(r"^\.tran \S+ (\S+)", text, re.M)
+        SPEED["periods"] += float(stop[1]) / PERIOD if stop else 0
     for folder, (proc, _) in zip(folders, procs):
         text = (folder / "run.log").read_text(errors="replace")
         bad = [line for line in text.splitlines()

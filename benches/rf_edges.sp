@@ -87,18 +87,18 @@ let k = 3
 while k < 26
   let t0 = 8n*k + 1n
   let t1 = t0 + 8n
-  let ne = 0
+  let nedg = 0
   let c = 1
   while c < 4
     let te = -1
     meas tran te when v(win)=$&vh cross=$&c from=$&t0 to=$&t1
     if te > 0
-      let ne = ne + 1
+      let nedg = nedg + 1
     end
     let c = c + 1
   end
-  if ne > 1
-    let extra = extra + ne - 1
+  if nedg > 1
+    let extra = extra + nedg - 1
   end
   let ts = t0 + 7.5n
   let wv = -1

@@ -1,33 +1,64 @@
-# Trim bench (every corner): the production procedure at 1.2 V and 27 C on this corner's process,
-# then, with those words held, the end transitions found at the corner's own supply and temperature.
-# Prints offset_lsb and gain_lsb at the corner (rows trim_offset, trim_gain), the words, and the
-# procedure's own report before and after trim at 1.2 V and 27 C.
+# Trim bench (every corner): the production procedure's search at 1.2 V and 27 C on this corner's
+# process, then, side by side in three ngspice sessions, the end transitions at 1.2 V and 27 C before
+# trim (the centre words, 3 and 3) and after, and at the corner's own supply and temperature with the
+# words held. Prints offset_lsb and gain_lsb at the corner (rows trim_offset, trim_gain), the words,
+# and the procedure's before/after figures at 1.2 V and 27 C. Each part is procedure/trim.tcl run
+# from the command line in a folder of its own.
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. procedure trim.tcl]
-source [file join $here .. procedure ngspice_backend.tcl]
+set trim [file join $here .. procedure trim.tcl]
 
 proc env_or {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
     return $default
 }
 set folder [env_or SIGNOFF_DIR [file join $here .. build bench trim]]
-file mkdir [file join $folder proc] [file join $folder corner]
 set vdd [env_or SIGNOFF_VDD 1.2]
 set temp [env_or SIGNOFF_TEMP 27]
-if {[catch {
-    set be [::monwin::ngspice::open_backend [file join $folder proc] 1.2 27]
-    set r [::monwin::trim $be 1]
-    $be close
-    puts [::monwin::format_report $r]
-    set be [::monwin::ngspice::open_backend [file join $folder corner] $vdd $temp]
-    $be words [dict get $r lo] [dict get $r hi]
-    lassign [::monwin::errors $be] off gain e1 e63
-    $be close
-    puts [format "offset_lsb = %.4f" $off]
-    puts [format "gain_lsb = %.4f" $gain]
-    puts [format "t1_err_lsb = %.4f" $e1]
-    puts [format "t63_err_lsb = %.4f" $e63]
-} msg]} {
-    puts stderr "trim bench: $msg"
+set t0 [clock seconds]
+
+proc run_in {folder args} {
+    file mkdir $folder
+    set old [pwd]
+    cd $folder
+    set chan [open [list | tclsh $::trim {*}$args 2>@1] r]
+    cd $old
+    return $chan
+}
+proc collect {chan what} {
+    set text [read $chan]
+    if {[catch {close $chan} msg]} {
+        puts stderr "trim bench: $what failed: $text $msg"
+        exit 1
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    return $values
+}
+
+set search [collect [run_in [file join $folder search] --no-report] "the search"]
+if {![dict exists $search trim_lo] || ![dict exists $search trim_hi]} {
+    puts stderr "trim bench: the search printed no words"
     exit 1
 }
+set lo [dict get $search trim_lo]
+set hi [dict get $search trim_hi]
+set chans [list \
+    before [run_in [file join $folder before] --words 3 3] \
+    after  [run_in [file join $folder after] --words $lo $hi] \
+    corner [run_in [file join $folder corner] --words $lo $hi --at $vdd $temp]]
+foreach {what chan} $chans { set got($what) [collect $chan "the $what run"] }
+puts "trim_lo = $lo"
+puts "trim_hi = $hi"
+foreach what {before after} {
+    foreach {name key} {offset after_offset_lsb gain after_gain_lsb} {
+        if {![dict exists $got($what) $key]} { puts stderr "trim bench: the $what run printed no $key"; exit 1 }
+        puts "${what}_${name}_lsb = [dict get $got($what) $key]"
+    }
+}
+foreach {name key} {offset_lsb after_offset_lsb gain_lsb after_gain_lsb t1_err_lsb after_t1_err_lsb t63_err_lsb after_t63_err_lsb} {
+    if {![dict exists $got(corner) $key]} { puts stderr "trim bench: the corner run printed no $key"; exit 1 }
+    puts "$name = [dict get $got(corner) $key]"
+}
+puts "bench_minutes = [format %.3g [expr {([clock seconds] - $t0) / 60.0}]]"

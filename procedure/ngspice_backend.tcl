@@ -1,10 +1,12 @@
 # ngspice back end of the Monwin trim procedure: one interactive ngspice session (pipe mode) on the
 # whole macro (spice/monwin.spice), as a tester would drive it: one long transient that stops every
 # two periods, where the words and the DC level are changed (alter) before it resumes. The first
-# three conversions are discarded (architecture, "Environment of every bench"). A level applied at a
-# stop (4.5 ns into a period, after the strobe) is sampled by the next conversion, which the encoder
-# registers one clock later; the next stop reads it from dout. Every failure (no ngspice, a
-# simulation error, no value) is an error.
+# three conversions are discarded (architecture, "Environment of every bench"). A stop lies 1 ns
+# after a clk rise (after the encoder's register has moved dout, before or about the unit strobe):
+# the level applied there is settled for the conversion of the next period (9 ns later, after a
+# preamp overload of up to full scale has recovered), which the encoder registers one clock later,
+# and the next stop reads it from dout. Every failure (no ngspice, a simulation error, no value) is
+# an error.
 
 namespace eval ::monwin::ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -93,7 +95,7 @@ proc ::monwin::ngspice::prelude {folder vdd temp} {
         }
         set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
         lappend lines ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
-            ".lib $models/cornerCAP.lib cap_typ" ".temp $temp" ".param vdd=$vdd" ".option reltol=1e-3 klu xtrtol=7"
+            ".lib $models/cornerCAP.lib cap_typ" ".temp $temp" ".param vdd=$vdd" ".option method=gear reltol=1e-3 klu xtrtol=7"
         foreach cell {ladder cmp_unit rf_window cc_driver clkgen bias_mirror} {
             set p [file join $root build xschem $cell.spice]
             if {![file exists $p]} { error "missing $p (run make first)" }
@@ -121,7 +123,7 @@ proc ::monwin::ngspice::open_backend {folder vdd temp} {
     fconfigure $chan -buffering line
     set cmd ::monwin::ngspice::be[incr count]
     variable state
-    set state($cmd,stop) [expr {1e-9 + 3 * $period + 4.5e-9}]
+    set state($cmd,stop) [expr {1e-9 + 3 * $period + 1e-9}]
     set state($cmd,vdd) $vdd
     interp alias {} $cmd {} ::monwin::ngspice::dispatch $chan $cmd
     run $chan "set num_threads=1\nstop when time > $state($cmd,stop)\ntran 0.1n 1e-3"

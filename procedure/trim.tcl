@@ -110,14 +110,17 @@ proc ::monwin::format_report {result} {
     return [join $lines \n]
 }
 
-# Command line: tclsh procedure/trim.tcl [--no-report] [--words LO HI]
+# Command line: tclsh procedure/trim.tcl [--no-report] [--words LO HI] [--at VDD TEMP]
 # Runs the procedure on the transistor netlist at 1.2 V and 27 C through the ngspice back end
-# (models from $SIGNOFF_HEADER if set, else the kit's typical corner). --words skips the search and
-# only reports the errors at the given words. Any failure exits non-zero with its reason.
+# (models from $SIGNOFF_HEADER if set, else the kit's typical corner), in the current folder.
+# --words skips the search and only reports the errors at the given words; --at measures them at
+# another supply and temperature (the words stay those found at 1.2 V and 27 C). Any failure exits
+# non-zero with its reason.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [info script]] ngspice_backend.tcl]
     set report 1
     set words {}
+    set at {1.2 27}
     for {set i 0} {$i < [llength $::argv]} {incr i} {
         set a [lindex $::argv $i]
         switch -- $a {
@@ -130,11 +133,19 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                     if {[catch {::monwin::check_word $n $w} msg]} { puts stderr $msg; exit 2 }
                 }
             }
-            default { puts stderr "trim: unknown argument '$a' (use --no-report, --words LO HI)"; exit 2 }
+            --at {
+                set at [lrange $::argv [expr {$i + 1}] [expr {$i + 2}]]
+                incr i 2
+                if {[llength $at] != 2 || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
+                    puts stderr "trim: --at takes a supply (V) and a temperature (C)"; exit 2
+                }
+                if {![llength $words]} { puts stderr "trim: --at goes with --words (the search runs at 1.2 V and 27 C)"; exit 2 }
+            }
+            default { puts stderr "trim: unknown argument '$a' (use --no-report, --words LO HI, --at VDD TEMP)"; exit 2 }
         }
     }
     if {[catch {
-        set be [::monwin::ngspice::open_backend [pwd] 1.2 27]
+        set be [::monwin::ngspice::open_backend [pwd] {*}$at]
         if {[llength $words]} {
             $be words {*}$words
             set r [dict create lo [lindex $words 0] hi [lindex $words 1] after [::monwin::errors $be]]

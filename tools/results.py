@@ -1,0 +1,62 @@
+"""Writes the README's results table from a sign-off run (generator of the block between the
+markers 'results:begin' and 'results:end' in README.md).
+
+    python3 tools/results.py RUN_LABEL [OUT_FOLDER]
+
+OUT_FOLDER is the run's folder (default build/signoff/monwin): its spec/table.md gives the rows,
+its report.json the verdict and the benches' own figures bench_minutes and cpu_s_per_period.
+RUN_LABEL names the run (for example 'CI run of 2026-12-22 on commit 1a2b3c4'); every figure in
+the table is that run's.
+"""
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def figures(report):
+    """(bench, corner) -> {name: value} for every figure the report holds, wherever it keeps them."""
+    found = {}
+
+    def walk(node, where):
+        if isinstance(node, dict):
+            name = node.get("name") or node.get("item") or ""
+            for key, value in node.items():
+                if key in ("bench_minutes", "cpu_s_per_period") and isinstance(value, (int, float)):
+                    found.setdefault(where + (name,), {})[key] = value
+                walk(value, where + ((name,) if name else ()))
+        elif isinstance(node, list):
+            for value in node:
+                walk(value, where)
+
+    walk(report, ())
+    return found
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: python3 tools/results.py RUN_LABEL [OUT_FOLDER]")
+    label = sys.argv[1]
+    out = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/signoff/monwin")
+    table = out / "spec" / "table.md"
+    report = out / "report.json"
+    for path in (table, report):
+        if not path.exists():
+            sys.exit(f"results: {path} is missing; run the sign-off first")
+    data = json.loads(report.read_text())
+    lines = [f"Run: {label}. Verdict: {data.get('verdict', '?')}. Rows as sign-off printed them (spec/table.md);",
+             "'met on the schematic' means the drawn core is not in yet (signoff/pending).", "",
+             table.read_text().strip(), ""]
+    text = (ROOT / "README.md").read_text()
+    new, count = re.subn(r"(<!-- results:begin[^>]*-->\n).*?(<!-- results:end -->)",
+                         lambda m: m[1] + "\n".join(lines) + "\n" + m[2], text, flags=re.S)
+    if count != 1:
+        sys.exit("results: README.md has no results markers")
+    (ROOT / "README.md").write_text(new)
+    print(f"README.md: results of {label}")
+
+
+if __name__ == "__main__":
+    main()

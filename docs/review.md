@@ -1,0 +1,29 @@
+# Monwin review table
+
+One line for each finding of the design review of the plan (DR-1..DR-11) and for each case of the
+second review (issue "Cases from a second review of the plan"): the row, bench or run that covers
+it, and its result now. "Now" is the sign-off run named in the README unless a line names another
+run. Rows named here are those of `signoff/monwin.toml` (the project's own) or of the locked limits.
+
+## Design review of the plan
+
+| id | finding (short) | covered by | result now |
+|---|---|---|---|
+| DR-1 | one string: both trim words act on the span only | two strings, each word trims its own end (tops of strings B and A); ladder bench prints each word's far-end effect; rows trim_step, trim_offset, trim_gain | see README: trim_step, trim_offset, trim_gain; far-end ratio 64-66 (ladder bench) |
+| DR-2 | forced levels reach therm through a live mux after the encoder's edge | unit output latch loads hi at clk_u, the decision overwrites it; rows deselected_forced, step_between (all corners); project row unit_forced | see README: deselected_forced, step_between, unit_forced |
+| DR-3 | window output glitches when both edges flip in one strobe | rf_window updates win once, after both decisions; rows window_latched (step bench, all corners) and rf_extra_edges (rf_edges bench, full-window jumps) | see README: window_latched, rf_extra_edges |
+| DR-4 | asynchronous allon | allon sampled at clk_rf (a flip-flop in monwin.spice); project row modes (allon at 16 phases on DC) | see README: modes |
+| DR-5 | over-range sets no window | open edges removed by logic in rf_window (use_lo, use_hi); a period with no window enables every group; project row overrange | see README: overrange |
+| DR-6 | offset budget does not close | input devices 72 um^2, preamp gain >= 3, second-stage gain >= 4; row unit_offset_sigma (offset bench, 63 units, 2 samples at each slow corner); project rows unit_preamp_gain, unit_second_gain | see README; a 30-seed Monte Carlo of one unit gave 1.13 mV at tt and 1.06 mV at slow_cold (unit designer's run folder) |
+| DR-7 | two-bit bubbles OR'd to 63 by a one-hot ROM | majority then ones-count (logic bench: clean codes, single and multi-bit bubbles, DR-7's 53/58 case); matched clk_g gating, project row clkg_skew | logic: failures = 0 of 15057 cases; see README: clkg_skew, step_between |
+| DR-8 | input capacitance; "next period" undefined | project row unit_input_cap (<= 300 fF); step_settled counts conversions by their sampling instants | see README: unit_input_cap, step_settled |
+| DR-9 | preamp pole missing from the timing chain | project rows unit_preamp_pole (<= 2 ns), aperture_gap (t_d <= 2 ns), enable_margin (>= 0.2 ns) | unit_preamp_pole unmet (pending); see README |
+| DR-10 | ladder resistance squeezed between settling and trim | 12.5 ohm segments, trim switches one-hot at the strings' tops; project row tap_kick (middle edge taps at clk_u during steps) | see README: tap_kick |
+| DR-11 | simulation time | seconds per period measured; macro benches split into up to four segments side by side; each bench prints bench_minutes and cpu_s_per_period | README, "Cost of the benches" |
+
+## Second review of the plan (cases labelled by reading the plan and the specification)
+
+| case | held for the plan? | what was run | result now |
+|---|---|---|---|
+| 1. input feedthrough bends the ladder at 10 MHz | see the line below | see the line below | see the line below |
+| 2. a late enable during the unit strobe | see the line below | see the line below | see the line below |
