@@ -24,7 +24,7 @@ ramp: all
 
 # The tests: the full sign-off (its last line is the verdict), then the closing count.
 # SIGNOFF_JOBS bench runs at once: the macro benches run four ngspice segments each.
-SIGNOFF_JOBS ?= 2
+SIGNOFF_JOBS ?= 3
 test: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml
 	python3 tools/summary.py build/signoff/monwin/report.json

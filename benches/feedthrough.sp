@@ -2,7 +2,8 @@ feedthrough: input feedthrough onto the ladder taps under a full-scale 10 MHz to
 * Each unit's input pairs couple vinp onto its tap a_k (pair A) and vinn onto b_(64-k) (pair B)
 * through their gate capacitances; the currents flow along both strings to the ideal references,
 * so the middle taps move with the input's slope (string A one way, string B the other) and the
-* middle thresholds T_k = a_k - b_(64-k) move with them, while the end thresholds stay put.
+* middle thresholds T_k = a_k - b_(64-k) move with them; an end threshold moves too while the input
+* is mid-scale, but little when the input crosses it.
 * Circuit: the comparator array (ladder and 63 units) with the bias mirror (ideal 20 uA into ibias),
 * ideal references 0.95 / 0.55 V, both trim words at 3 (0011), every group enabled (en = 1, hi = 0),
 * clk_u at 125 MHz (rises 1.5 ns into each period, high 4 ns) and every clk_g = clk_u + 30 ps,
@@ -19,7 +20,7 @@ feedthrough: input feedthrough onto the ladder taps under a full-scale 10 MHz to
 *   shift32_rise_lsb, shift32_fall_lsb   shift_32 (signed) at the rising and the falling crossing
 *   feedthrough_end_cross_lsb  |shift_4| where Vin crosses T_4 (-350 mV)
 *   feedthrough_cross_worst_lsb  the largest |shift_k| at its own crossing over k = 16, 24, 32, 40, 48:
-*                          the taps lag the input (string RC), so the worst comparator is off the middle
+*                          the shift lags the input, so the worst comparator can be off the middle
 *   slope_mv_ns            largest |dVin/dt| on the circuit's nodes (differential; each side half),
 *                          as the change over 1 ns: the units' kick at the clock edges puts steps of a
 *                          few mV on the inputs that a point derivative would report as slope

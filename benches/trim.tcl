@@ -1,9 +1,9 @@
 # Trim bench (every corner): the production procedure's search at 1.2 V and 27 C on this corner's
-# process, then, side by side in three ngspice sessions, the end transitions at 1.2 V and 27 C before
-# trim (the centre words, 3 and 3) and after, and at the corner's own supply and temperature with the
-# words held. Prints offset_lsb and gain_lsb at the corner (rows trim_offset, trim_gain), the words,
-# and the procedure's before/after figures at 1.2 V and 27 C. Each part is procedure/trim.tcl run
-# from the command line in a folder of its own.
+# process, then, side by side in two ngspice sessions, the end transitions at 1.2 V and 27 C before
+# trim (the centre words, 3 and 3: the procedure's "before") and at the corner's own supply and
+# temperature with the words held (at tt this is the procedure's "after"). Prints offset_lsb and
+# gain_lsb at the corner (rows trim_offset, trim_gain), the words, and the figures before trim. Each
+# part is procedure/trim.tcl run from the command line in a folder of its own.
 set here [file dirname [file normalize [info script]]]
 set trim [file join $here .. procedure trim.tcl]
 
@@ -46,16 +46,13 @@ set lo [dict get $search trim_lo]
 set hi [dict get $search trim_hi]
 set chans [list \
     before [run_in [file join $folder before] --words 3 3] \
-    after  [run_in [file join $folder after] --words $lo $hi] \
     corner [run_in [file join $folder corner] --words $lo $hi --at $vdd $temp]]
 foreach {what chan} $chans { set got($what) [collect $chan "the $what run"] }
 puts "trim_lo = $lo"
 puts "trim_hi = $hi"
-foreach what {before after} {
-    foreach {name key} {offset after_offset_lsb gain after_gain_lsb} {
-        if {![dict exists $got($what) $key]} { puts stderr "trim bench: the $what run printed no $key"; exit 1 }
-        puts "${what}_${name}_lsb = [dict get $got($what) $key]"
-    }
+foreach {name key} {offset after_offset_lsb gain after_gain_lsb} {
+    if {![dict exists $got(before) $key]} { puts stderr "trim bench: the before run printed no $key"; exit 1 }
+    puts "before_${name}_lsb = [dict get $got(before) $key]"
 }
 foreach {name key} {offset_lsb after_offset_lsb gain_lsb after_gain_lsb t1_err_lsb after_t1_err_lsb t63_err_lsb after_t63_err_lsb} {
     if {![dict exists $got(corner) $key]} { puts stderr "trim bench: the corner run printed no $key"; exit 1 }

@@ -1,6 +1,9 @@
 # ngspice back end of the Monwin trim procedure: one interactive ngspice session (pipe mode) on the
 # whole macro (spice/monwin.spice), as a tester would drive it: one long transient that stops every
-# two periods, where the words and the DC level are changed (alter) before it resumes. The first
+# two periods (five after a level jump of more than 4 LSB, since the units' preamps recover from
+# overload with a ~3 ns time constant: 9 ns after a full-scale jump a unit 0.5 LSB from the new
+# level still decides wrongly), where the words and the DC level are changed (alter) before it
+# resumes. The first
 # three conversions are discarded (architecture, "Environment of every bench"). A stop lies 1 ns
 # after a clk rise (after the encoder's register has moved dout, before or about the unit strobe):
 # the level applied there is settled for the conversion of the next period (9 ns later, after a
@@ -125,6 +128,7 @@ proc ::monwin::ngspice::open_backend {folder vdd temp} {
     variable state
     set state($cmd,stop) [expr {1e-9 + 3 * $period + 1e-9}]
     set state($cmd,vdd) $vdd
+    set state($cmd,vin) 0.0
     interp alias {} $cmd {} ::monwin::ngspice::dispatch $chan $cmd
     run $chan "set num_threads=1\nstop when time > $state($cmd,stop)\ntran 0.1n 1e-3"
     return $cmd
@@ -166,7 +170,9 @@ proc ::monwin::ngspice::dispatch {chan cmd verb args} {
         code {
             set vin [lindex $args 0]
             if {![string is double -strict $vin] || abs($vin) > 1.0} { error "trim: level '$vin' is not a volt level within +-1 V" }
-            set state($cmd,stop) [expr {$state($cmd,stop) + 2 * $period}]
+            set wait [expr {abs($vin - $state($cmd,vin)) > 4 * $::monwin::lsb ? 5 : 2}]
+            set state($cmd,vin) $vin
+            set state($cmd,stop) [expr {$state($cmd,stop) + $wait * $period}]
             set out [run $chan [join [list "alter vip dc = [expr {0.75 + $vin / 2.0}]" \
                 "alter vin dc = [expr {0.75 - $vin / 2.0}]" "delete all" "stop when time > $state($cmd,stop)" resume \
                 "let last = length(time) - 1" "let hv = $vdd / 2" \

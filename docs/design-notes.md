@@ -86,3 +86,11 @@ reproduces it; 95 ports do not). Fix: cmp_array takes vdd and vss first.
 **The trim back end read code 0 at every level**: a `>` inside an ngspice control line is a
 redirection (it wrote a file), and a `stop when` breakpoint stays set, so `resume` stopped at once.
 Fix: the comparison operator `gt`, and `delete all` before each new breakpoint.
+
+**The trim search found words 0 and 0, and the staircase's top codes were low.** A level applied
+two periods before it is read follows a jump of up to full scale, and the units' preamps recover
+from overload with their ~3 ns time constant: 9 ns after a jump from -30.5 to +30.5 LSB, unit 62
+(0.5 LSB of overdrive) still decided 0 and the code read 61 (trim back end, tt, lead's run). Fix in
+the back end: it waits five periods after a level jump of more than 4 LSB, as a tester waits for
+its source to settle. The slow recovery itself belongs to the open preamp time constant
+(unit_preamp_pole in signoff/pending).
