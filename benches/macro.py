@@ -7,6 +7,9 @@ runs up to four segments side by side, each with its own warm-up (DR-11). Every 
 the saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
 from the drivers' outputs, window edges from the range finders' outputs.
 
+MONWIN_MACRO_CORNERS (for example "tt"), where set, names the only corners at which these benches
+simulate; at any other they stop with an error that says so, and the row stays open.
+
 Timing: clk rises at 1 ns + 8 ns * n. Conversion n samples at the n-th rise of clk_u; the encoder
 registers it at the next rise of clk_rf, and dout is read 3 ns after that. Conversions 0..2 of each
 segment are discarded (architecture, "Environment of every bench").
@@ -56,6 +59,10 @@ class Corner:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        wanted = os.environ.get("MONWIN_MACRO_CORNERS", "").split()
+        if wanted and self.name not in wanted:
+            fail(f"not run at {self.name}: MONWIN_MACRO_CORNERS={' '.join(wanted)} limits the macro benches "
+                 "to those corners (CI's time, DR-11; signoff/pending lists what this leaves open)")
 
 
 def tcl(args, folder):

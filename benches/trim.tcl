@@ -3,7 +3,8 @@
 # trim (the centre words, 3 and 3: the procedure's "before") and at the corner's own supply and
 # temperature with the words held (at tt this is the procedure's "after"). Prints offset_lsb and
 # gain_lsb at the corner (rows trim_offset, trim_gain), the words, and the figures before trim. Each
-# part is procedure/trim.tcl run from the command line in a folder of its own.
+# part is procedure/trim.tcl run from the command line in a folder of its own. MONWIN_MACRO_CORNERS,
+# where set, names the only corners at which it simulates (as in benches/macro.py).
 set here [file dirname [file normalize [info script]]]
 set trim [file join $here .. procedure trim.tcl]
 
@@ -15,6 +16,12 @@ set folder [env_or SIGNOFF_DIR [file join $here .. build bench trim]]
 set vdd [env_or SIGNOFF_VDD 1.2]
 set temp [env_or SIGNOFF_TEMP 27]
 set t0 [clock seconds]
+set wanted [env_or MONWIN_MACRO_CORNERS ""]
+set corner [env_or SIGNOFF_CORNER tt]
+if {[llength $wanted] && [lsearch -exact $wanted $corner] < 0} {
+    puts stderr "trim bench: not run at $corner: MONWIN_MACRO_CORNERS=$wanted limits the macro benches to those corners (CI's time, DR-11; signoff/pending lists what this leaves open)"
+    exit 1
+}
 
 proc run_in {folder args} {
     file mkdir $folder

@@ -4,7 +4,8 @@ markers 'results:begin' and 'results:end' in README.md).
     python3 tools/results.py RUN_LABEL [OUT_FOLDER]
 
 OUT_FOLDER is the run's folder (default build/signoff/monwin): its spec/table.md gives the rows,
-its report.json the verdict and the benches' own figures bench_minutes and cpu_s_per_period.
+its report.json the verdict, and the command benches' logs their own figures bench_minutes and
+cpu_s_per_period.
 RUN_LABEL names the run (for example 'CI run of 2026-12-22 on commit 1a2b3c4'); every figure in
 the table is that run's.
 """
@@ -16,23 +17,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def figures(report):
-    """(bench, corner) -> {name: value} for every figure the report holds, wherever it keeps them."""
-    found = {}
-
-    def walk(node, where):
-        if isinstance(node, dict):
-            name = node.get("name") or node.get("item") or ""
-            for key, value in node.items():
-                if key in ("bench_minutes", "cpu_s_per_period") and isinstance(value, (int, float)):
-                    found.setdefault(where + (name,), {})[key] = value
-                walk(value, where + ((name,) if name else ()))
-        elif isinstance(node, list):
-            for value in node:
-                walk(value, where)
-
-    walk(report, ())
-    return found
+def costs(out):
+    """Rows of (bench, corner, minutes, CPU seconds a period) from the command benches' logs."""
+    rows = []
+    for log in sorted((out / "spec").glob("*/*/command.log")):
+        text = log.read_text(errors="replace")
+        found = dict(re.findall(r"(?m)^(bench_minutes|cpu_s_per_period) = (\S+)$", text))
+        if "bench_minutes" in found:
+            rows.append((log.parent.parent.name, log.parent.name, found["bench_minutes"], found.get("cpu_s_per_period", "")))
+    return rows
 
 
 def main():
@@ -47,8 +40,12 @@ def main():
             sys.exit(f"results: {path} is missing; run the sign-off first")
     data = json.loads(report.read_text())
     lines = [f"Run: {label}. Verdict: {data.get('verdict', '?')}. Rows as sign-off printed them (spec/table.md);",
-             "'met on the schematic' means the drawn core is not in yet (signoff/pending).", "",
-             table.read_text().strip(), ""]
+             "'on the schematic' means the drawn core is not in yet (signoff/pending).", "",
+             table.read_text().strip(), "",
+             f"Cost of the macro benches in the same run (DR-11): wall minutes of each bench run, and ngspice",
+             "CPU seconds per simulated 8 ns period over its segments (with other benches running beside it).", "",
+             "| bench | corner | minutes | CPU s a period |", "|---|---|---|---|",
+             *[f"| {b} | {c} | {m} | {p} |" for b, c, m, p in costs(out)], ""]
     text = (ROOT / "README.md").read_text()
     new, count = re.subn(r"(<!-- results:begin[^>]*-->\n).*?(<!-- results:end -->)",
                          lambda m: m[1] + "\n".join(lines) + "\n" + m[2], text, flags=re.S)

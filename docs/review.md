@@ -21,9 +21,11 @@ run. Rows named here are those of `signoff/monwin.toml` (the project's own) or o
 | DR-10 | ladder resistance squeezed between settling and trim | 12.5 ohm segments, trim switches one-hot at the strings' tops; project row tap_kick (middle edge taps at clk_u during steps) | see README: tap_kick |
 | DR-11 | simulation time | seconds per period measured; macro benches split into up to four segments side by side; each bench prints bench_minutes and cpu_s_per_period | README, "Cost of the benches" |
 
-## Second review of the plan (cases labelled by reading the plan and the specification)
+## Second review of the plan
+
+The cases were found by reading the plan and the specification; each was then run as below.
 
 | case | held for the plan? | what was run | result now |
 |---|---|---|---|
-| 1. input feedthrough bends the ladder at 10 MHz | see the line below | see the line below | see the line below |
-| 2. a late enable during the unit strobe | see the line below | see the line below | see the line below |
+| 1. Input feedthrough bends the ladder at 10 MHz: each unit's pairs couple vinp onto string A and vinn onto string B, so the middle thresholds move with the input's slope while the end ones stay put; no row saw it | held. With the 12.5 ohm segments now drawn it is a quarter of the case's estimate at 2.7 kohm a string, but still too large | project bench feedthrough (array, ladder, 63 units, full-scale 10 MHz tone through 50 ohm): the shift of T_16..T_48 at the instant the tone crosses each; row feedthrough (limit 0.55 LSB, which keeps the third harmonic near -47 dBc) at tt and slow_hot | still open, and listed: 1.13 LSB at tt and 2.08 LSB at slow_hot (first cut of the bench, helper's run); by hand and with an ideal quantiser this alone costs 1.8-1.9 dB of SNDR at tt (36.1 dB) and 4-5 dB at slow_hot (32-34 dB). The fix planned is smaller input devices (72 to 40 um^2, about -45 %) and the measured shift in the model |
+| 2. A range finder balanced at its edge can raise a group's enable during the unit strobe; the output latch then keeps last period's levels | held for the plan as written (a latch that loads only a decision) | the unit's output latch is preloaded with hi at clk_u and only a completed StrongARM decision overwrites it (xschem/cmp_unit.sch); project bench late_enable sweeps en and clk_g from -0.4 to +1.1 ns around clk_u with the force level and the decision agreeing, both ways; row late_enable | fixed: 0 errors in 32 cases at each of the four corners (helper's runs; see README for the sign-off run) |
