@@ -34,12 +34,12 @@ for s in range(SEGMENTS):
         phase = (s * PHASES_PER_SEGMENT + i) / 16 * m.PERIOD
         for rising in (True, False):
             e = 2 * i + (0 if rising else 1)
-            t = m.T0 + (m.WARMUP + HOLD * e) * m.PERIOD + phase
+            t = m.T0 + (m.WARMUP + 1 + HOLD * e) * m.PERIOD + phase  # after the first judged conversion
             new = HIGH if rising else LOW
             points += [(t, level), (t + 100e-12, new)]
             mine.append(t + 50e-12)
             level = new
-    tstop = m.T0 + (m.WARMUP + HOLD * 2 * PHASES_PER_SEGMENT + 1) * m.PERIOD + 4e-9
+    tstop = m.T0 + (m.WARMUP + 1 + HOLD * 2 * PHASES_PER_SEGMENT + 1) * m.PERIOD + 4e-9
     points.append((tstop, level))
     decks.append(m.deck(corner, include, points, tstop, words))
     steps.append(mine)

@@ -23,7 +23,7 @@ def costs(out):
     for log in sorted((out / "spec").glob("*/*/command.log")):
         text = log.read_text(errors="replace")
         found = dict(re.findall(r"(?m)^(bench_minutes|cpu_s_per_period) = (\S+)$", text))
-        if "bench_minutes" in found:
+        if "bench_minutes" in found and "not run at" not in text:
             rows.append((log.parent.parent.name, log.parent.name, found["bench_minutes"], found.get("cpu_s_per_period", "")))
     return rows
 

@@ -51,6 +51,14 @@ The tests, the full sign-off:
 pending list, `signoff/pending`, with its reason and best figure. CI (`.ci/run`) installs what it
 uses, runs `make test` and prints the pending list.
 
+The whole-macro benches (ramp, staircase, step, trim, offset, power, modes, overrange) simulate
+some 5,000 transistors at about 20-30 s of CPU a period; over the four corners they would take
+some 6 core-hours, past CI's two hours. `make test` therefore runs them at tt only
+(`MACRO_CORNERS=tt`): at the other corners they stop with an error that says so, and their rows
+stand open in `signoff/pending` (DR-11: the corner set is revisited at review). `make test-all`
+runs every corner. The block benches (unit, range finder, driver, late enable, ladder, bias, clock
+generator, feedthrough) run at all their corners in both.
+
 Tools the project needs: `signoff` (the project's sign-off; it judges, it builds nothing), ngspice,
 xschem, Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which matches ngspice's
 d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Python 3 with NumPy.
@@ -68,6 +76,8 @@ d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Pyt
 | `benches/` | ngspice decks and the command benches of the sign-off |
 | `signoff/` | `monwin.toml` (the configuration), the locked limits copy, `pending` |
 | `docs/` | `review.md` (design-review findings and the runs that cover them), `design-notes.md` |
+| `doc/design_review.rst` | the second review's cases that held for the plan, in brief |
+| `tools/` | `results.py` (writes the results table below from a sign-off run), `summary.py` (CI's closing count) |
 
 The specification, its locked rows, the architecture and the design review come from the
 project's shared documents; `signoff run` compares the locked limits with them.

@@ -94,3 +94,23 @@ from overload with their ~3 ns time constant: 9 ns after a jump from -30.5 to +3
 the back end: it waits five periods after a level jump of more than 4 LSB, as a tester waits for
 its source to settle. The slow recovery itself belongs to the open preamp time constant
 (unit_preamp_pole in signoff/pending).
+
+## Benches
+
+**The step bench stopped at tt in the sign-off run of 2026-12-22**: its first step came at the
+end of the three warm-up periods, before the first conversion that the bench judges, so the step
+had no settled code before it ("too few conversions around it"). Fix: the steps start one period
+later. The fixed bench has not been run yet (signoff/pending).
+
+**The trim search chose words 0 and 0, which are worse than the centre words.** At tt the
+procedure's own check gave offset -0.023 LSB and gain 0.000 LSB at words 3 and 3, and gain 0.656 LSB
+at the words 0 and 0 it chose (trim bench, sign-off run of 2026-12-22). Cause: the back end reads a
+code two periods after changing a word, but each tap switch's gate (600 um of PMOS) is driven by a
+minimum-size NAND4 of the one-hot decoder, with a time constant of some tens of ns, so the code read
+belongs to a ladder still moving between two words. Planned fix (not yet made): decoder gates sized
+for the switch gates (a few ns), and the back end waiting for the ladder after a word change.
+The ramp met its rows at those words all the same (missing codes 0, DNL 0.25 LSB).
+
+**The power bench's all-on segment stopped with 'timestep too small' at 0.8 ns** in the sign-off
+run (gear, reltol 1e-3); with the trapezoidal method the same bench had run: 5.29 mW, current ratio
+0.625 (lead's run). Not mended yet (signoff/pending).
