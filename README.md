@@ -26,7 +26,38 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-No sign-off run recorded yet.
+Run: the clean-clone CI run (`.ci/run`, `make test`, macro benches at tt) started 2026-12-22 at
+00:08 UTC on commit ae009d9. **It had not finished when this table was written**, so this block
+was written by hand from the run's bench logs, not by tools/results.py, and gives no verdict; the
+step-bench fix (df7b70c) came after it. A figure is the worst over the corners run.
+
+| row | limit | figure | corners | status |
+|---|---|---|---|---|
+| ramp_codes | 0 codes | 0 | tt | met (words 0, 0) |
+| ramp_dnl | 0.5 LSB | 0.25 | tt | met |
+| staircase_codes | 0 levels | 3 (first CI try of the same day; not finished in this run) | tt | unmet, pending |
+| trim_offset / trim_gain | +-0.5 LSB | -0.023 / 0.656 | tt | gain unmet (words chosen wrongly), pending |
+| trim_step | 0.4 LSB | 0.101 | all four | met |
+| power / current_ratio | 7.0 mW / 0.75 | stopped ('timestep too small'); 5.29 mW / 0.625 in the lead's trapezoidal run | tt | pending |
+| step rows, aperture_gap, enable_margin, tap_kick | | the bench stopped on its own bug at tt | tt | pending |
+| modes | 0 | 0 | tt | fast_hot not run in CI, pending |
+| unit_preamp_pole | 2.0 ns | 3.40 | all four | unmet, pending |
+| unit_decision | 1.0 ns | 1.17 | all four | unmet at slow corners, pending |
+| unit_second_gain | >= 4 | 3.46 | all four | unmet, pending |
+| unit_latch_energy | 100 fJ | 121 | all four | unmet at fast_hot, pending |
+| unit_preamp_gain / unit_input_cap | >= 3 / 300 fF | 3.30 / 282 | all four | met |
+| unit_forced / unit_wrong | 0 | 0 / 0 | all four | met |
+| rf_decision / rf_extra_edges | 0.6 ns / 0 | 0.571 / 0 | all four | met |
+| clkg_skew / driver_logic | 10 ps / 0 | 0.64 / 0 | all four | met |
+| late_enable | 0 | 0 | all four | met |
+| feedthrough | 0.55 LSB | 2.08 (1.13 at tt) | tt, slow_hot | unmet, pending |
+| bias_units | 4-6 uA | 4.72-4.95 | all four | met |
+| logic_failures / cosim_errors | 0 | 0 / 0 | tt | met |
+
+Cost (DR-11), same run, with up to four bench runs side by side: ramp 56.7 minutes at 28.7 s of
+ngspice CPU per 8 ns period of the whole macro; modes 21.9 minutes at 32.7 s a period; trim 44.1
+minutes; step 22.2 minutes at 33.3 s a period (the first CI try: ramp 52.4 minutes at 27.5 s a
+period). The lead's unloaded speed runs gave about 17 s a period (design notes).
 <!-- results:end -->
 
 ## Set-up, main job, tests
