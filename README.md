@@ -26,10 +26,14 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run`, `make test`, macro benches at tt) started 2026-12-22 at
-00:08 UTC on commit ae009d9. **It had not finished when this table was written**, so this block
-was written by hand from the run's bench logs, not by tools/results.py, and gives no verdict; the
-step-bench fix (df7b70c) came after it. A figure is the worst over the corners run.
+Run: the clean-clone CI run (`.ci/run`, `make test`, macro benches at tt) of 2026-12-22, 00:08 to
+01:17 UTC, on commit ae009d9 (spec check 64 minutes). Verdict: **SIGNOFF FAIL**. Every miss was on
+the pending list except power and current_ratio: the power bench's all-on segment stopped. Those
+two rows were added to the list after the run, and the step-bench fix (df7b70c) also came after
+it. This block was written by hand from the run's bench logs, not by tools/results.py. A figure is
+the worst over the corners run. In that run the staircase at tt passed the bench's 30 minutes, so
+its 3 wrong levels come from the first CI try of the same day, and overrange at tt stopped with
+'timestep too small'.
 
 | row | limit | figure | corners | status |
 |---|---|---|---|---|
