@@ -18,7 +18,7 @@ namespace eval ::monwin::ngspice {
 }
 
 # The text of the bench around the macro: ideal sources, 50 ohm into each input, 20 uA bias, clk
-# with its first rise at 1 ns. Parameters: vin (differential DC level), tlo, thi (words), allon.
+# with its first rise at 1 ns. The level, the words and allon are DC sources that dispatch alters.
 proc ::monwin::ngspice::circuit {period} {
     set half [expr {$period / 2.0}]
     return [string map [list @P@ $period @W@ [expr {$half - 50e-12}]] {
