@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ladder cmp_unit rf_window cc_driver clkgen bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist clean test test-all ramp results
+.PHONY: all netlist clean test ramp results
 all: netlist cosim
 
 netlist: $(NETLISTS)
@@ -22,20 +22,12 @@ build/xschem/%.spice: xschem/%.sch
 ramp: all
 	signoff sim signoff/monwin.toml ramp --corner tt
 
-# The tests: the full sign-off (its last line is the verdict), then the closing count.
-# SIGNOFF_JOBS bench runs at once: the macro benches run four ngspice segments each.
-# MACRO_CORNERS: the corners at which the whole-macro benches simulate. At about 25 s of CPU a
-# period they take some 6 core-hours over all four corners, past CI's two hours, so `make test`
-# runs them at tt and the other corners stay open in signoff/pending (DR-11); `make test-all`
-# runs every corner.
-SIGNOFF_JOBS ?= 4
-MACRO_CORNERS ?= tt
+# The tests: the full sign-off (its last line is the verdict), then the closing count. Every locked
+# row runs at every corner it names. SIGNOFF_JOBS bench runs at once; a macro bench runs up to four
+# ngspice segments side by side, one thread each.
+SIGNOFF_JOBS ?= 3
 test: all
-	MONWIN_MACRO_CORNERS="$(MACRO_CORNERS)" signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml
-	python3 tools/summary.py build/signoff/monwin/report.json
-
-test-all: all
-	signoff run -j 3 signoff/monwin.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml
 	python3 tools/summary.py build/signoff/monwin/report.json
 
 # The README's results table from the last sign-off run: make results RUN="CI run of ..."

@@ -39,10 +39,14 @@ Vddu vddu 0 {vdd}
 Vddb vddb 0 {vdd}
 Vss  vss  0 0
 
-* bias: ideal 5 uA into a diode-connected unit device of each kind (bias convention of the macro)
+* bias: 5 uA into a diode-connected unit device of each kind (bias convention of the macro), from a
+* source with 100 Mohm of output resistance (see the unit bench: it gives the diode nodes a
+* conductance at the solver's all-zero start)
 Ibn vddb vbn 5u
+Rbn vddb vbn 100meg
 XMbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 Ibf vbf vss 5u
+Rbf vbf vss 100meg
 XMbf vbf vbf vddb vddb sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * ladder taps of comparator 28 (a_28 = 0.725 V, b_36 = 0.775 V): ideal sources

@@ -7,14 +7,13 @@ runs up to four segments side by side, each with its own warm-up (DR-11). Every 
 the saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
 from the drivers' outputs, window edges from the range finders' outputs.
 
-MONWIN_MACRO_CORNERS (for example "tt"), where set, names the only corners at which these benches
-simulate; at any other they stop with an error that says so, and the row stays open.
-
 Timing: clk rises at 1 ns + 8 ns * n. Conversion n samples at the n-th rise of clk_u; the encoder
 registers it at the next rise of clk_rf, and dout is read 3 ns after that. Conversions 0..2 of each
 segment are discarded (architecture, "Environment of every bench").
 """
 import atexit
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -31,6 +30,8 @@ PERIOD = 8e-9
 T0 = 1e-9           # first rise of clk
 WARMUP = 3          # conversions discarded at the start of each segment
 APERTURE = 1.65e-9  # nominal clk -> clk_u at tt (clkgen bench); only places slow ramps
+MAX_STEP = 0.5e-9   # largest time step, 1/16 period: the edges and decisions are placed by the
+                    # error control; a 0.1 ns limit only added points in quiet stretches (RV-7)
 
 
 def fail(message):
@@ -38,14 +39,22 @@ def fail(message):
     sys.exit(1)
 
 
-SPEED = {"start": time.monotonic(), "cpu": 0.0, "periods": 0.0}
+SPEED = {"start": time.monotonic(), "periods": 0.0}
+
+
+def children_cpu():
+    """CPU seconds of every simulator this bench has run and waited for (ngspice, the procedure)."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
 
 
 def _speed():
-    """The bench's own cost (DR-11): wall minutes, and ngspice CPU seconds per simulated period."""
+    """The bench's own cost (DR-11): wall minutes, and CPU seconds per simulated 8 ns period of the
+    whole macro (every ngspice run of the bench, the trim procedure's sessions included)."""
     print(f"bench_minutes = {(time.monotonic() - SPEED['start']) / 60:.3g}")
     if SPEED["periods"]:
-        print(f"cpu_s_per_period = {SPEED['cpu'] / SPEED['periods']:.3g}")
+        print(f"cpu_s_per_period = {children_cpu() / SPEED['periods']:.3g}")
+        print(f"simulated_periods = {SPEED['periods']:.4g}")
 
 
 class Corner:
@@ -59,10 +68,6 @@ class Corner:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        wanted = os.environ.get("MONWIN_MACRO_CORNERS", "").split()
-        if wanted and self.name not in wanted:
-            fail(f"not run at {self.name}: MONWIN_MACRO_CORNERS={' '.join(wanted)} limits the macro benches "
-                 "to those corners (CI's time, DR-11; signoff/pending lists what this leaves open)")
 
 
 def tcl(args, folder):
@@ -76,21 +81,64 @@ def tcl(args, folder):
     return done.stdout
 
 
-def trim_words(corner):
-    """The words that the production procedure finds at 1.2 V and 27 C of this corner's process."""
-    folder = corner.folder / "trim"
+def _search_key(corner):
+    """What the search's result depends on: the macro and models at 1.2 V and 27 C of this corner's
+    process (comment lines left out, so the corners of one process and the benches share it), every file
+    they include, the encoder's image and the procedure itself."""
+    folder = corner.folder / "trim_key"
     folder.mkdir(exist_ok=True)
-    out = tcl([ROOT / "procedure" / "trim.tcl", "--no-report"], folder)
-    words = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    try:
-        return int(words["trim_lo"]), int(words["trim_hi"])
-    except (KeyError, ValueError):
-        fail(f"the trim procedure printed no words: {out!r}")
+    text = Path(prelude(corner, 1.2, 27, folder)).read_text()
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        inc = re.match(r'\s*\.(?:include|lib)\s+"?([^"\s]+)"?(.*)', line, re.I)
+        if inc and Path(inc[1]).is_file():  # a file by its content (each bench has its own copy)
+            body = Path(inc[1]).read_text(errors="replace").splitlines()
+            digest.update("\n".join(l for l in body if not l.startswith("*")).encode() + inc[2].encode() + b"\n")
+        else:
+            digest.update(line.encode() + b"\n")
+    for path in sorted((ROOT / "procedure").glob("*.tcl")) + [ROOT / "build" / "encoder" / "encoder.vvp"]:
+        if not path.is_file():
+            fail(f"missing {path} (run make first)")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
 
 
-def prelude(corner, vdd=None, temp=None):
-    out = tcl([ROOT / "procedure" / "ngspice_backend.tcl", "prelude", corner.folder,
-               vdd or corner.vdd, corner.temp if temp is None else temp], corner.folder)
+def trim_words(corner):
+    """The words that the production procedure finds at 1.2 V and 27 C of this corner's process.
+    The search is run once for each process and netlist: benches that need the same words wait for
+    the first one's search and read its result from build/trim_words/ (a file named by the hash of
+    all that the search depends on, so a changed netlist or model never reuses old words)."""
+    cache = ROOT / "build" / "trim_words"
+    cache.mkdir(parents=True, exist_ok=True)
+    key = _search_key(corner)
+    done = cache / f"{key}.txt"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            out = done.read_text()
+            print(f"trim search: words read from build/trim_words/{key}.txt, found by an earlier bench on the same netlist and models")
+        else:
+            folder = corner.folder / "trim"
+            folder.mkdir(exist_ok=True)
+            out = tcl([ROOT / "procedure" / "trim.tcl", "--no-report"], folder)
+            print("trim search: run by this bench")
+        words = dict(line.split(" = ", 1) for line in out.splitlines() if " = " in line)
+        try:
+            lo, hi = int(words["trim_lo"]), int(words["trim_hi"])
+        except (KeyError, ValueError):
+            fail(f"the trim procedure printed no words: {out!r}")
+        if not done.is_file():
+            SPEED["periods"] += float(words.get("simulated_periods", 0))
+            done.write_text(out)
+    return lo, hi
+
+
+def prelude(corner, vdd=None, temp=None, folder=None):
+    folder = folder or corner.folder
+    out = tcl([ROOT / "procedure" / "ngspice_backend.tcl", "prelude", folder,
+               vdd or corner.vdd, corner.temp if temp is None else temp], folder)
     return out.strip().splitlines()[-1]
 
 
@@ -99,8 +147,9 @@ def pwl(points):
 
 
 SAVED = (["clk_u", "clk_rf"] + [f"en{g}" for g in range(8)] + [f"hi{g}" for g in range(8)]
-         + [f"w{j}" for j in range(8)] + [f"t{k}" for k in range(1, 64)]
+         + [f"clkg{g}" for g in range(8)] + [f"w{j}" for j in range(8)] + [f"t{k}" for k in range(1, 64)]
          + ["a28", "b36", "a36", "b28"])  # middle edge taps (DR-10: disturbance at clk_u)
+TOP = ["vinp", "vinn", "ip", "in"] + [f"d{b}" for b in range(6)]  # the pins and the ideal sources
 
 
 def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="", vcm=0.75, period=PERIOD):
@@ -110,7 +159,7 @@ def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="",
     allon = pwl(allon_points) if allon_points else "0"
     vp = [(t, vcm + v / 2) for t, v in vin_points]
     vn = [(t, vcm - v / 2) for t, v in vin_points]
-    saves = " ".join(f"v(xdut.{n})" for n in SAVED) + " " + " ".join(f"v(d{b})" for b in range(6))
+    saves = " ".join(f"v(xdut.{n})" for n in SAVED) + " " + " ".join(f"v({n})" for n in TOP)
     lines = [
         "* Monwin macro bench segment (benches/macro.py)",
         f'.include "{include}"',
@@ -129,7 +178,7 @@ def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="",
         "xdut vinp vinn refp refn ibias clk tl3 tl2 tl1 tl0 th3 th2 th1 th0 allon d5 d4 d3 d2 d1 d0 vdd 0 monwin",
         extra,
         f".save {saves} i(vdd) i(vrp) i(vrn) i(ib)",
-        f".tran 0.1n {tstop:.6g}",
+        f".tran 0.1n {tstop:.6g} 0 {MAX_STEP:g}",
         ".control",
         "set num_threads=1",
         "run",
@@ -155,12 +204,9 @@ def run_segments(corner, decks):
         env = os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(corner.folder))}
         procs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT), log))
         folders.append(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for proc, log in procs:
         proc.wait()
         log.close()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    SPEED["cpu"] += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     for text in decks:
         stop = re.search(r"^\.tran \S+ (\S+)", text, re.M)
         SPEED["periods"] += float(stop[1]) / PERIOD if stop else 0
@@ -178,7 +224,7 @@ class Wave:
 
     def __init__(self, folder, vdd):
         data = np.loadtxt(folder / "wave.txt")
-        names = [f"xdut.{n}" for n in SAVED] + [f"d{b}" for b in range(6)] + ["i_vdd", "i_vrp", "i_vrn"]
+        names = [f"xdut.{n}" for n in SAVED] + TOP + ["i_vdd", "i_vrp", "i_vrn"]
         if data.ndim != 2 or data.shape[1] != 2 * len(names):
             fail(f"{folder}/wave.txt has {data.shape} columns, expected {2 * len(names)}")
         self.t = data[:, 0]

@@ -6,7 +6,10 @@ at T_k + x_k (so every unit can be searched at once); clocks from ideal sources,
 selected, bias from the bias mirror. One ngspice session: for ten steps, x_k is halved toward the
 unit's trip point by alterparam (successive approximation over +-16 mV, 31 uV resolution), each step
 a three-period run from reset whose third decision is read. The mismatch draw is kept across
-alterparam and reset. Prints sigma_mv (the row), mean_mv and the largest |offset|.
+alterparam and reset, which the bench shows: after the search, two more runs from reset put each
+unit 0.3 mV above and below its trip point, and repeat_changes counts the decisions that differ
+from what that trip point predicts. Prints sigma_mv (the row), mean_mv and the
+largest |offset|.
 """
 import os
 import subprocess
@@ -34,7 +37,9 @@ lines = ["* Monwin unit offsets (benches/offset.py)", *models,
          ".param " + " ".join(f"x{k}=0" for k in range(1, 64)),
          "vdd vdd 0 {vdd}", "vrp refp 0 0.95", "vrn refn 0 0.55", "ib vdd ibias 20u",
          "xb ibias vbn vbnc vbf vdd 0 bias_mirror",
-         f"xlad refp refn {taps_a} {taps_b} tl3 tl2 tl1 tl0 th3 th2 th1 th0 vdd 0 ladder",
+         "* the ladder on its own supply net vddl: ngspice 45 renames a node called vdd (a parameter's name)\n* when it stands past about the 100th place of a line (design notes)",
+         "vddl vddl 0 {vdd}",
+         f"xlad refp refn {taps_a} {taps_b} tl3 tl2 tl1 tl0 th3 th2 th1 th0 vddl 0 ladder",
          "* both trim words at the untrimmed centre, 3",
          "vtl3 tl3 0 0", "vtl2 tl2 0 0", "vtl1 tl1 0 {vdd}", "vtl0 tl0 0 {vdd}",
          "vth3 th3 0 0", "vth2 th2 0 0", "vth1 th1 0 {vdd}", "vth0 th0 0 {vdd}",
@@ -69,18 +74,31 @@ def talk(commands):
 talk("set num_threads=1")
 lo, hi = np.full(63, -SPAN), np.full(63, SPAN)
 tread = 1e-9 + 2 * P + 3e-9
-for step in range(STEPS):
-    mid = (lo + hi) / 2
+
+
+def decide(mid, step):
+    """Each unit's decision (True: 1) at T_k + mid, from a three-period run after reset."""
     cmds = [f"alterparam x{k}={mid[k - 1]:.7g}" for k in range(1, 64)] + ["reset", f"tran 20p {tread + 0.1e-9:g}"]
     cmds += [f"meas tran m{k} find v(o{k}) at={tread:g}" for k in range(1, 64)]
     cmds += [f"echo @@ {k} $&m{k}" for k in range(1, 64)] + ["destroy all"]
     out = talk("\n".join(cmds))
+    m.SPEED["periods"] += (tread + 0.1e-9) / P  # periods of the array alone (no range finders, no logic)
     got = {int(w[1]): float(w[2]) for w in (l.split() for l in out) if len(w) == 3 and w[0] == "@@"}
     if len(got) != 63:
         m.fail(f"step {step}: read {len(got)} of 63 decisions")
-    ones = np.array([got[k] > corner.vdd / 2 for k in range(1, 64)])
+    return np.array([got[k] > corner.vdd / 2 for k in range(1, 64)])
+
+
+for step in range(STEPS):
+    mid = (lo + hi) / 2
+    ones = decide(mid, step)
     hi = np.where(ones, mid, hi)   # decided 1: the trip point is at or below T_k + mid
     lo = np.where(ones, lo, mid)
+# One draw through the search: after further resets, each unit 0.3 mV above its trip point found
+# must decide 1 and 0.3 mV below it 0 (a new draw at reset would move each trip point by about
+# sigma, and flip about four in five of them).
+found = (lo + hi) / 2
+repeat_changes = int(np.sum(~decide(found + 0.3e-3, "above")) + np.sum(decide(found - 0.3e-3, "below")))
 sim.stdin.write("quit\n")
 sim.stdin.close()
 sim.wait()
@@ -91,3 +109,4 @@ np.savetxt(folder / "offsets_mv.txt", offsets * 1e3, fmt="%.4f")
 m.show("sigma_mv", float(np.std(offsets, ddof=1)) * 1e3)
 m.show("mean_mv", float(np.mean(offsets)) * 1e3)
 m.show("max_abs_mv", float(np.max(np.abs(offsets))) * 1e3)
+m.show("repeat_changes", repeat_changes)

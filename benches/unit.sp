@@ -33,10 +33,16 @@ Vddu vddu 0 {vdd}
 Vddb vddb 0 {vdd}
 Vss  vss  0 0
 
-* bias: ideal 5 uA into a diode-connected unit device of each kind (bias convention of the macro)
+* bias: 5 uA into a diode-connected unit device of each kind (bias convention of the macro), from a
+* source with 100 Mohm of output resistance (a real source's; 0.1 % of the current): it gives each
+* diode node a conductance at the solver's all-zero start, where the diode is off. With ideal sources
+* the operating point needed gmin stepping at every corner (an ideal sink into the PMOS diode alone
+* does at tt and slow_cold).
 Ibn vddb vbn 5u
+Rbn vddb vbn 100meg
 XMbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 Ibf vbf vss 5u
+Rbf vbf vss 100meg
 XMbf vbf vbf vddb vddb sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * ladder taps of comparator kk: ideal sources
@@ -113,13 +119,21 @@ let outn = v(out)/vd
 let idd = -i(vddu)
 * decision time and correctness in the selected measured periods
 let tdec_max = 0
+let ndec = 0
 let wrong = 0
 foreach k 3 4 5 6 11 12 13
   let tclk = 8e-9*$k + 1.525e-9
   let ta = tclk
   let tb = tclk + 3.9e-9
+  * out crosses 0.5 when the decision differs from the level out held before the strobe (the
+  * preload is cut when the StrongARM starts, so a decision equal to the held level leaves out where
+  * it was: no crossing, and no decision time from that period; its level is still judged below)
+  let tlast = -1
   meas tran tlast when outn=0.5 cross=LAST from=$&ta to=$&tb
   let td = tlast - tclk
+  if tlast > 0
+    let ndec = ndec + 1
+  end
   if td > tdec_max
     let tdec_max = td
   end
@@ -167,9 +181,11 @@ meas tran isel avg idd from=24n to=56n
 meas tran ides avg idd from=64n to=88n
 let i_sel_ua = isel*1e6
 let i_desel_ua = ides*1e6
-* decision energy in period 4: supply energy above the quiet current (taken while the decision
-* is held), plus the charge the unit's clock pins draw on their rising edges, at vdd
-meas tran iq avg idd from=36n to=37.4n
+* decision energy in period 4: supply energy above the quiet current, plus the charge the unit's
+* clock pins draw on their rising edges, at vdd. The quiet current is taken with both clocks low and
+* the latch settled (39.6-41.4 ns), so the few uA that the preload pass draws while clk_u is high
+* after a decision that disagrees with hi (this period's case) count as decision energy.
+meas tran iq avg idd from=39.6n to=41.4n
 let pdyn = (idd - iq)*vd
 meas tran edyn integ pdyn from=33n to=41n
 let iclk = -i(vclkg) - i(vclku)
@@ -184,9 +200,31 @@ let i2n = (i2 - i2a)/(i2b - i2a)
 meas tran t90 when i2n=0.9 rise=1 from=88.6n to=89.5n
 let t_en_ns = (t90 - 88.625e-9)*1e9
 let t_dec_ns = tdec_max*1e9
+* preamp delay t_pre_ns: from the input step (the midpoint of its 100 ps edge, 2 ns before the
+* period starts) to the zero crossing of the preamp output p1p - p1n, largest over periods 3-6; the
+* step is 2/8 LSB across the threshold (-1/8 to +1/8 LSB and back), so for a single pole it is
+* tau*ln 2. The range finder's preamp measured the same way gives the aperture gap's preamp part.
+let vpre_t = v(xdut.p1p) - v(xdut.p1n)
+let tpre_max = 0
+foreach k 3 4 5 6
+  let tstep = 8e-9*$k - 2e-9 + 0.05e-9
+  let tw = tstep + 3.4e-9
+  let txp = -1
+  meas tran txp when vpre_t=0 cross=1 from=$&tstep to=$&tw
+  let tpk = txp - tstep
+  if txp < 0
+    let tpk = 1
+  end
+  if tpk > tpre_max
+    let tpre_max = tpk
+  end
+end
+let t_pre_ns = tpre_max*1e9
 let forced_errors = forced
 let wrong_decisions = wrong
 echo "t_dec_ns = $&t_dec_ns"
+echo "t_dec_periods = $&ndec"
+echo "t_pre_ns = $&t_pre_ns"
 echo "i_sel_ua = $&i_sel_ua"
 echo "i_desel_ua = $&i_desel_ua"
 echo "e_latch_fj = $&e_latch_fj"

@@ -2,7 +2,7 @@ Monwin: cases of the second review that held for the plan
 ==========================================================
 
 Cases found by reading the plan and the specification (issue "Cases from a second review of the
-plan"), each then run on the circuit. The runs, rows and figures are in docs/review.md.
+plan"), each then run on the circuit. The runs, rows and figures are in the project's review table.
 
 1. Input feedthrough onto the ladder
 ------------------------------------
@@ -13,8 +13,10 @@ senses, so the middle thresholds move with the input's slope while the ends, tie
 references, barely move: a position-dependent delay that makes a third harmonic. No row of the
 plan could see it, since the staircase and ramp are slow and the model took only offsets, timing
 and current. Held: with 12.5 ohm segments a full-scale 10 MHz tone still moves a middle threshold
-by about 1.1 LSB at tt and 2.1 LSB at slow_hot. Kept as the project's row ``feedthrough``; still
-open.
+by about 1.1 LSB at tt and 2.1 LSB at slow_hot. Kept as the project's row ``feedthrough``, now at
+every corner. Fixed in the unit by cancellation: a matched capacitance from the opposite input onto
+each tap (vinn onto a_k, vinp onto b_(64-k)) puts equal and opposite charge on it, which brings the
+shift to 0.15 LSB at tt and 0.49 LSB at slow_hot.
 
 2. A late enable during the unit strobe
 ---------------------------------------

@@ -1,15 +1,12 @@
-# ngspice back end of the Monwin trim procedure: one interactive ngspice session (pipe mode) on the
-# whole macro (spice/monwin.spice), as a tester would drive it: one long transient that stops every
-# two periods (five after a level jump of more than 4 LSB, since the units' preamps recover from
-# overload with a ~3 ns time constant: 9 ns after a full-scale jump a unit 0.5 LSB from the new
-# level still decides wrongly), where the words and the DC level are changed (alter) before it
-# resumes. The first
-# three conversions are discarded (architecture, "Environment of every bench"). A stop lies 1 ns
-# after a clk rise (after the encoder's register has moved dout, before or about the unit strobe):
-# the level applied there is settled for the conversion of the next period (9 ns later, after a
-# preamp overload of up to full scale has recovered), which the encoder registers one clock later,
-# and the next stop reads it from dout. Every failure (no ngspice, a simulation error, no value) is
-# an error.
+# ngspice back end of the Monwin trim procedure: interactive ngspice sessions (pipe mode) on the whole
+# macro (spice/monwin.spice), driven as a tester drives the part: one long transient a session that
+# stops every few periods, where the words and the DC level are changed (alter) before it resumes.
+# The first three conversions are discarded (architecture, "Environment of every bench"). A stop lies
+# 1 ns after a clk rise (after the encoder's register has moved dout, before the unit strobe): the
+# level applied there is sampled at a later strobe, which the encoder registers one clock later, and a
+# later stop reads it from dout (the waits are below). With several sessions, the procedure's
+# independent measurements (the two ends, DR-1) run side by side, one a session. Every failure (no
+# ngspice, a simulation error, no value) is an error.
 
 namespace eval ::monwin::ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -113,31 +110,47 @@ proc ::monwin::ngspice::prelude {folder vdd temp} {
     return [file join $folder macro.inc]
 }
 
-proc ::monwin::ngspice::open_backend {folder vdd temp} {
+# Opens the back end: SESSIONS ngspice sessions on the same circuit (one thread each), so that the
+# procedure's independent measurements (the two ends, DR-1) run side by side; a tester takes them one
+# after the other. Returns the back end's command.
+proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
     variable count
-    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
     variable period
-    set inc [prelude $folder $vdd $temp]
-    set name [file join $folder trim_backend.sp]
-    set f [open $name w]
-    puts $f "* Monwin trim back end\n.include \"$inc\"\n[circuit $period]\n.end"
-    close $f
-    set chan [open [list | ngspice -p $name 2>@1] r+]
-    fconfigure $chan -buffering line
-    set cmd ::monwin::ngspice::be[incr count]
     variable state
-    set state($cmd,stop) [expr {1e-9 + 3 * $period + 1e-9}]
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
+    if {![string is integer -strict $sessions] || $sessions < 1} { error "back end: sessions must be a whole number >= 1" }
+    set inc [prelude $folder $vdd $temp]
+    set cmd ::monwin::ngspice::be[incr count]
+    set state($cmd,chans) {}
     set state($cmd,vdd) $vdd
-    set state($cmd,vin) 0.0
-    interp alias {} $cmd {} ::monwin::ngspice::dispatch $chan $cmd
-    run $chan "set num_threads=1\nstop when time > $state($cmd,stop)\ntran 0.1n 1e-3"
+    for {set n 0} {$n < $sessions} {incr n} {
+        set name [file join $folder trim_backend_$n.sp]
+        set f [open $name w]
+        puts $f "* Monwin trim back end, session $n\n.include \"$inc\"\n[circuit $period]\n.end"
+        close $f
+        set chan [open [list | ngspice -p $name 2>@1] r+]
+        fconfigure $chan -buffering line
+        lappend state($cmd,chans) $chan
+        set state($chan,stop) [expr {1e-9 + 3 * $period + 1e-9}]
+        set state($chan,vin) 0.0
+        set state($chan,newwords) 0
+        set state($chan,vdd) $vdd
+        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 0.5n"
+    }
+    interp alias {} $cmd {} ::monwin::ngspice::dispatch $cmd
     return $cmd
 }
 
 # Sends commands and reads up to a marker; any error line of ngspice is an error here.
 proc ::monwin::ngspice::run {chan commands} {
+    send $chan $commands
+    return [collect $chan]
+}
+proc ::monwin::ngspice::send {chan commands} {
     puts $chan $commands
     puts $chan "echo @@DONE"
+}
+proc ::monwin::ngspice::collect {chan} {
     set out {}
     while {1} {
         if {[gets $chan line] < 0} { error "ngspice ended unexpectedly:\n[join [lrange $out end-20 end] \n]" }
@@ -150,10 +163,54 @@ proc ::monwin::ngspice::run {chan commands} {
     return $out
 }
 
-proc ::monwin::ngspice::dispatch {chan cmd verb args} {
+# Waits after a change, in periods. A stop lies 1 ns after a clk rise; the code read at a stop is the
+# conversion sampled about 7.4 ns before it, so a change made WAIT periods before the stop has
+# (WAIT - 1) x 8 + 0.65 ns to settle before it is sampled. A word change waits 2 periods: 8.65 ns, more
+# than the ladder's word-change settling (ladder bench, word_settle_ns, every corner). A level jump of
+# more than 4 LSB waits `jump_wait` periods, for the units' preamps to recover from overload
+# (unit bench, recovery_errors: one period after a full-scale jump).
+namespace eval ::monwin::ngspice {
+    variable word_wait 2
+    variable level_wait 2
+    variable jump_wait 5
+}
+
+# The commands that apply level VIN on session CHAN and read the code at the next stop.
+proc ::monwin::ngspice::code_commands {chan vin} {
     variable period
     variable state
+    variable word_wait
+    variable level_wait
+    variable jump_wait
+    if {![string is double -strict $vin] || abs($vin) > 1.0} { error "trim: level '$vin' is not a volt level within +-1 V" }
+    set wait [expr {abs($vin - $state($chan,vin)) > 4 * $::monwin::lsb ? $jump_wait : $level_wait}]
+    if {$state($chan,newwords)} { set wait [expr {max($wait, $word_wait)}] }
+    set state($chan,newwords) 0
+    set state($chan,vin) $vin
+    set state($chan,stop) [expr {$state($chan,stop) + $wait * $period}]
+    return [join [list "alter vip dc = [expr {0.75 + $vin / 2.0}]" \
+        "alter vin dc = [expr {0.75 - $vin / 2.0}]" "delete all" "stop when time > $state($chan,stop)" resume \
+        "let last = length(time) - 1" "let hv = $state($chan,vdd) / 2" \
+        "let code = 32*(v(d5)\[last\] gt hv)+16*(v(d4)\[last\] gt hv)+8*(v(d3)\[last\] gt hv)+4*(v(d2)\[last\] gt hv)+2*(v(d1)\[last\] gt hv)+(v(d0)\[last\] gt hv)" \
+        "let tnow = time\[last\]" {echo @@CODE $&code} {echo @@TIME $&tnow}] \n]
+}
+
+proc ::monwin::ngspice::read_code {chan out} {
+    variable period
+    variable state
+    set line [lsearch -inline -glob $out "@@CODE *"]
+    set when [lindex [lsearch -inline -glob $out "@@TIME *"] 1]
+    if {$line eq "" || ![string is double -strict [lindex $line 1]]} { error "ngspice gave no code" }
+    if {![string is double -strict $when] || $when < $state($chan,stop) - $period} {
+        error "the transient did not reach [format %.3g $state($chan,stop)] s (at '$when')"
+    }
+    return [expr {int([lindex $line 1])}]
+}
+
+proc ::monwin::ngspice::dispatch {cmd verb args} {
+    variable state
     set vdd $state($cmd,vdd)
+    set chans $state($cmd,chans)
     switch -- $verb {
         words {
             lassign $args lo hi
@@ -164,29 +221,35 @@ proc ::monwin::ngspice::dispatch {chan cmd verb args} {
                 lappend lines "alter vtl$n dc = [expr {(($lo >> $n) & 1) * $vdd}]" \
                     "alter vth$n dc = [expr {(($hi >> $n) & 1) * $vdd}]"
             }
-            run $chan [join $lines \n]
+            foreach chan $chans { send $chan [join $lines \n] }
+            foreach chan $chans { collect $chan; set state($chan,newwords) 1 }
         }
-        allon { run $chan "alter val dc = [expr {[lindex $args 0] ? $vdd : 0}]" }
-        code {
-            set vin [lindex $args 0]
-            if {![string is double -strict $vin] || abs($vin) > 1.0} { error "trim: level '$vin' is not a volt level within +-1 V" }
-            set wait [expr {abs($vin - $state($cmd,vin)) > 4 * $::monwin::lsb ? 5 : 2}]
-            set state($cmd,vin) $vin
-            set state($cmd,stop) [expr {$state($cmd,stop) + $wait * $period}]
-            set out [run $chan [join [list "alter vip dc = [expr {0.75 + $vin / 2.0}]" \
-                "alter vin dc = [expr {0.75 - $vin / 2.0}]" "delete all" "stop when time > $state($cmd,stop)" resume \
-                "let last = length(time) - 1" "let hv = $vdd / 2" \
-                "let code = 32*(v(d5)\[last\] gt hv)+16*(v(d4)\[last\] gt hv)+8*(v(d3)\[last\] gt hv)+4*(v(d2)\[last\] gt hv)+2*(v(d1)\[last\] gt hv)+(v(d0)\[last\] gt hv)" \
-                "let tnow = time\[last\]" {echo @@CODE $&code} {echo @@TIME $&tnow}] \n]]
-            set line [lsearch -inline -glob $out "@@CODE *"]
-            set when [lindex [lsearch -inline -glob $out "@@TIME *"] 1]
-            if {$line eq "" || ![string is double -strict [lindex $line 1]]} { error "ngspice gave no code" }
-            if {![string is double -strict $when] || $when < $state($cmd,stop) - $period} {
-                error "the transient did not reach [format %.3g $state($cmd,stop)] s (at '$when')"
+        allon {
+            foreach chan $chans { run $chan "alter val dc = [expr {[lindex $args 0] ? $vdd : 0}]" }
+        }
+        code { return [lindex [dispatch $cmd codes [list [lindex $args 0]]] 0] }
+        codes {
+            # Levels go to the sessions in turn, as many at once as there are sessions.
+            set levels [lindex $args 0]
+            set codes {}
+            for {set i 0} {$i < [llength $levels]} {incr i [llength $chans]} {
+                set busy {}
+                foreach chan $chans vin [lrange $levels $i [expr {$i + [llength $chans] - 1}]] {
+                    if {$vin eq ""} { break }
+                    send $chan [code_commands $chan $vin]
+                    lappend busy $chan
+                }
+                foreach chan $busy { lappend codes [read_code $chan [collect $chan]] }
             }
-            return [expr {int([lindex $line 1])}]
+            return $codes
         }
-        close { catch {puts $chan quit; close $chan} }
+        periods {
+            # periods simulated so far, over all sessions (the cost of the measurement, DR-11)
+            set sum 0.0
+            foreach chan $chans { set sum [expr {$sum + $state($chan,stop) / $::monwin::ngspice::period}] }
+            return $sum
+        }
+        close { foreach chan $chans { catch {puts $chan quit; close $chan} } }
         default { error "back end: unknown verb $verb" }
     }
 }

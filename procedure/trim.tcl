@@ -13,8 +13,9 @@
 # step; each word moves the far end about 64 times less (DR-1), so the two searches are independent.
 #
 # The procedure talks to the converter only through a back end, a command prefix that answers:
-#   BACKEND words LO HI   set the trim words (0..15)
-#   BACKEND code VIN      apply the DC level VIN (volts, differential), return the output code 0..63
+#   BACKEND words LO HI      set the trim words (0..15)
+#   BACKEND codes {VIN ...}  apply each DC level VIN (volts, differential) in turn, return the output
+#                            codes 0..63 (a back end may measure independent levels side by side)
 # procedure/ngspice_backend.tcl drives the transistor netlist; a tester can take its place.
 
 namespace eval ::monwin {
@@ -33,46 +34,62 @@ proc ::monwin::check_word {name value} {
     }
 }
 
-# Largest word for which the end transition still lies on the outer side of its ideal level:
-# successive approximation from the MSB. For T_1 (trim_lo) "outer" means T_1 <= ideal, i.e. the code
-# at the ideal level is >= 1; for T_63 (trim_hi) it means T_63 >= ideal, i.e. the code is <= 62.
-proc ::monwin::search {backend end other} {
-    set word 0
+# The two searches, side by side (DR-1: each word moves its own end transition about 64 times more
+# than the other, so trying both words at once changes the other end by at most 15/64 of a step).
+# For each word, the largest word for which its end transition still lies on the outer side of its
+# ideal level, by successive approximation from the MSB: for T_1 (trim_lo) "outer" means T_1 <= ideal,
+# i.e. the code at the ideal level is >= 1; for T_63 (trim_hi) it means T_63 >= ideal, i.e. the code
+# is <= 62. A larger word moves its end inward.
+proc ::monwin::search {backend} {
+    set lo 0
+    set hi 0
     for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$word | (1 << $bit)}]
-        if {$end eq "lo"} {
-            {*}$backend words $trial $other
-            set code [{*}$backend code [ideal 1]]
-            set keep [expr {$code >= 1}]
-        } else {
-            {*}$backend words $other $trial
-            set code [{*}$backend code [ideal 63]]
-            set keep [expr {$code <= 62}]
-        }
-        if {$keep} { set word $trial }
+        set try_lo [expr {$lo | (1 << $bit)}]
+        set try_hi [expr {$hi | (1 << $bit)}]
+        {*}$backend words $try_lo $try_hi
+        lassign [{*}$backend codes [list [ideal 1] [ideal 63]]] c1 c63
+        if {$c1 >= 1} { set lo $try_lo }
+        if {$c63 <= 62} { set hi $try_hi }
     }
-    return $word
+    return [list $lo $hi]
 }
 
-# The level at which the code first reaches k: bisection of the input between ideal T_k -/+ span.
-proc ::monwin::transition {backend k {span 1.5} {steps 6}} {
+# The levels at which the code first reaches each k of KS: bisections of the input between ideal
+# T_k -/+ span, side by side (one level of each at a time).
+proc ::monwin::transitions {backend ks {span 1.5} {steps 6}} {
     variable lsb
-    set lo [expr {[ideal $k] - $span * $lsb}]
-    set hi [expr {[ideal $k] + $span * $lsb}]
-    if {[{*}$backend code $lo] >= $k} { error "trim: transition $k lies below [format %.4f $lo] V" }
-    if {[{*}$backend code $hi] < $k}  { error "trim: transition $k lies above [format %.4f $hi] V" }
-    for {set i 0} {$i < $steps} {incr i} {
-        set mid [expr {($lo + $hi) / 2.0}]
-        if {[{*}$backend code $mid] >= $k} { set hi $mid } else { set lo $mid }
+    set los {}
+    set his {}
+    foreach k $ks {
+        lappend los [expr {[ideal $k] - $span * $lsb}]
+        lappend his [expr {[ideal $k] + $span * $lsb}]
     }
-    return [expr {($lo + $hi) / 2.0}]
+    foreach k $ks lo $los code [{*}$backend codes $los] {
+        if {$code >= $k} { error "trim: transition $k lies below [format %.4f $lo] V" }
+    }
+    foreach k $ks hi $his code [{*}$backend codes $his] {
+        if {$code < $k} { error "trim: transition $k lies above [format %.4f $hi] V" }
+    }
+    for {set i 0} {$i < $steps} {incr i} {
+        set mids [lmap lo $los hi $his {expr {($lo + $hi) / 2.0}}]
+        set codes [{*}$backend codes $mids]
+        set newlo {}
+        set newhi {}
+        foreach k $ks lo $los hi $his mid $mids code $codes {
+            if {$code >= $k} { lappend newlo $lo; lappend newhi $mid } else { lappend newlo $mid; lappend newhi $hi }
+        }
+        set los $newlo
+        set his $newhi
+    }
+    return [lmap lo $los hi $his {expr {($lo + $hi) / 2.0}}]
 }
 
 # Offset and gain error (LSB) at the words now set.
 proc ::monwin::errors {backend} {
     variable lsb
-    set e1 [expr {([transition $backend 1] - [ideal 1]) / $lsb}]
-    set e63 [expr {([transition $backend 63] - [ideal 63]) / $lsb}]
+    lassign [transitions $backend {1 63}] t1 t63
+    set e1 [expr {($t1 - [ideal 1]) / $lsb}]
+    set e63 [expr {($t63 - [ideal 63]) / $lsb}]
     return [list [expr {($e1 + $e63) / 2.0}] [expr {$e63 - $e1}] $e1 $e63]
 }
 
@@ -85,8 +102,7 @@ proc ::monwin::trim {backend {report 1}} {
         {*}$backend words $lo0 $hi0
         dict set result before [errors $backend]
     }
-    set lo [search $backend lo $hi0]
-    set hi [search $backend hi $lo]
+    lassign [search $backend] lo hi
     check_word trim_lo $lo
     check_word trim_hi $hi
     dict set result lo $lo
@@ -111,7 +127,8 @@ proc ::monwin::format_report {result} {
 }
 
 # Command line: tclsh procedure/trim.tcl [--no-report] [--words LO HI] [--at VDD TEMP]
-# Runs the procedure on the transistor netlist at 1.2 V and 27 C through the ngspice back end
+# Runs the procedure on the transistor netlist at 1.2 V and 27 C through the ngspice back end (two
+# sessions side by side, one for each end)
 # (models from $SIGNOFF_HEADER if set, else the kit's typical corner), in the current folder.
 # --words skips the search and only reports the errors at the given words; --at measures them at
 # another supply and temperature (the words stay those found at 1.2 V and 27 C). Any failure exits
@@ -145,15 +162,17 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         }
     }
     if {[catch {
-        set be [::monwin::ngspice::open_backend [pwd] {*}$at]
+        set be [::monwin::ngspice::open_backend [pwd] {*}$at 2]
         if {[llength $words]} {
             $be words {*}$words
             set r [dict create lo [lindex $words 0] hi [lindex $words 1] after [::monwin::errors $be]]
         } else {
             set r [::monwin::trim $be $report]
         }
+        set periods [$be periods]
         $be close
         puts [::monwin::format_report $r]
+        puts [format "simulated_periods = %.1f" $periods]
     } msg]} {
         puts stderr "trim: $msg"
         exit 1

@@ -12,9 +12,10 @@ echo "* group g = floor(k/8) gets en_g, hi_g, clk_g_g from its current-control d
 echo "* out of unit k is therm t_k (therm[k-1] of the encoder). Edge taps for the range finders:"
 echo "* a_e and b_(64-e), e = 4, 12, .., 60, are ports."
 echo "* Capacitors marked 'estimated wire load' stand for wiring until the core is drawn."
-echo "* The supplies come first: ngspice 45 renames a port that shares its name with a parameter"
-echo "* ({vdd}) when it stands past about the 100th place of a .subckt line (design notes)."
-ports="vdd vss vinp vinn refp refn tl3 tl2 tl1 tl0 th3 th2 th1 th0"
+echo "* The supplies come first, and the array's supply is called vdda: ngspice 45 renames a node that"
+echo "* shares its name with a parameter (vdd becomes {vdd}, a floating node) when it stands past about"
+echo "* the 100th place of a line, as vdd did on the ladder's line (design notes)."
+ports="vdda vss vinp vinn refp refn tl3 tl2 tl1 tl0 th3 th2 th1 th0"
 for e in 4 12 20 28 36 44 52 60; do ports="$ports a$e b$((64 - e))"; done
 for g in 0 1 2 3 4 5 6 7; do ports="$ports en$g"; done
 for g in 0 1 2 3 4 5 6 7; do ports="$ports hi$g"; done
@@ -25,10 +26,10 @@ echo ".subckt cmp_array $ports" | fold -s -w 100 | sed '2,$s/^/+ /'
 line="xlad refp refn"
 for k in $(seq 63 -1 1); do line="$line a$k"; done
 for k in $(seq 63 -1 1); do line="$line b$k"; done
-echo "$line tl3 tl2 tl1 tl0 th3 th2 th1 th0 vdd vss ladder" | fold -s -w 100 | sed '2,$s/^/+ /'
+echo "$line tl3 tl2 tl1 tl0 th3 th2 th1 th0 vdda vss ladder" | fold -s -w 100 | sed '2,$s/^/+ /'
 for k in $(seq 1 63); do
   g=$((k / 8))
-  echo "xu$k vinp vinn a$k b$((64 - k)) clk_u clkg$g en$g hi$g vbn vbf t$k vdd vss cmp_unit"
+  echo "xu$k vinp vinn a$k b$((64 - k)) clk_u clkg$g en$g hi$g vbn vbf t$k vdda vss cmp_unit"
 done
 echo "* estimated wire loads: input lines along the 1100 um core (M3, ~0.2 fF/um)"
 echo "cwinp vinp vss 220f"

@@ -36,14 +36,20 @@ xn0 nlo w0 w1 w2 w3 vdd vss sg13g2_nor4_1
 xn1 nhi w4 w5 w6 w7 vdd vss sg13g2_nor4_1
 xn2 none nlo nhi vdd vss sg13g2_and2_1
 
-* Current-control drivers: en_g = W_(g-1) | W_g | W_(g+1) | allon_s | none, hi_g = W_(g+2) | hi_(g+1),
-* clk_g_g = clk_u & en_g.
-xd0 vss w0 w1 w2 hi1 allon_s none clk_u en0 hi0 clkg0 vdd vss cc_driver
-xd1 w0 w1 w2 w3 hi2 allon_s none clk_u en1 hi1 clkg1 vdd vss cc_driver
-xd2 w1 w2 w3 w4 hi3 allon_s none clk_u en2 hi2 clkg2 vdd vss cc_driver
-xd3 w2 w3 w4 w5 hi4 allon_s none clk_u en3 hi3 clkg3 vdd vss cc_driver
-xd4 w3 w4 w5 w6 hi5 allon_s none clk_u en4 hi4 clkg4 vdd vss cc_driver
-xd5 w4 w5 w6 w7 hi6 allon_s none clk_u en5 hi5 clkg5 vdd vss cc_driver
+* Current-control drivers: en_g = W_(g-1) | W_g | W_(g+1) | allon_s | none, hi_g = W_(g+2) | up_(g+3),
+* clk_g_g = clk_u & en_g. up_k = W_k | ... | W_7 comes from a two-level OR tree (lookahead), not from
+* the next driver's hi: a six-stage ripple of hi reached group 0 0.45 ns after clk_u at tt (step
+* bench, RV-2), while the tree's two levels settle with the enables.
+xo6 up6 w6 w7 vdd vss sg13g2_or2_1
+xo5 up5 w5 w6 w7 vdd vss sg13g2_or3_1
+xo4 up4 w4 w5 w6 w7 vdd vss sg13g2_or4_1
+xo3 up3 w3 up4 vdd vss sg13g2_or2_1
+xd0 vss w0 w1 w2 up3 allon_s none clk_u en0 hi0 clkg0 vdd vss cc_driver
+xd1 w0 w1 w2 w3 up4 allon_s none clk_u en1 hi1 clkg1 vdd vss cc_driver
+xd2 w1 w2 w3 w4 up5 allon_s none clk_u en2 hi2 clkg2 vdd vss cc_driver
+xd3 w2 w3 w4 w5 up6 allon_s none clk_u en3 hi3 clkg3 vdd vss cc_driver
+xd4 w3 w4 w5 w6 w7 allon_s none clk_u en4 hi4 clkg4 vdd vss cc_driver
+xd5 w4 w5 w6 w7 vss allon_s none clk_u en5 hi5 clkg5 vdd vss cc_driver
 xd6 w5 w6 w7 vss hi7 allon_s none clk_u en6 hi6 clkg6 vdd vss cc_driver
 xd7 w6 w7 vss vss vss allon_s none clk_u en7 hi7 clkg7 vdd vss cc_driver
 

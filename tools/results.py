@@ -18,13 +18,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def costs(out):
-    """Rows of (bench, corner, minutes, CPU seconds a period) from the command benches' logs."""
+    """Rows of (bench, corner, minutes, CPU seconds a period, periods) from the command benches' logs."""
     rows = []
     for log in sorted((out / "spec").glob("*/*/command.log")):
         text = log.read_text(errors="replace")
-        found = dict(re.findall(r"(?m)^(bench_minutes|cpu_s_per_period) = (\S+)$", text))
-        if "bench_minutes" in found and "not run at" not in text:
-            rows.append((log.parent.parent.name, log.parent.name, found["bench_minutes"], found.get("cpu_s_per_period", "")))
+        found = dict(re.findall(r"(?m)^(bench_minutes|cpu_s_per_period|simulated_periods) = (\S+)$", text))
+        if "bench_minutes" in found:
+            rows.append((log.parent.parent.name, log.parent.name, found["bench_minutes"],
+                         found.get("cpu_s_per_period", ""), found.get("simulated_periods", "")))
     return rows
 
 
@@ -44,8 +45,8 @@ def main():
              table.read_text().strip(), "",
              f"Cost of the macro benches in the same run (DR-11): wall minutes of each bench run, and ngspice",
              "CPU seconds per simulated 8 ns period over its segments (with other benches running beside it).", "",
-             "| bench | corner | minutes | CPU s a period |", "|---|---|---|---|",
-             *[f"| {b} | {c} | {m} | {p} |" for b, c, m, p in costs(out)], ""]
+             "| bench | corner | minutes | CPU s a period | simulated periods |", "|---|---|---|---|---|",
+             *[f"| {b} | {c} | {m} | {p} | {n} |" for b, c, m, p, n in costs(out)], ""]
     text = (ROOT / "README.md").read_text()
     new, count = re.subn(r"(<!-- results:begin[^>]*-->\n).*?(<!-- results:end -->)",
                          lambda m: m[1] + "\n".join(lines) + "\n" + m[2], text, flags=re.S)

@@ -65,6 +65,12 @@ C {lab_pin.sym} 300 -20 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 -50 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -80 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 400 -20 0 0 {name=l34 lab=vbf}
+T {C4: MIM on the pin's own node, 18x18 um (~0.5 pF): the pin's decoupling. That node is driven by
+the pin's current source and R1 alone; R1 C4 ~2.5 ns. It is static, so the MIM's series resistance
+does no harm here (design notes, clock generator's MIMs).} 500 -150 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -50 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -80 0 0 {name=l35 lab=ibias}
+C {lab_pin.sym} 500 -20 0 0 {name=l36 lab=vss}
 C {ipin.sym} -1000 -300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -1000 -260 0 0 {name=p2 lab=vbn}
 C {opin.sym} -1000 -220 0 0 {name=p3 lab=vbnc}

@@ -132,33 +132,35 @@ C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=gb}
 C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=clk_g}
 C {lab_pin.sym} 1220 0 0 0 {name=l80 lab=vdd}
 
-T {M21-M24: hb = NOR2(w_up, hi_in); n 0.5u, p 1u (two in series). M25,M26: hi = not hb; n 1u p 2u for 60 fF and the next driver's hi_in (ripple OR)} -800 400 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 700 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M21-M24: hb = NOR2(w_up, hi_in); n 1u, p 2u (two in series). M25,M26: hi = not hb; n 4u p 8u: besides 60 fF, hi must hold
+its level while eight deselected units' preloads pull on it at clk_u; with n 1u it rose to 0.13 V at slow_cold and the units
+kept their old level (staircase at slow_cold, design notes). hi_in comes from the OR tree in monwin.spice} -800 400 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 700 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 670 0 0 {name=l81 lab=hb}
 C {lab_pin.sym} -620 700 0 0 {name=l82 lab=w_up}
 C {lab_pin.sym} -580 730 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} -580 700 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 700 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 700 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 670 0 0 {name=l85 lab=hb}
 C {lab_pin.sym} -420 700 0 0 {name=l86 lab=hi_in}
 C {lab_pin.sym} -380 730 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} -380 700 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 500 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 500 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 470 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} -820 500 0 0 {name=l90 lab=w_up}
 C {lab_pin.sym} -780 530 0 0 {name=l91 lab=h1}
 C {lab_pin.sym} -780 500 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 620 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 620 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 590 0 0 {name=l93 lab=h1}
 C {lab_pin.sym} -820 620 0 0 {name=l94 lab=hi_in}
 C {lab_pin.sym} -780 650 0 0 {name=l95 lab=hb}
 C {lab_pin.sym} -780 620 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 700 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 700 0 0 {name=M25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 670 0 0 {name=l97 lab=hi}
 C {lab_pin.sym} -220 700 0 0 {name=l98 lab=hb}
 C {lab_pin.sym} -180 730 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} -180 700 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=M26 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 470 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} -220 500 0 0 {name=l102 lab=hb}
 C {lab_pin.sym} -180 530 0 0 {name=l103 lab=hi}

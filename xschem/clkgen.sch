@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Monwin clock generator: clk_rf = clk buffered; clk_u = clk_rf delayed by t_d (1.45 ns at tt).
+T {Monwin clock generator: clk_rf = clk buffered; clk_u = clk_rf delayed by t_d (1.37 ns at tt).
 t_d must exceed RF decision (0.6 ns) + enable settling + 0.2 ns, and with the preamp delay difference stay
 <= 2.0 ns (aperture gap, DR-9). The delay comes from two current-starved stages whose sink current is set
 by vbn (a bias current, so t_d ~ C * Vdd/2 / I tracks neither the process's speed nor its threshold).} -1000 -700 0 0 0 0.3 0.3 {}
@@ -31,8 +31,11 @@ C {lab_pin.sym} -580 -230 0 0 {name=l14 lab=clk_rf}
 C {lab_pin.sym} -580 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -580 -200 0 0 {name=l16 lab=vss}
 T {S1: starved inverter on clk_rf; its pull-down runs through NS1 (vbn, 4 unit devices, 20 uA), so d1
-falls slowly on clk_rf's rise; C4 (MIM 4x4 um, ~24 fF plus ~10 fF of gates)
-sets the slope: t_d 1.45 ns at tt, 1.95 ns at slow corners (gap limit 2.0), 1.1 ns at fast_hot (clkgen bench). Its pull-up is fast.} -400 -520 0 0 0 0.25 0.25 {}
+falls slowly on clk_rf's rise; NC4, an NMOS capacitor W=2u L=1u (23-26 fF from 0.5 to 1.1 V, where
+the timed edge runs, plus ~10 fF of gates) sets the slope. It was a 4x4 um MIM, whose model puts 55 mohm
+in series with the plate: with its ~1 fs pole on a node that slews every period, the macro's runs
+stopped with 'timestep too small' as d1 or d2 crossed mid-rail (design notes). t_d 1.37 ns at tt,
+1.60 ns at the slow corners, 1.21 ns at fast_hot (clkgen bench). Its pull-up is fast.} -400 -520 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=PS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l17 lab=clk_rf}
 C {lab_pin.sym} -280 -330 0 0 {name=l18 lab=vdd}
@@ -48,9 +51,11 @@ C {lab_pin.sym} -320 -100 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} -280 -130 0 0 {name=l26 lab=s1}
 C {lab_pin.sym} -280 -70 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -280 -100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -130 0 0 {name=l29 lab=d1}
-C {lab_pin.sym} -200 -70 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=NC4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -100 0 0 {name=l29 lab=d1}
+C {lab_pin.sym} -180 -130 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} -180 -70 0 0 {name=l30b lab=vss}
+C {lab_pin.sym} -180 -100 0 0 {name=l30c lab=vss}
 T {S2: the same starved stage on d1 (inverted polarity), so it delays clk_rf's fall by as much as S1
 delays its rise: clk_u keeps a 50 % duty.} -100 -520 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=PS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -68,9 +73,11 @@ C {lab_pin.sym} -20 -100 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 20 -130 0 0 {name=l40 lab=s2}
 C {lab_pin.sym} 20 -70 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C5 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 0 {name=l43 lab=d2}
-C {lab_pin.sym} 100 -70 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=NC5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -100 0 0 {name=l43 lab=d2}
+C {lab_pin.sym} 120 -130 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 120 -70 0 0 {name=l44b lab=vss}
+C {lab_pin.sym} 120 -100 0 0 {name=l44c lab=vss}
 T {I3, I4: restore the slow edges; I4 (Wn 8u / Wp 16u) drives clk_u: 8 drivers' gating and 63 units'
 output latches, about 600 fF, with edges of ~50 ps.} 200 -520 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=P3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

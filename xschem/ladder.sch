@@ -11,144 +11,164 @@ Both trims sit at the strings' tops: a PMOS switch there has Vsg ~0.95 V (3.5 ko
 where an NMOS switch at the 0.55 V bottom has 53 kohm um (measured, design notes).
 Segment 12.5 ohm: string 800 ohm, 0.5 mA a string (0.4 mW from the references). Low for input
 feedthrough along the strings (review case: 63 input pairs couple the input onto the taps) and tap
-settling after kick (DR-10); not lower, since the trim switches' resistance must stay small beside it.} -1200 -1000 0 0 0.3 0.3 {}
-T {Top segment of each string: t_0 = a_63 (b_63), then 15 trim resistors r = 2.5 ohm (0.1 LSB each)
-to t_15; one PMOS switch per t_i to refp, chosen one-hot by the word: R_top = code * r + Ron.
-Ron ~6 ohm (600 um): its drift over V and T (+-20 %) moves an end by <= 0.05 LSB.
-Code 0 puts the end transition 0.26 LSB outward of ideal, code 15 1.24 LSB inward
-(outward travel is bounded by refp); the untrimmed centre is about code 3.} -1200 -700 0 0 0.3 0.3 {}
-T {RA, RB: 63 segments a string, rppd w=80u l=3.6u = 12.6 ohm (0.9 ohm of it contacts); wide for matching.} -1200 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -800 -200 0 0 {name=RA[62:0] w=80e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -800 -230 0 0 {name=l1 lab=a[63:1]}
-C {lab_pin.sym} -800 -170 0 0 {name=l2 lab=a[62:1],refn}
-C {sg13g2_pr/rppd.sym} -600 -200 0 0 {name=RB[62:0] w=80e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -230 0 0 {name=l3 lab=b[63:1]}
-C {lab_pin.sym} -600 -170 0 0 {name=l4 lab=b[62:1],refn}
-T {TA, TB: trim resistors, rppd w=80u l=0.5u = 2.5 ohm each (0.1 LSB of the end transition).} -1200 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -800 0 0 0 {name=TA[14:0] w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -800 -30 0 0 {name=l5 lab=ta[15:1]}
-C {lab_pin.sym} -800 30 0 0 {name=l6 lab=ta[14:1],a[63]}
-C {sg13g2_pr/rppd.sym} -600 0 0 0 {name=TB[14:0] w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 -30 0 0 {name=l7 lab=tb[15:1]}
-C {lab_pin.sym} -600 30 0 0 {name=l8 lab=tb[14:1],b[63]}
-T {SA, SB: tap switches to refp, PMOS w=600u l=0.13u (60 fingers of 10 um): Ron ~6 ohm, half a segment.} -1200 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 200 0 0 {name=SA[15:0] l=0.13u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -840 200 0 0 {name=l9 lab=sa_n[15:0]}
-C {lab_pin.sym} -800 170 0 0 {name=l10 lab=refp}
-C {lab_pin.sym} -800 230 0 0 {name=l11 lab=ta[15:1],a[63]}
-C {lab_pin.sym} -800 200 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 200 0 0 {name=SB[15:0] l=0.13u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -640 200 0 0 {name=l13 lab=sb_n[15:0]}
-C {lab_pin.sym} -600 170 0 0 {name=l14 lab=refp}
-C {lab_pin.sym} -600 230 0 0 {name=l15 lab=tb[15:1],b[63]}
-C {lab_pin.sym} -600 200 0 0 {name=l16 lab=vdd}
-T {One-hot decoders: sa_n[i] = NAND4 of the literals of code i (index 15..0 left to right).
-Minimum-size static gates (w=0.5u/1u l=0.13u): they hold a DC level on the switch gates.} -1200 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=IHP[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -420 -200 0 0 {name=l17 lab=trim_hi[3:0]}
-C {lab_pin.sym} -380 -230 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} -380 -170 0 0 {name=l19 lab=th_b[3:0]}
-C {lab_pin.sym} -380 -200 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=IHN[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -420 -100 0 0 {name=l21 lab=trim_hi[3:0]}
-C {lab_pin.sym} -380 -130 0 0 {name=l22 lab=th_b[3:0]}
-C {lab_pin.sym} -380 -70 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} -380 -100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=ILP[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 -200 0 0 {name=l25 lab=trim_lo[3:0]}
-C {lab_pin.sym} -180 -230 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} -180 -170 0 0 {name=l27 lab=tl_b[3:0]}
-C {lab_pin.sym} -180 -200 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=ILN[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -220 -100 0 0 {name=l29 lab=trim_lo[3:0]}
-C {lab_pin.sym} -180 -130 0 0 {name=l30 lab=tl_b[3:0]}
-C {lab_pin.sym} -180 -70 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} -180 -100 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=DHP0[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l33 lab=8*(trim_hi[0],th_b[0])}
-C {lab_pin.sym} 20 -230 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 20 -170 0 0 {name=l35 lab=sa_n[15:0]}
-C {lab_pin.sym} 20 -200 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=DHP1[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -200 0 0 {name=l37 lab=4*(2*trim_hi[1],2*th_b[1])}
-C {lab_pin.sym} 220 -230 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 220 -170 0 0 {name=l39 lab=sa_n[15:0]}
-C {lab_pin.sym} 220 -200 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=DHP2[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=2*(4*trim_hi[2],4*th_b[2])}
-C {lab_pin.sym} 420 -230 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 420 -170 0 0 {name=l43 lab=sa_n[15:0]}
-C {lab_pin.sym} 420 -200 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=DHP3[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l45 lab=8*trim_hi[3],8*th_b[3]}
-C {lab_pin.sym} 620 -230 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 620 -170 0 0 {name=l47 lab=sa_n[15:0]}
-C {lab_pin.sym} 620 -200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=DHN3[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -50 0 0 {name=l49 lab=8*trim_hi[3],8*th_b[3]}
-C {lab_pin.sym} 20 -80 0 0 {name=l50 lab=sa_n[15:0]}
-C {lab_pin.sym} 20 -20 0 0 {name=l51 lab=nha[15:0]}
-C {lab_pin.sym} 20 -50 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=DHN2[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -50 0 0 {name=l53 lab=2*(4*trim_hi[2],4*th_b[2])}
-C {lab_pin.sym} 220 -80 0 0 {name=l54 lab=nha[15:0]}
-C {lab_pin.sym} 220 -20 0 0 {name=l55 lab=nhb[15:0]}
-C {lab_pin.sym} 220 -50 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=DHN1[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -50 0 0 {name=l57 lab=4*(2*trim_hi[1],2*th_b[1])}
-C {lab_pin.sym} 420 -80 0 0 {name=l58 lab=nhb[15:0]}
-C {lab_pin.sym} 420 -20 0 0 {name=l59 lab=nhc[15:0]}
-C {lab_pin.sym} 420 -50 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=DHN0[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -50 0 0 {name=l61 lab=8*(trim_hi[0],th_b[0])}
-C {lab_pin.sym} 620 -80 0 0 {name=l62 lab=nhc[15:0]}
-C {lab_pin.sym} 620 -20 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 620 -50 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=DLP0[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 150 0 0 {name=l65 lab=8*(trim_lo[0],tl_b[0])}
-C {lab_pin.sym} 20 120 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} 20 180 0 0 {name=l67 lab=sb_n[15:0]}
-C {lab_pin.sym} 20 150 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=DLP1[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 150 0 0 {name=l69 lab=4*(2*trim_lo[1],2*tl_b[1])}
-C {lab_pin.sym} 220 120 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 220 180 0 0 {name=l71 lab=sb_n[15:0]}
-C {lab_pin.sym} 220 150 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=DLP2[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 150 0 0 {name=l73 lab=2*(4*trim_lo[2],4*tl_b[2])}
-C {lab_pin.sym} 420 120 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 420 180 0 0 {name=l75 lab=sb_n[15:0]}
-C {lab_pin.sym} 420 150 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=DLP3[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 150 0 0 {name=l77 lab=8*trim_lo[3],8*tl_b[3]}
-C {lab_pin.sym} 620 120 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 620 180 0 0 {name=l79 lab=sb_n[15:0]}
-C {lab_pin.sym} 620 150 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=DLN3[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l81 lab=8*trim_lo[3],8*tl_b[3]}
-C {lab_pin.sym} 20 270 0 0 {name=l82 lab=sb_n[15:0]}
-C {lab_pin.sym} 20 330 0 0 {name=l83 lab=nla[15:0]}
-C {lab_pin.sym} 20 300 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=DLN2[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l85 lab=2*(4*trim_lo[2],4*tl_b[2])}
-C {lab_pin.sym} 220 270 0 0 {name=l86 lab=nla[15:0]}
-C {lab_pin.sym} 220 330 0 0 {name=l87 lab=nlb[15:0]}
-C {lab_pin.sym} 220 300 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=DLN1[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 300 0 0 {name=l89 lab=4*(2*trim_lo[1],2*tl_b[1])}
-C {lab_pin.sym} 420 270 0 0 {name=l90 lab=nlb[15:0]}
-C {lab_pin.sym} 420 330 0 0 {name=l91 lab=nlc[15:0]}
-C {lab_pin.sym} 420 300 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=DLN0[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l93 lab=8*(trim_lo[0],tl_b[0])}
-C {lab_pin.sym} 620 270 0 0 {name=l94 lab=nlc[15:0]}
-C {lab_pin.sym} 620 330 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 620 300 0 0 {name=l96 lab=vss}
-C {iopin.sym} -1300 -300 0 0 {name=p1 lab=refp}
-C {iopin.sym} -1300 -260 0 0 {name=p2 lab=refn}
-C {opin.sym} -1300 -220 0 0 {name=p3 lab=a[63:1]}
-C {opin.sym} -1300 -180 0 0 {name=p4 lab=b[63:1]}
-C {ipin.sym} -1300 -140 0 0 {name=p5 lab=trim_lo[3:0]}
-C {ipin.sym} -1300 -100 0 0 {name=p6 lab=trim_hi[3:0]}
-C {iopin.sym} -1300 -60 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -1300 -20 0 0 {name=p8 lab=vss}
+settling after kick (DR-10); not lower, since the trim switches' resistance must stay small beside it.} -1400 -1300 0 0 0.3 0.3 {}
+T {Top segment of each string, code = 4k + j (k = word[3:2], j = word[1:0]): two one-hot stages in series.
+Coarse stage: refp -> one of 4 PMOS switches -> tap c_k of a chain of three 4r resistors ending at x.
+Fine stage: x -> one of 4 PMOS switches -> tap f_j of a chain of three r resistors ending at a_63 (b_63).
+R_top = (4k + j) r + 2 Ron, r = 2.5 ohm (0.1 LSB of the end transition): the same 16 steps as a
+one-hot of 16, with 8 switches and two 2-to-4 decoders a word instead of 16 switches and 16 NAND4s.
+Exactly one switch of each stage carries the string current; each switch is 1200 um (Ron ~3 ohm), so
+2 Ron ~6 ohm as the single 600 um switch before: the same outward travel (~0.3 LSB from code 3) and drift.} -1400 -1050 0 0 0.3 0.3 {}
+T {RA, RB: 63 segments a string, rppd w=80u l=3.6u = 12.6 ohm (0.9 ohm of it contacts); wide for matching.} -1400 -820 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -1300 -700 0 0 {name=RA[62:0] w=80e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1300 -730 0 0 {name=l1 lab=a[63:1]}
+C {lab_pin.sym} -1300 -670 0 0 {name=l2 lab=a[62:1],refn}
+C {sg13g2_pr/rppd.sym} -1100 -700 0 0 {name=RB[62:0] w=80e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1100 -730 0 0 {name=l3 lab=b[63:1]}
+C {lab_pin.sym} -1100 -670 0 0 {name=l4 lab=b[62:1],refn}
+T {FA, FB: fine chain, rppd w=80u l=0.5u = 2.5 ohm (one step, 0.1 LSB); f_0 is a_63 (b_63).} -1400 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -1300 -500 0 0 {name=FA[2:0] w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1300 -530 0 0 {name=l5 lab=fa[3:1]}
+C {lab_pin.sym} -1300 -470 0 0 {name=l6 lab=fa[2:1],a[63]}
+C {sg13g2_pr/rppd.sym} -1100 -500 0 0 {name=FB[2:0] w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1100 -530 0 0 {name=l7 lab=fb[3:1]}
+C {lab_pin.sym} -1100 -470 0 0 {name=l8 lab=fb[2:1],b[63]}
+T {CA, CB: coarse chain, rppd w=80u l=2.81u = 10.0 ohm (four steps: 0.875 ohm of contacts + 260 ohm/sq body,
+so one device of 4r, not four in series; its tracking error with corners stays under 0.03 LSB a step); c_0 is x.} -1400 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -1300 -300 0 0 {name=CA[2:0] w=80e-6 l=2.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1300 -330 0 0 {name=l9 lab=ca[3:1]}
+C {lab_pin.sym} -1300 -270 0 0 {name=l10 lab=ca[2:1],xa}
+C {sg13g2_pr/rppd.sym} -1100 -300 0 0 {name=CB[2:0] w=80e-6 l=2.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1100 -330 0 0 {name=l11 lab=cb[3:1]}
+C {lab_pin.sym} -1100 -270 0 0 {name=l12 lab=cb[2:1],xb}
+T {SCA, SCB: coarse switches refp -> c_k; SFA, SFB: fine switches x -> f_j. PMOS w=1200u l=0.13u (120 fingers of 10 um),
+Ron ~3 ohm each; gate ~2.5 pF, driven low (on) by its NAND2's stack, high (off) by its slower pull-ups.} -1400 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -80 0 0 {name=SCA[3:0] l=0.13u w=1200u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1320 -80 0 0 {name=l13 lab=sca_n[3:0]}
+C {lab_pin.sym} -1280 -110 0 0 {name=l14 lab=refp}
+C {lab_pin.sym} -1280 -50 0 0 {name=l15 lab=ca[3:1],xa}
+C {lab_pin.sym} -1280 -80 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -80 0 0 {name=SFA[3:0] l=0.13u w=1200u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1120 -80 0 0 {name=l17 lab=sfa_n[3:0]}
+C {lab_pin.sym} -1080 -110 0 0 {name=l18 lab=xa}
+C {lab_pin.sym} -1080 -50 0 0 {name=l19 lab=fa[3:1],a[63]}
+C {lab_pin.sym} -1080 -80 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -80 0 0 {name=SCB[3:0] l=0.13u w=1200u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 -80 0 0 {name=l21 lab=scb_n[3:0]}
+C {lab_pin.sym} -880 -110 0 0 {name=l22 lab=refp}
+C {lab_pin.sym} -880 -50 0 0 {name=l23 lab=cb[3:1],xb}
+C {lab_pin.sym} -880 -80 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -80 0 0 {name=SFB[3:0] l=0.13u w=1200u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -720 -80 0 0 {name=l25 lab=sfb_n[3:0]}
+C {lab_pin.sym} -680 -110 0 0 {name=l26 lab=xb}
+C {lab_pin.sym} -680 -50 0 0 {name=l27 lab=fb[3:1],b[63]}
+C {lab_pin.sym} -680 -80 0 0 {name=l28 lab=vdd}
+T {Decoders: four 2-to-4 one-hot decoders (trim_hi[1:0] -> SFA, trim_hi[3:2] -> SCA, trim_lo[1:0] -> SFB, trim_lo[3:2] -> SCB).
+Literals: each word bit drives two inverters: IN gives n, IS (small) feeds IP, which gives p; so n and p
+change within one small-inverter delay of each other (the pin carries ~60 fF).
+Output m = 2 s1 + s0: out_m = NAND2(L1(s1), L0(s0)), a static CMOS gate holding its switch gate at vdd or vss.
+The two gates that share L1 share its bottom NMOS NB; while NB is off, NK (gate L1) holds their middle node
+at vdd. So every node of the decoder is tied to a rail or a driven node through an on device in every state
+(no node rests between two off devices, where only leakage would set it).
+Make-before-break: the stack pulls the new switch gate down (on) faster than the two pull-ups lift the old
+one (off): during a word change some switch of each stage keeps its gate below 0.43 V (Vsg >= 0.52 V, at most
+~105 ohm at slow_cold for some tens of ps, 3 ohm settled), so the top segment is never left open.} -600 -820 0 0 0.25 0.25 {}
+T {IN, IP: literal inverters, NMOS 12u / PMOS 24u (n) and 12u / 24u (p), l=0.13u: each literal drives up to 2 x 56u of NMOS and 2 x 20u of PMOS
+(~0.4 pF), edges ~0.15 ns at slow_cold. IS: NMOS 4u / PMOS 8u, drives IP only. NK: PMOS 1u, a keeper that carries no current in DC.} -600 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -480 0 0 {name=INP1[3:0] l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 -480 0 0 {name=l29 lab=trim_hi[1],trim_hi[3],trim_lo[1],trim_lo[3]}
+C {lab_pin.sym} -480 -510 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} -480 -450 0 0 {name=l31 lab=hf1n,hc1n,lf1n,lc1n}
+C {lab_pin.sym} -480 -480 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -380 0 0 {name=INN1[3:0] l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 -380 0 0 {name=l33 lab=trim_hi[1],trim_hi[3],trim_lo[1],trim_lo[3]}
+C {lab_pin.sym} -480 -410 0 0 {name=l34 lab=hf1n,hc1n,lf1n,lc1n}
+C {lab_pin.sym} -480 -350 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} -480 -380 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -480 0 0 {name=INP0[3:0] l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -480 0 0 {name=l37 lab=trim_hi[0],trim_hi[2],trim_lo[0],trim_lo[2]}
+C {lab_pin.sym} -280 -510 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} -280 -450 0 0 {name=l39 lab=hf0n,hc0n,lf0n,lc0n}
+C {lab_pin.sym} -280 -480 0 0 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -380 0 0 {name=INN0[3:0] l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -380 0 0 {name=l41 lab=trim_hi[0],trim_hi[2],trim_lo[0],trim_lo[2]}
+C {lab_pin.sym} -280 -410 0 0 {name=l42 lab=hf0n,hc0n,lf0n,lc0n}
+C {lab_pin.sym} -280 -350 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} -280 -380 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=ISP1[3:0] l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -480 0 0 {name=l45 lab=trim_hi[1],trim_hi[3],trim_lo[1],trim_lo[3]}
+C {lab_pin.sym} 320 -510 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 320 -450 0 0 {name=l47 lab=hf1s,hc1s,lf1s,lc1s}
+C {lab_pin.sym} 320 -480 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=ISN1[3:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -380 0 0 {name=l49 lab=trim_hi[1],trim_hi[3],trim_lo[1],trim_lo[3]}
+C {lab_pin.sym} 320 -410 0 0 {name=l50 lab=hf1s,hc1s,lf1s,lc1s}
+C {lab_pin.sym} 320 -350 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 320 -380 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -480 0 0 {name=ISP0[3:0] l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -480 0 0 {name=l53 lab=trim_hi[0],trim_hi[2],trim_lo[0],trim_lo[2]}
+C {lab_pin.sym} 520 -510 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 520 -450 0 0 {name=l55 lab=hf0s,hc0s,lf0s,lc0s}
+C {lab_pin.sym} 520 -480 0 0 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -380 0 0 {name=ISN0[3:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -380 0 0 {name=l57 lab=trim_hi[0],trim_hi[2],trim_lo[0],trim_lo[2]}
+C {lab_pin.sym} 520 -410 0 0 {name=l58 lab=hf0s,hc0s,lf0s,lc0s}
+C {lab_pin.sym} 520 -350 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 520 -380 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -480 0 0 {name=IPP1[3:0] l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 -480 0 0 {name=l61 lab=hf1s,hc1s,lf1s,lc1s}
+C {lab_pin.sym} -80 -510 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} -80 -450 0 0 {name=l63 lab=hf1p,hc1p,lf1p,lc1p}
+C {lab_pin.sym} -80 -480 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -380 0 0 {name=IPN1[3:0] l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -380 0 0 {name=l65 lab=hf1s,hc1s,lf1s,lc1s}
+C {lab_pin.sym} -80 -410 0 0 {name=l66 lab=hf1p,hc1p,lf1p,lc1p}
+C {lab_pin.sym} -80 -350 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} -80 -380 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -480 0 0 {name=IPP0[3:0] l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -480 0 0 {name=l69 lab=hf0s,hc0s,lf0s,lc0s}
+C {lab_pin.sym} 120 -510 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 120 -450 0 0 {name=l71 lab=hf0p,hc0p,lf0p,lc0p}
+C {lab_pin.sym} 120 -480 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -380 0 0 {name=IPN0[3:0] l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -380 0 0 {name=l73 lab=hf0s,hc0s,lf0s,lc0s}
+C {lab_pin.sym} 120 -410 0 0 {name=l74 lab=hf0p,hc0p,lf0p,lc0p}
+C {lab_pin.sym} 120 -350 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 120 -380 0 0 {name=l76 lab=vss}
+T {NT: top NMOS w=56u l=0.13u (8 fingers), NB: shared bottom NMOS w=56u: the stack pulls a ~2.5 pF switch gate
+below 0.1 V about 0.5 ns after the bit edge at slow_cold. PU0, PU1: pull-ups w=20u each: slower than the stack, so the
+old switch is still on when the new one turns on, and fast enough that the old gate passes 1 V about 1 ns after the edge
+(a slower pull-up lengthens the tail of the charge its switch injects: 14 um gave 4.09 ns at slow_hot, 20 um 3.3 ns).} -600 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -150 0 0 {name=NT[15:0] l=0.13u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 -150 0 0 {name=l77 lab=hf0p,hf0n,hf0p,hf0n,hc0p,hc0n,hc0p,hc0n,lf0p,lf0n,lf0p,lf0n,lc0p,lc0n,lc0p,lc0n}
+C {lab_pin.sym} -480 -180 0 0 {name=l78 lab=sfa_n[3],sfa_n[2],sfa_n[1],sfa_n[0],sca_n[3],sca_n[2],sca_n[1],sca_n[0],sfb_n[3],sfb_n[2],sfb_n[1],sfb_n[0],scb_n[3],scb_n[2],scb_n[1],scb_n[0]}
+C {lab_pin.sym} -480 -120 0 0 {name=l79 lab=hfm1,hfm1,hfm0,hfm0,hcm1,hcm1,hcm0,hcm0,lfm1,lfm1,lfm0,lfm0,lcm1,lcm1,lcm0,lcm0}
+C {lab_pin.sym} -480 -150 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=NB[7:0] l=0.13u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -150 0 0 {name=l81 lab=hf1p,hf1n,hc1p,hc1n,lf1p,lf1n,lc1p,lc1n}
+C {lab_pin.sym} -280 -180 0 0 {name=l82 lab=hfm1,hfm0,hcm1,hcm0,lfm1,lfm0,lcm1,lcm0}
+C {lab_pin.sym} -280 -120 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} -280 -150 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=NK[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -150 0 0 {name=l85 lab=hf1p,hf1n,hc1p,hc1n,lf1p,lf1n,lc1p,lc1n}
+C {lab_pin.sym} 320 -180 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 320 -120 0 0 {name=l87 lab=hfm1,hfm0,hcm1,hcm0,lfm1,lfm0,lcm1,lcm0}
+C {lab_pin.sym} 320 -150 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=PU1[15:0] l=0.13u w=20u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 -150 0 0 {name=l89 lab=hf1p,hf1p,hf1n,hf1n,hc1p,hc1p,hc1n,hc1n,lf1p,lf1p,lf1n,lf1n,lc1p,lc1p,lc1n,lc1n}
+C {lab_pin.sym} -80 -180 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} -80 -120 0 0 {name=l91 lab=sfa_n[3],sfa_n[2],sfa_n[1],sfa_n[0],sca_n[3],sca_n[2],sca_n[1],sca_n[0],sfb_n[3],sfb_n[2],sfb_n[1],sfb_n[0],scb_n[3],scb_n[2],scb_n[1],scb_n[0]}
+C {lab_pin.sym} -80 -150 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=PU0[15:0] l=0.13u w=20u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -150 0 0 {name=l93 lab=hf0p,hf0n,hf0p,hf0n,hc0p,hc0n,hc0p,hc0n,lf0p,lf0n,lf0p,lf0n,lc0p,lc0n,lc0p,lc0n}
+C {lab_pin.sym} 120 -180 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 120 -120 0 0 {name=l95 lab=sfa_n[3],sfa_n[2],sfa_n[1],sfa_n[0],sca_n[3],sca_n[2],sca_n[1],sca_n[0],sfb_n[3],sfb_n[2],sfb_n[1],sfb_n[0],scb_n[3],scb_n[2],scb_n[1],scb_n[0]}
+C {lab_pin.sym} 120 -150 0 0 {name=l96 lab=vdd}
+C {iopin.sym} -1600 -700 0 0 {name=p1 lab=refp}
+C {iopin.sym} -1600 -660 0 0 {name=p2 lab=refn}
+C {opin.sym} -1600 -620 0 0 {name=p3 lab=a[63:1]}
+C {opin.sym} -1600 -580 0 0 {name=p4 lab=b[63:1]}
+C {ipin.sym} -1600 -540 0 0 {name=p5 lab=trim_lo[3:0]}
+C {ipin.sym} -1600 -500 0 0 {name=p6 lab=trim_hi[3:0]}
+C {iopin.sym} -1600 -460 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -1600 -420 0 0 {name=p8 lab=vss}

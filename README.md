@@ -64,6 +64,15 @@ minutes; step 22.2 minutes at 33.3 s a period (the first CI try: ramp 52.4 minut
 period). The lead's unloaded speed runs gave about 17 s a period (design notes).
 <!-- results:end -->
 
+CPU per simulated period of the whole macro against the first cut (RV-7): `python3
+tools/speed_ratio.py 6853122 8`, run on this machine on 2026-12-23 at 06:01 UTC on the tree of the
+closing commit's cells (both netlists simulated at once, one thread each, the same 8-period
+mid-scale ramp at the kit's typical corner, both converting the same codes): 11.8 s a period here,
+21.2 s for commit 6853122, a ratio of **0.556** (the issue's target is 0.5: not met, in
+`signoff/pending` as cost_ratio). The unit's output stage (24 to 11 devices), the range finder's
+logic (94 to 56 devices a window), the ladder's decoders (460 to 266 devices) and the clock
+generator's MIMs (replaced by MOS capacitors) made it.
+
 ## Set-up, main job, tests
 
 On a fresh machine of the project's kind (the chip image: ngspice 45 with d_cosim, xschem, Icarus
@@ -81,22 +90,22 @@ The tests, the full sign-off:
 
     make test
 
-`make test` runs `signoff run signoff/monwin.toml`. Its last line is the verdict: only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on the
-pending list, `signoff/pending`, with its reason and best figure. CI (`.ci/run`) installs what it
-uses, runs `make test` and prints the pending list.
-
-The whole-macro benches (ramp, staircase, step, trim, offset, power, modes, overrange) simulate
-some 5,000 transistors at about 20-30 s of CPU a period; over the four corners they would take
-some 6 core-hours, past CI's two hours. `make test` therefore runs them at tt only
-(`MACRO_CORNERS=tt`): at the other corners they stop with an error that says so, and their rows
-stand open in `signoff/pending` (DR-11: the corner set is revisited at review). `make test-all`
-runs every corner. The block benches (unit, range finder, driver, late enable, ladder, bias, clock
-generator, feedthrough) run at all their corners in both.
+`make test` runs `signoff run signoff/monwin.toml`: every locked row at every corner it names, and
+the project's own rows. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, with
+its reason, its best figure and the run that gave it. CI (`.ci/run`) installs what it uses, runs
+`make test` and prints the pending list.
 
 Tools the project needs: `signoff` (the project's sign-off; it judges, it builds nothing), ngspice,
 xschem, Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which matches ngspice's
 d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Python 3 with NumPy.
+
+The whole-macro benches (ramp, staircase, step, trim, power, modes, overrange) each run up to four
+ngspice segments side by side, one thread each, and print `bench_minutes`, `cpu_s_per_period` and
+`simulated_periods`. The production trim search runs once for each process and netlist in a run
+(the corners of one process share the words found at 1.2 V and 27 C); the benches that need the
+words wait for it. `python3 tools/speed_ratio.py` sets the CPU a period of this tree beside that of
+commit 6853122 (the first cut), both simulated at once on one machine.
 
 ## Layout of the repository
 
@@ -110,9 +119,8 @@ d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Pyt
 | `procedure/` | the production trim procedure and its ngspice back end |
 | `benches/` | ngspice decks and the command benches of the sign-off |
 | `signoff/` | `monwin.toml` (the configuration), the locked limits copy, `pending` |
-| `docs/` | `review.md` (design-review findings and the runs that cover them), `design-notes.md` |
-| `doc/design_review.rst` | the second review's cases that held for the plan, in brief |
-| `tools/` | `results.py` (writes the results table below from a sign-off run), `summary.py` (CI's closing count) |
+| `doc/` | `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
+| `tools/` | `results.py` (writes the results table above from a sign-off run), `summary.py` (CI's closing count), `speed_ratio.py` (CPU a period against the first cut) |
 
 The specification, its locked rows, the architecture and the design review come from the
 project's shared documents; `signoff run` compares the locked limits with them.

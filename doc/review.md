@@ -29,3 +29,20 @@ The cases were found by reading the plan and the specification; each was then ru
 |---|---|---|---|
 | 1. Input feedthrough bends the ladder at 10 MHz: each unit's pairs couple vinp onto string A and vinn onto string B, so the middle thresholds move with the input's slope while the end ones stay put; no row saw it | held. With the 12.5 ohm segments now drawn it is a quarter of the case's estimate at 2.7 kohm a string, but still too large | project bench feedthrough (array, ladder, 63 units, full-scale 10 MHz tone through 50 ohm): the shift of T_16..T_48 at the instant the tone crosses each; row feedthrough (limit 0.55 LSB, which keeps the third harmonic near -47 dBc) at tt and slow_hot | still open, and listed: 1.13 LSB at tt and 2.08 LSB at slow_hot (first cut of the bench, helper's run); by hand and with an ideal quantiser this alone costs 1.8-1.9 dB of SNDR at tt (36.1 dB) and 4-5 dB at slow_hot (32-34 dB). The fix planned is smaller input devices (72 to 40 um^2, about -45 %) and the measured shift in the model |
 | 2. A range finder balanced at its edge can raise a group's enable during the unit strobe; the output latch then keeps last period's levels | held for the plan as written (a latch that loads only a decision) | the unit's output latch is preloaded with hi at clk_u and only a completed StrongARM decision overwrites it (xschem/cmp_unit.sch); project bench late_enable sweeps en and clk_g from -0.4 to +1.1 ns around clk_u with the force level and the decision agreeing, both ways; row late_enable | fixed: 0 errors in 32 cases at each of the four corners (helper's runs; see README for the sign-off run) |
+
+## Review of the first cut (RV-1..RV-9)
+
+The review of the landed first cut (commit 6853122). "Result now" is the CI run named in the
+README unless the line names another run.
+
+| id | finding (short) | covered by | result now |
+|---|---|---|---|
+| RV-1 | the step bench never judged a step | step bench rewritten: settled codes are the levels' codes 1 and 62, every conversion after the first post-step one judged (at least two a step); rows step_between, step_settled at every corner | @RV1@ |
+| RV-2 | enable margin, tap kick and input kick could not show their failure | signed margin from the last edge of en, hi or a clk_g rise in strobe +- P/2; tap kick as (a28 - b36), (a36 - b28); input kick as (vinp - vinn) against the source at steady strobes; project rows enable_margin, tap_kick, input_kick | @RV2@ |
+| RV-3 | input feedthrough bends the ladder (10 MHz tone; full-scale steps) | matched capacitance from the opposite input onto each tap in the unit; project row feedthrough at every corner; tap_kick in the step bench | @RV3@ |
+| RV-4 | the trim search read a ladder still moving | decoder sized for the switch gates; ladder bench figure word_settle_ns (project row word_settle); the back end's word wait; rows trim_offset, trim_gain, staircase_codes | @RV4@ |
+| RV-5 | slow preamp recovery after a full-scale jump | project row unit_recovery (unit_recovery bench), row step_settled | @RV5@ |
+| RV-6 | power and overrange stopped with 'timestep too small' | cause found: the units' static output latches start metastable (60 of 63 at 0.58 V after the operating point, at tt) and resolve together in the first nanoseconds; rows power, current_ratio, overrange | @RV6@ |
+| RV-7 | CI ran the macro benches at tt only | every locked row at every corner in `make test`; fewer devices in unit and range finder; the trim search once a process; `tools/speed_ratio.py` against 6853122 | @RV7@ |
+| RV-8 | pending lines not true, runs named after people | every pending line names its run (command, corner, commit, date) and cause, rewritten from the closing CI run | the pending list of the closing run |
+| RV-9 | no operating point at slow_cold | every node of the unit, ladder and range finder given a defined DC state; every macro bench and the offset bench at slow_cold in CI | @RV9@ |

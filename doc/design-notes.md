@@ -1,0 +1,254 @@
+# Monwin design notes
+
+Each design failure met, with its cause and its fix. Figures name the run that showed them: a block
+bench run by hand is named by its bench and corner (`signoff sim ... BENCH --corner C`, or a
+run folder's own deck where said, by what it ran); the sign-off run is named in the README.
+
+## Ladder
+
+**NMOS trim switches at the bottom of the strings do not turn on at the slow corner.** The plan
+trimmed both ends of string A, so one word's switches sit near refn (0.55 V). An NMOS switch there
+has Vgs = vdd - 0.55 V: a DC run of one switch (W=10u, L=0.13u) gave 3.7 kohm um at tt and
+53 kohm um at slow_cold, against 3.5 kohm um for a PMOS at 0.95 V at every corner. Fix: both words
+trim a top segment, trim_hi that of string A (T_63 = a_63 - b_1) and trim_lo that of string B
+(T_1 = a_1 - b_63). Each word still moves its own end transition about 64 times more than the other
+(ladder bench: far-end ratio 65.9 at tt, 64.3 at slow_cold), so DR-1's independence holds.
+
+**Trim by switched series resistors can't reach outward with practical switches.** Binary
+resistors shorted by switches leave each switch's resistance in series; at 12.5 ohm segments the
+sum at code 0 exceeded the whole segment. Fix: a one-hot tap switch (16 PMOS of 600 um, ~6 ohm):
+exactly one switch carries the string current at every code, so the steps are the resistor steps
+(0.0998 LSB at tt, 0.1017 LSB at slow_cold, ladder bench) and the switch's drift between tt and
+slow_cold moves the end by 0.012 LSB. Outward travel is 0.26 LSB from the centre code 3 (refp
+bounds it), inward 1.2 LSB.
+
+**The trim search read a ladder still moving (RV-4).** Each one-hot NAND4 (four 1 um NMOS in
+series) drove a 600 um PMOS switch gate. Worse, the ladder's decoders had no supply in the macro:
+see "The ladder's supply floated" below. Fix: each top segment is two one-hot stages in series
+(code = 4k + j: a coarse stage of four PMOS into three 10 ohm segments, a fine one of four into three
+2.5 ohm segments; 1200 um switches, two in series about 6 ohm as before), driven by four 2-to-4
+NAND2 decoders; 266 devices against 460. The ladder bench's new transient (each word through
+3-7-8-7-0-15-0-5-10-5-3, 100 ps bit edges, every tap loaded with 300 fF) gives word_settle_ns 2.94 at
+tt, 3.12 at slow_cold, 3.33 at slow_hot and 2.65 at fast_hot, with trim_step 0.099-0.111 LSB and the
+far-end ratio 63 (`signoff sim signoff/monwin.toml ladder --corner C`, 2026-12-23, 05:04-05:07).
+Failures met on the way: the tap opened during a change (the second polarity of each bit came one
+loaded inverter late; it now comes from the pin through a small inverter, and the pull-down is
+sized faster than the pull-up: make-before-break, at least one gate of each stage below 0.43 V at
+slow_cold throughout); a 4 um pull-up left a 5.5 ns tail at slow_cold (20 um now); the middle node
+of a shared NAND stack sat on leakage (a 1 um PMOS keeper holds it at vdd).
+
+**The ladder bench's DC figures were wrong where an operating point fell back to a transient one**:
+ngspice then took each trim PWL source at t = 0 and ignored the altered word (a trim step of
+1.13 LSB). Fix: each trim bit is a DC source (altered by the sweep) in series with a PWL source
+that starts at 0. Still open (RV-9): no operating point of the ladder bench converges by Newton
+alone; the decoder's wide devices need gmin stepping at every corner and source stepping in 21 of
+the sweep's ops at slow_cold (a 10-device slice with every node driven fails alike with 24 um
+devices and converges with 1-8 um ones).
+
+## Bias
+
+**Unit tail sources carried 3.6 uA, not 5 uA.** The mirror's input device was one W=8u device and
+the unit sources W=2u: their narrow-width threshold differs (bias bench, tt: 3.60 uA). Fix: the
+input device is four W=2u devices (m=4), and its cascode likewise; the units now carry 4.72 to
+4.95 uA over the four corners (bias bench). The cascode generator N5 was lengthened (L=3u) so the
+input device keeps 0.22-0.30 V of drain voltage at every corner.
+
+## Clock generator
+
+**t_d was 2.7 ns at tt and 3.5 ns at slow_cold** with a 55 fF starving capacitor (clkgen bench),
+beyond the 2.0 ns aperture gap. Fix: 4x4 um MIM (~24 fF): t_d 1.43 ns at tt, 1.95 ns at
+slow_cold, 1.91 ns at slow_hot, 1.10 ns at fast_hot (clkgen bench), clk_u duty 0.50-0.51.
+The MIMs were later replaced by NMOS capacitors of the same value ("Mid-run stops" below): t_d
+1.37 ns at tt, 1.60 ns at the slow corners, 1.21 ns at fast_hot.
+
+## Unit comparator
+
+First cut (issue 2):
+- With resistor loads alone the preamp gain was capped near 2.3 at slow_hot by the 0.95 V inputs
+  at 1.08 V. Fix: a PMOS bleed from vbf carries half the load current, so the gain rises at the same
+  drop (unit bench: 4.53 tt, 3.30 slow_hot).
+- A NAND output latch loaded the StrongARM's outputs by an amount that depended on its stored
+  state, so the StrongARM repeated its previous decision (6 wrong decisions at tt). Fix: two equal
+  inverters between the StrongARM and the latch.
+- A latch of gates with three PMOS in series took 0.6 ns after the StrongARM at slow_hot. Fix: a
+  ratioed latch pulled down by NMOS.
+
+Second cut (RV-3, RV-5, RV-7, RV-9; figures from `signoff sim signoff/monwin.toml BENCH --corner C`,
+2026-12-23, 04:57-05:07, on the final netlist of the cell):
+- **Cost:** the output stage is 11 devices instead of 24: a ratioed latch (out, qb) written by PMOS
+  gated by the StrongARM's ap and an, with the force level hi preloaded at clk_u. The cell is 37
+  MOS (56 before) and two MIM capacitors.
+- **The preload fought the decision.** Passing hi onto out for all of clk_u high fought every
+  decision that disagreed with hi: about 30 uA for 3.7 ns, 231 fJ at tt. Fix: the preload paths
+  are gated by x1 and x2, so they stop when the StrongARM starts: 61 fJ at tt, 88.7 fJ at fast_hot
+  (121 fJ before).
+- **A cut gated by x1 alone biased the latch**: the extra gate loaded one StrongARM side, and the
+  unit decided 0 at +1/8 LSB (tt). Fix: the hi = 1 path is gated by x2 through an equal device.
+- **A shared preload node never flipped the latch** (unit_forced = 1 at tt and slow_cold): the qb
+  pull-down gated by the pass path's middle node was held at out's level. Fix: the qb path has its
+  own clk_u and hi devices.
+- **No direct operating point in the unit bench**: an ideal 5 uA sink into the bench's PMOS diode
+  needs gmin stepping on its own; the bench's bias sources now have 100 Mohm of output resistance.
+  The preamp's anti-parallel clamp diodes then still took over 300 Newton iterations at slow_cold,
+  and without clamps an overloaded input device went into triode (430 fF at vinp). Fix: clamps from
+  vdd with crossed gates (0.5u/1u): direct convergence in 10 iterations or fewer at every corner,
+  overload input capacitance 312 fF or less.
+- **Preamp pole 2.7-2.9 ns with 40 um^2 inputs alone (RV-5).** Fix: 15 uA tails a pair, 36 kohm
+  loads, 6u/1u bleed, 5.5u second-stage inputs: tau_pre 1.53-1.80 ns, decision time 0.25-0.91 ns
+  (1.17 ns before at slow_cold), unit_recovery 0 errors at every corner (recovery margin 5.9 mV at
+  the preamp output at slow_hot, the thinnest).
+- **Feedthrough (RV-3)**: 78 fF MIM from vinn onto vra and from vinp onto vrb cancel the charge
+  the input pairs couple onto the taps. 70 fF gave 0.16 LSB at tt but 0.60-0.62 LSB at the slow
+  corners; 78 fF gives 0.15 (tt), 0.48 (slow_cold), 0.49 (slow_hot), 0.05 (fast_hot) against
+  0.55 (1.13 at tt before). About +-0.3 LSB of the remaining shift at the slow corners does not
+  follow the input's slope; its cause is not found.
+- Still open: second-stage gain 3.85 at slow_hot and 3.51 at fast_hot (limit 4); the late_enable
+  bench's operating point (units deselected at t = 0) still takes gmin stepping at tt and
+  slow_cold; in a selected unit the preload stops when the StrongARM starts, so a StrongARM that
+  never completes leaves out at its previous level, not at hi.
+
+## Range finder
+
+- A copy of the unit's preamp in the range finder recovered too slowly after a 37 LSB jump
+  (preamp output at -3 mV 4 ns later instead of -144 mV), and the latch then decided wrongly
+  (rf_edges at tt: win_wrong = 1). Kept: the range finder's own resistor-loaded preamp.
+- Cost (RV-7): the 52-device decision logic became a set/reset latch of two gates fed directly by
+  the StrongARMs' active-low outputs (16 devices, 56 in the cell against 94). A ratioed hold latch
+  tried first was too slow: its set and reset PMOS fought the NMOS keepers, t_win 0.50 ns at tt
+  (`signoff sim signoff/monwin.toml rf_edges --corner tt`, 2026-12-23); the NAND latch, with
+  nothing fighting, gives 0.34 ns at tt and 0.53-0.55 ns at the slow corners (same command).
+- Forcing an open edge (DR-5) by tying a preamp load resistor to use_lo failed at slow_cold: the
+  grounded output drew current backwards through the input devices and pulled the other output to
+  about 0.35 V, below the StrongARM's threshold (31 wrong periods at slow_cold, none at tt). Fix: the
+  open edge is handled in the latch gates, two devices an edge.
+- The StrongARMs' tail nodes rested on leakage with clk_rf low (1.77 V, above the supply, in a
+  Newton-only solve): each has a precharge PMOS now (RV-9).
+- The bench's ideal current sink on the PMOS vbf reference kept Newton from converging even with no
+  cell attached; vbf is now made from an NMOS copy of vbn, as bias_mirror does.
+- Still open: preamp gain 2.0-2.8 against 3 (PMOS bleed loads would fix it but do not fit the
+  device count), 53.5 uA at fast_hot against 50 uA, and the operating point at slow_cold and
+  fast_hot still takes ngspice's dynamic gmin stepping (signoff/pending).
+
+## Encoder and d_cosim
+
+**A 63-bit port reads as zeros through d_cosim with Icarus**: ngspice's bridge holds a port in a
+32-bit word (encoder_cosim at tt: cosim_errors = 24). Fix: the cosim top `encoder_cosim` splits
+therm into [62:32] and [31:0]; synthesis reads only `encoder`.
+
+## Simulation of the whole macro
+
+**128 s of CPU a period**, measured on the first run of the macro (tt, ~5,000 devices): the full
+ramp would have taken hours. Causes found with ngspice's rusage: d_cosim's XSPICE elements make
+ngspice cut the truncation tolerance trtol from 7 to 1 (710 against 398 iterations for 5 ns), and
+model evaluation is 90 % of the time. Fix: `xtrtol=7` (the analog default again; the encoder is
+clocked, so its bridges need no tighter steps), KLU, reltol 1e-3, the default integration method,
+and a transient step bound of 0.1 ns: about 17 s a period at tt (runs of a 7-period deck of the
+macro at tt, 2026-12-22; the README lists each bench's figure from the sign-off run).
+
+**The ladder's supply floated in the macro** (found by the ladder's designer in a sign-off
+deck, then seen as the node xdut.xarr.{vdd} in a `.save all` run of the macro at tt, 2026-12-23):
+the same renaming as below struck the ladder's instance line inside cmp_array, where vdd stood at
+the 138th place, so the trim decoders ran from a floating node at about 0.8 V fed by leakage
+(decoder nodes nha/nla at 0.76-0.81 V). Fix: the array's supply is called vdda (spice/cmp_array.sh),
+and the offset bench gives the ladder a supply net vddl.
+
+**Inside the array every unit was unpowered.** ngspice 45 renames a subcircuit port that has the
+name of a parameter (vdd) when it stands past about the 100th place of the .subckt line: the node
+became `{vdd}`, a floating local node, and every unit output sat at 0 V (a 100-port test deck
+reproduces it; 95 ports do not). Fix: cmp_array takes vdd and vss first.
+
+**The trim back end read code 0 at every level**: a `>` inside an ngspice control line is a
+redirection (it wrote a file), and a `stop when` breakpoint stays set, so `resume` stopped at once.
+Fix: the comparison operator `gt`, and `delete all` before each new breakpoint.
+
+**The trim search found words 0 and 0, and the staircase's top codes were low.** A level applied
+two periods before it is read follows a jump of up to full scale, and the units' preamps recover
+from overload with their ~3 ns time constant: 9 ns after a jump from -30.5 to +30.5 LSB, unit 62
+(0.5 LSB of overdrive) still decided 0 and the code read 61 (the trim back end at tt run by hand, `tclsh procedure/trim.tcl`, 2026-12-22). Fix in
+the back end: it waits five periods after a level jump of more than 4 LSB, as a tester waits for
+its source to settle. The slow recovery itself belongs to the open preamp time constant
+(unit_preamp_pole in signoff/pending).
+
+## Drivers and glue
+
+**The force level of group 0 arrived 0.45 ns after the unit strobe** (step bench at tt, commit
+6853122's cells with this tree's benches, `signoff sim signoff/monwin.toml step --corner tt`,
+2026-12-23): hi_g = W_(g+2) | hi_(g+1) rippled through six drivers at about 0.25 ns a stage, so
+after a rising full-scale step hi1 and hi0 were still low at clk_u (signed margins -0.20 and
+-0.45 ns; 133 (conversion, comparator) pairs counted against invariant 1 in three of the four
+segments). Fix: each driver's hi_in comes from a two-level OR tree in spice/monwin.spice,
+up_k = W_k | ... | W_7 (sg13g2_or2/or3/or4). The same bench then gave enable margin 0.443 ns and 0
+deselected decisions.
+
+**At the ss process the deselected units kept their old level** (staircase at slow_cold, `signoff
+sim signoff/monwin.toml staircase --corner slow_cold`, 2026-12-23, 06:00, second-cut cells): 45 of 64
+levels wrong, each by whole groups (level 0 read 48), and the trim search on the ss process, which
+reads the same codes, returned trim_lo = 15. The unit preloads its output latch with hi through two
+small NMOS against the latch's keeper; eight units of a group pull on one hi line at once, and the
+driver's 1 um NMOS let hi rise to 0.13 V at slow_cold, so out only fell to 0.70 V and sprang back
+(a rerun of the first 30 ns with the nodes of unit 40 saved). The unit bench drives hi from an
+ideal source and could not see it. Fix: the driver's hi inverter is n 4u / p 8u and its NOR n 1u /
+p 2u; hi then stays below 0.02 V in the same rerun.
+
+## Start of a simulation (RV-6, RV-9)
+
+**The units' output latches start metastable.** After ngspice's operating point of the whole macro
+at tt, 60 of the 63 units' q/qb pairs sat at 0.581 V together (a `.save all` run of the first
+0.7 ns, kit typical corner, 2026-12-23): a static cross-coupled latch with its clocks low has its
+balanced point as a solution, and gmin stepping lands on it. The latches then resolve in the first
+nanoseconds, all at once; with a 0.1 ns step bound one such start stopped at 0.63 ns with
+'timestep too small' (same deck), the failure that the power bench's all-on segment met in the
+sign-off run of 2026-12-22. Fix: the unit's output stage is a ratioed latch with unequal
+devices (see Unit comparator); after the operating point of the macro with the second-cut cells no
+output latch node lies between 0.3 and 0.9 V (`.save all` run of 0.3 ns at tt, 2026-12-23).
+
+**Mid-run stops ('timestep too small') came from the clock generator's MIM capacitors.** With the
+second-cut cells, `signoff sim` runs of 2026-12-23 stopped at quiet moments: the staircase at tt at
+17.18 ns and at 58.17 ns (segment 0), the step bench at slow_cold at 202.6 ns (segment 3), the trim
+search on the ss process at 42.6 ns. Rerun alone, each stop repeated to the picosecond; in `.save
+all` reruns the fastest nodes at the stop were always the clock generator's delay nodes d1 and d2
+(and the inner node of their MIM capacitors), crossing mid-rail at about 1 V/ns; nothing else moved
+faster than 0.1 V/ns. The kit's cap_cmim puts 55 mohm in series with its plate: a pole near 1 fs
+on a node that slews every period. With the two 4 x 4 um MIMs replaced by ideal 24.5 fF capacitors,
+the 58.17 ns stop went away (same deck); reltol 5e-4 or 1e-4 also passed it, at 1.35 and 2 times
+the time points. Fix: NMOS capacitors (W 2u, L 1u; 23-26 fF from 0.5 to 1.1 V, where the timed
+edges run) in place of the MIMs. t_d is now 1.37 ns at tt, 1.60 ns at slow_cold and slow_hot and
+1.21 ns at fast_hot (clkgen bench, `signoff sim ... clkgen aperture --corner tt,slow_cold,slow_hot,fast_hot`,
+2026-12-23), against 1.10-1.95 ns with the MIMs. Before the cause was found, an 18 x 18 um MIM (C4)
+was put on the bias pin's own node in bias_mirror, after one rerun without the encoder named that
+node ("trouble with node ibias"); that node is static, and C4 stays as the pin's decoupling.
+
+## Benches
+
+**The step bench's input kick counted a strobe inside the source's own edge.** A step whose 100 ps
+edge began 20 ps before a strobe was not excluded (the exclusion began at the edge's midpoint), and
+the kick read 13.8 LSB. Fix: strobes from the edge's start to one period after it are excluded;
+0.27 LSB at tt (step bench, 2026-12-23).
+
+**Full-scale steps kick the ladder by several LSB at the next strobe.** The step bench at tt
+(2026-12-23, cells of 6853122) gave tap_kick 8.7 LSB: a middle threshold a28 - b36 moved from -50 to
+-158 mV at the first strobe after a falling step, and returned by the second. The first conversion
+after four of the 32 steps read 0 or 63 (outside_codes = 4). Cause: the input feedthrough of RV-3,
+here as a 0.78 V step through 63 units' gate capacitances. Fix: the cancellation in the unit
+(matched capacitance from the opposite input onto each tap).
+
+**The step bench stopped at tt in the sign-off run of 2026-12-22**: its first step came at the
+end of the three warm-up periods, before the first conversion that the bench judges, so the step
+had no settled code before it ("too few conversions around it"). Fix: the steps start one period
+later; the bench was then rewritten for RV-1 and RV-2 (step.py's header) and runs at every corner.
+
+**The trim search chose words 0 and 0, which are worse than the centre words.** At tt the
+procedure's own check gave offset -0.023 LSB and gain 0.000 LSB at words 3 and 3, and gain 0.656 LSB
+at the words 0 and 0 it chose (trim bench, sign-off run of 2026-12-22). Cause: the back end reads a
+code two periods after changing a word, but each tap switch's gate (600 um of PMOS) is driven by a
+minimum-size NAND4 of the one-hot decoder, with a time constant of some tens of ns, so the code read
+belongs to a ladder still moving between two words (and, as found later, the decoders had no supply
+in the macro). Fixed: see "The trim search read a ladder still moving" under Ladder; with the new
+ladder the search at tt returns 3 and 3, offset -0.023 and gain 0.000 LSB at tt (`signoff sim
+signoff/monwin.toml trim --corner tt`, 2026-12-23).
+The ramp met its rows at those words all the same (missing codes 0, DNL 0.25 LSB).
+
+**The power bench's all-on segment stopped with 'timestep too small' at 0.8 ns** in the sign-off
+run (gear, reltol 1e-3); with the trapezoidal method the same bench had run: 5.29 mW, current ratio
+0.625 (`python3 benches/power.py` at tt with `.option method=trap`, 2026-12-22). Cause and fix:
+see "Start of a simulation" and "Mid-run stops".
