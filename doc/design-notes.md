@@ -218,6 +218,26 @@ edges run) in place of the MIMs. t_d is now 1.37 ns at tt, 1.60 ns at slow_cold 
 was put on the bias pin's own node in bias_mirror, after one rerun without the encoder named that
 node ("trouble with node ibias"); that node is static, and C4 stays as the pin's decoupling.
 
+**The NMOS capacitors shortened t_d at the slow corners, and the enables now come late there**
+(open). With the MIMs t_d was 1.95 ns at slow_cold; with the NMOS capacitors of the same value at
+mid-rail it is 1.60 ns in the clkgen bench and about 1.5 ns in the macro (the MOS capacitor falls
+below its threshold, where the timed edge ends). In the step bench at slow_cold (`signoff sim
+signoff/monwin.toml step --corner slow_cold`, 2026-12-23, 06:23, the closing cells) group 4's enable
+rose 0.61 ns after clk_u after a full-scale step and its gated clock 0.86 ns after it; one
+conversion then had four deselected bits off their force level (code 59 for 62), and at slow_hot
+the margin was -0.24 ns. Planned fix, not yet made: larger capacitors (about 45 fF) for t_d near
+2.4 ns at the slow corners; the aperture gap, now measured with both preamp delays, leaves room for
+it (0.3-1.0 ns today against 2.0).
+
+**Stops still open (timestep_stops in signoff/pending).** In the runs of 2026-12-23 on the closing
+cells, four of 28 macro bench runs stopped with 'timestep too small': the ramp at tt (segment 2,
+65.2 ns), and the staircase, step and trim corner run at fast_hot. A `.save all` rerun of the ramp's
+segment repeats its stop to the picosecond, at the instant the 16 range-finder StrongARMs fire: their
+tails, precharged to vdd by the PMOS that gave them a DC state (RV-9), are lifted to 1.25 V by
+clk_rf and fall to 0.34 V in 65 ps, all alike. The same instant stopped the staircase at 17.18 ns
+before the clock generator's MIMs went; with the first cut's range finder that deck ran through
+(2026-12-23, a deck with the old rf_window's netlist in place of the new one). Not mended yet.
+
 ## Benches
 
 **The step bench's input kick counted a strobe inside the source's own edge.** A step whose 100 ps

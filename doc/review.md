@@ -14,7 +14,7 @@ run. Rows named here are those of `signoff/monwin.toml` (the project's own) or o
 | DR-3 | window output glitches when both edges flip in one strobe | rf_window updates win once, after both decisions; rows window_latched (step bench, all corners) and rf_extra_edges (rf_edges bench, full-window jumps) | see README: window_latched, rf_extra_edges |
 | DR-4 | asynchronous allon | allon sampled at clk_rf (a flip-flop in monwin.spice); project row modes (allon at 16 phases on DC) | see README: modes |
 | DR-5 | over-range sets no window | open edges removed by logic in rf_window (use_lo, use_hi); a period with no window enables every group; project row overrange | see README: overrange |
-| DR-6 | offset budget does not close | input devices 72 um^2, preamp gain >= 3, second-stage gain >= 4; row unit_offset_sigma (offset bench, 63 units, 2 samples at each slow corner); project rows unit_preamp_gain, unit_second_gain | see README; a 30-seed Monte Carlo of one unit gave 1.13 mV at tt and 1.06 mV at slow_cold (unit designer's run folder) |
+| DR-6 | offset budget does not close | input devices 40 um^2 (72 in the first cut), preamp gain >= 3, second-stage gain >= 4; row unit_offset_sigma (offset bench, 63 units, 2 samples at each slow corner, in CI); project rows unit_preamp_gain, unit_second_gain, offset_one_draw | see README: unit_offset_sigma, offset_one_draw; unit_second_gain unmet at slow_hot and fast_hot (pending) |
 | DR-7 | two-bit bubbles OR'd to 63 by a one-hot ROM | majority then ones-count (logic bench: clean codes, single and multi-bit bubbles, DR-7's 53/58 case); matched clk_g gating, project row clkg_skew | logic: failures = 0 of 15057 cases; see README: clkg_skew, step_between |
 | DR-8 | input capacitance; "next period" undefined | project row unit_input_cap (<= 300 fF); step_settled counts conversions by their sampling instants | see README: unit_input_cap, step_settled |
 | DR-9 | preamp pole missing from the timing chain | project rows unit_preamp_pole (<= 2 ns), aperture_gap (t_d <= 2 ns), enable_margin (>= 0.2 ns) | unit_preamp_pole unmet (pending); see README |
@@ -27,8 +27,8 @@ The cases were found by reading the plan and the specification; each was then ru
 
 | case | held for the plan? | what was run | result now |
 |---|---|---|---|
-| 1. Input feedthrough bends the ladder at 10 MHz: each unit's pairs couple vinp onto string A and vinn onto string B, so the middle thresholds move with the input's slope while the end ones stay put; no row saw it | held. With the 12.5 ohm segments now drawn it is a quarter of the case's estimate at 2.7 kohm a string, but still too large | project bench feedthrough (array, ladder, 63 units, full-scale 10 MHz tone through 50 ohm): the shift of T_16..T_48 at the instant the tone crosses each; row feedthrough (limit 0.55 LSB, which keeps the third harmonic near -47 dBc) at tt and slow_hot | still open, and listed: 1.13 LSB at tt and 2.08 LSB at slow_hot (first cut of the bench, helper's run); by hand and with an ideal quantiser this alone costs 1.8-1.9 dB of SNDR at tt (36.1 dB) and 4-5 dB at slow_hot (32-34 dB). The fix planned is smaller input devices (72 to 40 um^2, about -45 %) and the measured shift in the model |
-| 2. A range finder balanced at its edge can raise a group's enable during the unit strobe; the output latch then keeps last period's levels | held for the plan as written (a latch that loads only a decision) | the unit's output latch is preloaded with hi at clk_u and only a completed StrongARM decision overwrites it (xschem/cmp_unit.sch); project bench late_enable sweeps en and clk_g from -0.4 to +1.1 ns around clk_u with the force level and the decision agreeing, both ways; row late_enable | fixed: 0 errors in 32 cases at each of the four corners (helper's runs; see README for the sign-off run) |
+| 1. Input feedthrough bends the ladder at 10 MHz: each unit's pairs couple vinp onto string A and vinn onto string B, so the middle thresholds move with the input's slope while the end ones stay put; no row saw it | held. With the 12.5 ohm segments now drawn it is a quarter of the case's estimate at 2.7 kohm a string, but still too large | project bench feedthrough (array, ladder, 63 units, full-scale 10 MHz tone through 50 ohm): the shift of T_16..T_48 at the instant the tone crosses each; row feedthrough (limit 0.55 LSB, which keeps the third harmonic near -47 dBc) at tt and slow_hot | fixed in the unit: a matched capacitance from the opposite input onto each tap cancels the charge (RV-3); row feedthrough now at every corner (0.15 LSB at tt, 0.49 LSB at slow_hot in the first cut's figures of 1.13 and 2.08 LSB); the transistor tone bench (row tone_sndr) at tt and slow_hot; see README |
+| 2. A range finder balanced at its edge can raise a group's enable during the unit strobe; the output latch then keeps last period's levels | held for the plan as written (a latch that loads only a decision) | the unit's output latch is preloaded with hi at clk_u and only a completed StrongARM decision overwrites it (xschem/cmp_unit.sch); project bench late_enable sweeps en and clk_g from -0.4 to +1.1 ns around clk_u with the force level and the decision agreeing, both ways; row late_enable | fixed: 0 errors in 32 cases at each of the four corners (late_enable bench, `signoff sim`, 2026-12-23; see README for the CI run). In the second-cut unit the preload stops when the StrongARM starts, not when it completes |
 
 ## Review of the first cut (RV-1..RV-9)
 
@@ -37,12 +37,12 @@ README unless the line names another run.
 
 | id | finding (short) | covered by | result now |
 |---|---|---|---|
-| RV-1 | the step bench never judged a step | step bench rewritten: settled codes are the levels' codes 1 and 62, every conversion after the first post-step one judged (at least two a step); rows step_between, step_settled at every corner | @RV1@ |
-| RV-2 | enable margin, tap kick and input kick could not show their failure | signed margin from the last edge of en, hi or a clk_g rise in strobe +- P/2; tap kick as (a28 - b36), (a36 - b28); input kick as (vinp - vinn) against the source at steady strobes; project rows enable_margin, tap_kick, input_kick | @RV2@ |
-| RV-3 | input feedthrough bends the ladder (10 MHz tone; full-scale steps) | matched capacitance from the opposite input onto each tap in the unit; project row feedthrough at every corner; tap_kick in the step bench | @RV3@ |
-| RV-4 | the trim search read a ladder still moving | decoder sized for the switch gates; ladder bench figure word_settle_ns (project row word_settle); the back end's word wait; rows trim_offset, trim_gain, staircase_codes | @RV4@ |
-| RV-5 | slow preamp recovery after a full-scale jump | project row unit_recovery (unit_recovery bench), row step_settled | @RV5@ |
-| RV-6 | power and overrange stopped with 'timestep too small' | cause found: the units' static output latches start metastable (60 of 63 at 0.58 V after the operating point, at tt) and resolve together in the first nanoseconds; rows power, current_ratio, overrange | @RV6@ |
-| RV-7 | CI ran the macro benches at tt only | every locked row at every corner in `make test`; fewer devices in unit and range finder; the trim search once a process; `tools/speed_ratio.py` against 6853122 | @RV7@ |
+| RV-1 | the step bench never judged a step | step bench rewritten: settled codes are the levels' codes 1 and 62, every conversion after the first post-step one judged (at least two a step); rows step_between, step_settled at every corner | step bench judged at every corner; step_settled 0 at tt, slow_cold, slow_hot; step_between 2 codes at slow_hot (pending); fast_hot stopped (pending, timestep_stops) |
+| RV-2 | enable margin, tap kick and input kick could not show their failure | signed margin from the last edge of en, hi or a clk_g rise in strobe +- P/2; tap kick as (a28 - b36), (a36 - b28); input kick as (vinp - vinn) against the source at steady strobes; project rows enable_margin, tap_kick, input_kick | enable_margin -0.86 to 0.42 ns (pending: t_d shortened at the slow corners), tap_kick 3.8-4.6 LSB and input_kick 0.21-0.38 LSB (pending); the signed margin found the late force level of the hi ripple, fixed by an OR tree (design notes) |
+| RV-3 | input feedthrough bends the ladder (10 MHz tone; full-scale steps) | matched capacitance from the opposite input onto each tap in the unit; project row feedthrough at every corner; tap_kick in the step bench | feedthrough 0.05-0.49 LSB at the four corners (met); tone_sndr 34.3 dB at slow_hot (met), tt in the README; the step kick is not cancelled (tap_kick, pending) |
+| RV-4 | the trim search read a ladder still moving | decoder sized for the switch gates; ladder bench figure word_settle_ns (project row word_settle); the back end's word wait; rows trim_offset, trim_gain, staircase_codes | word_settle 2.65-3.33 ns (met); the ladder's decoders had no supply in the macro (vdd renamed; fixed); the search returns 3 and 3 on every process; trim_offset -0.023 and trim_gain 0.000 LSB at tt and the slow corners; staircase_codes 0 at tt and the slow corners; trim at fast_hot stopped (pending) |
+| RV-5 | slow preamp recovery after a full-scale jump | project row unit_recovery (unit_recovery bench), row step_settled | unit_recovery 0 at every corner, tau_pre 1.53-1.80 ns (met); step_settled as RV-1 |
+| RV-6 | power and overrange stopped with 'timestep too small' | cause found: the units' static output latches start metastable (60 of 63 at 0.58 V after the operating point, at tt) and resolve together in the first nanoseconds; rows power, current_ratio, overrange | power and overrange run to their figures (README); fixed on the way: metastable start, the ladder's floating supply, the clock generator's MIMs; three macro runs still stop (timestep_stops, pending) |
+| RV-7 | CI ran the macro benches at tt only | every locked row at every corner in `make test`; fewer devices in unit and range finder; the trim search once a process; `tools/speed_ratio.py` against 6853122 | every locked row runs at every corner it names in `make test`; CPU a period 0.556 of 6853122's (cost_ratio, pending: target 0.5); the CI run's time in the README |
 | RV-8 | pending lines not true, runs named after people | every pending line names its run (command, corner, commit, date) and cause, rewritten from the closing CI run | the pending list of the closing run |
-| RV-9 | no operating point at slow_cold | every node of the unit, ladder and range finder given a defined DC state; every macro bench and the offset bench at slow_cold in CI | @RV9@ |
+| RV-9 | no operating point at slow_cold | every node of the unit, ladder and range finder given a defined DC state; every macro bench and the offset bench at slow_cold in CI | every macro bench and the offset bench start at slow_cold (the runs of 2026-12-23); the ladder, range-finder and late-enable benches' operating points still take gmin stepping (direct_op, pending) |
