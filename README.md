@@ -26,42 +26,96 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run`, `make test`, macro benches at tt) of 2026-12-22, 00:08 to
-01:17 UTC, on commit ae009d9 (spec check 64 minutes). Verdict: **SIGNOFF FAIL**. Every miss was on
-the pending list except power and current_ratio: the power bench's all-on segment stopped. Those
-two rows were added to the list after the run, and the step-bench fix (df7b70c) also came after
-it. This block was written by hand from the run's bench logs, not by tools/results.py. A figure is
-the worst over the corners run. In that run the staircase at tt passed the bench's 30 minutes, so
-its 3 wrong levels come from the first CI try of the same day, and overrange at tt stopped with
-'timestep too small'.
+Run: the clean-clone CI run (`.ci/run`, `make test`, every locked row at every corner it names) of 2026-12-23, 07:31 to 08:48 UTC (76.6 minutes, 434 CPU minutes on 8 cores), on commit 1876e53. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
+'on the schematic' means the drawn core is not in yet (signoff/pending).
 
-| row | limit | figure | corners | status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| codes 0..63 that never appear on a 256-cycle full-scale ramp (samples 1/8 LSB off the ideal transitions), trim set by the production procedure | at most 0 |  | codes |  |  |  | not measured |
+| largest \|DNL\| of codes 1..62 on the same ramp, against the ideal 1 LSB (four samples) | at most 0.5 |  | LSB |  |  |  | not measured |
+| of the 64 mid-code DC levels, (c - 31.5) LSB for c = 0..63, trim held, those that do not convert to their own code c | at most 0 |  | levels |  |  |  | not measured |
+| least number of codes by which the comparators enabled at the unit-latch instant reach beyond the input code, either side, over the staircase levels; a side enabled to the end of the scale counts as 63 | at least 8 |  | codes |  |  |  | not measured |
+| full-scale steps between the middles of codes 1 and 62 (so that codes 0 and 63 count as outside), through 50 ohm with 100 ps edges, rising and falling, at 16 phases of the clock: codes outside the two settled codes | at most 0 |  | codes |  |  |  | not measured |
+| same steps: codes more than 1 LSB from the new settled code in any conversion after the first one whose sampling instant follows the step's 50 % point | at most 0 |  | codes |  |  |  | not measured |
+| invariant 1: (conversion, comparator) pairs in which a deselected comparator's bit, as the encoder takes it, is not the level that its window forces | at most 0 |  | bits |  |  |  | not measured |
+| invariant 2: window-decision edges other than the one decision that follows each range-finder strobe | at most 0 |  | edges |  |  |  | not measured |
+| untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 | 2.0806 | mV | slow_hot sample 2 | 1.7449 | 2.0806 | missed on the schematic |
+| offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 |  | LSB |  |  |  | not measured |
+| gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 |  | LSB |  |  |  | not measured |
+| largest move of an end transition for one step of either trim word, over all 16 codes | at most 0.4 | 0.11048 | LSB | slow_hot | 0.099356 | 0.11048 | met on the schematic |
+| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
+| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.67373 |  | tt | 0.67373 | 0.67373 | met on the schematic |
+| of 200 model instances with mismatch drawn from this corner's block benches: those with no missing code and \|DNL\| <= 0.75 LSB | at least 90 |  | % |  |  |  | not measured |
+| model SNDR for a coherent full-scale tone near 10 MHz at 125 MS/s, with this corner's block figures | at least 34 |  | dB |  |  |  | not measured |
+| largest distance between a code transition of the model and of the transistors on the typical ramp | at most 0.5 |  | LSB |  |  |  | not measured |
+| staircase levels whose model code differs from the transistors' code | at most 0 |  | levels |  |  |  | not measured |
+| the 64-level staircase, trim held, at 150 MS/s | at most 0 |  | levels |  |  |  | not measured (stretch) |
+| model SNDR as in model_sndr | at least 35.5 |  | dB |  |  |  | not measured (stretch) |
+| RV-4: largest time from a trim-word bit edge to both end transitions (T_1, T_63) staying within 0.05 LSB of their final value, over single-step, all-bit, 0->15 and 15->0 word changes of each word, every tap loaded with 300 fF; the trim back end reads a code 8.65 ns after a word change | at most 4 | 3.3323 | ns | slow_hot | 2.6462 | 3.3323 | met on the schematic |
+| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 0.6336 | ns | slow_cold | 0.3669 | 0.6336 | met on the schematic |
+| RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 33.483 | dB | tt | 33.483 | 34.327 | missed on the schematic |
+| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 |  | ns |  |  |  | not measured |
+| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 |  | LSB |  |  |  | not measured |
+| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 |  | LSB |  |  |  | not measured |
+| DR-4: allon toggled at 16 phases on DC levels; conversions more than 1 LSB from the level's code | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
+| DR-5: +-1.1 and +-1.5 FS levels and steps; conversions from the second after a change that are not 0 or 63 | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
+| DR-3: full-window jumps; window edges beyond one per strobe, on one range finder | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| range finder: clk_rf to win final at 4 LSB overdrive | at most 0.6 | 0.5447 | ns | slow_hot | 0.25372 | 0.5447 | met on the schematic |
+| range finder: strobe periods whose held win is not the ideal window (4 LSB overdrives and full-window jumps) | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| DR-5: range finders with the lower edge (as W_0) or the upper edge (as W_7) removed by their pins; periods with a wrong win | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| range finder: mean supply current with a strobe every period (architecture's budget, 50 uA a window) | at most 50 | 53.509 | uA | fast_hot | 46.268 | 53.509 | missed on the schematic |
+| DR-7: clk_u to clk_g delay spread over the input states that enable a group | at most 10 | 0.64 | ps | slow_hot | 0.1 | 0.64 | met on the schematic |
+| driver states whose en, hi or clk_g is wrong | at most 0 | 0 | states | tt | 0 | 0 | met on the schematic |
+| clk_u to out final at 1/8 LSB overdrive | at most 1 | 0.90639 | ns | slow_cold | 0.24756 | 0.90639 | met on the schematic |
+| DR-8: input capacitance of one unit at vinp | at most 300 | 265.3 | fF | slow_hot | 235.52 | 265.3 | met on the schematic |
+| DR-9: preamp time constant | at most 2 | 1.8026 | ns | slow_cold | 1.5268 | 1.8026 | met on the schematic |
+| DR-6: preamp gain | at least 3 | 3.241 |  | slow_hot | 3.241 | 4.4633 | met on the schematic |
+| DR-6: second-stage gain | at least 4 | 3.5099 |  | fast_hot | 3.5099 | 4.8525 | missed on the schematic |
+| DR-2: periods in which a deselected unit's out is not its force level | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| second review, case 2: en and clk_g arriving -0.4..+1.1 ns around clk_u (a balanced range-finder edge); periods whose out, as the encoder takes it, is not the level on which the force level and the decision agree | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| second review, case 1: largest shift of a middle threshold (k = 16..48) with the input's slope, at the instant a full-scale 10 MHz tone crosses it; 0.55 LSB keeps the third harmonic near -47 dBc (about 0.5 dB of SNDR) | at most 0.55 | 0.49284 | LSB | slow_hot | 0.052559 | 0.49284 | met on the schematic |
+| one draw a sample (the issue on corners and mismatch, part 4): after the search, each unit 0.3 mV above and below its trip point found, from reset; decisions that differ from that trip point (a new mismatch draw at reset would flip about four in five) | at most 0 | 0 | decisions | slow_cold sample 1 | 0 | 0 | met on the schematic |
+| RV-5: a selected unit after a full-scale jump, with 0.5 LSB of overdrive at the next strobe one period after the jump (comparator 63 rising, comparator 1 falling, three jumps each): periods whose out is not the right level before clk_u falls or at the next strobe | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| periods in which a selected unit decides wrongly at +-1/8 LSB | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| energy of a decision, StrongARM and output latch | at most 100 | 88.707 | fJ | fast_hot | 45.266 | 88.707 | met on the schematic |
+| a unit tail source set by vbn, within +-20 % of 5 uA over corners | at least 4, at most 6 | 4.7205 | uA | slow_hot | 4.7205 | 4.9472 | met on the schematic |
+| the encoder's SystemVerilog bench: clean codes, single and multi-bit bubbles (DR-7), latency | at most 0 | 0 |  | tt | 0 | 0 | met |
+| the encoder in ngspice through d_cosim: thermometer patterns whose code is wrong | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+Cost of the macro benches in the same run (DR-11): wall minutes of each bench run, and ngspice
+CPU seconds per simulated 8 ns period over its segments (with other benches running beside it).
+
+| bench | corner | minutes | CPU s a period | simulated periods |
 |---|---|---|---|---|
-| ramp_codes | 0 codes | 0 | tt | met (words 0, 0) |
-| ramp_dnl | 0.5 LSB | 0.25 | tt | met |
-| staircase_codes | 0 levels | 3 (first CI try of the same day; not finished in this run) | tt | unmet, pending |
-| trim_offset / trim_gain | +-0.5 LSB | -0.023 / 0.656 | tt | gain unmet (words chosen wrongly), pending |
-| trim_step | 0.4 LSB | 0.101 | all four | met |
-| power / current_ratio | 7.0 mW / 0.75 | stopped ('timestep too small'); 5.29 mW / 0.625 in the lead's trapezoidal run | tt | pending |
-| step rows, aperture_gap, enable_margin, tap_kick | | the bench stopped on its own bug at tt | tt | pending |
-| modes | 0 | 0 | tt | fast_hot not run in CI, pending |
-| unit_preamp_pole | 2.0 ns | 3.40 | all four | unmet, pending |
-| unit_decision | 1.0 ns | 1.17 | all four | unmet at slow corners, pending |
-| unit_second_gain | >= 4 | 3.46 | all four | unmet, pending |
-| unit_latch_energy | 100 fJ | 121 | all four | unmet at fast_hot, pending |
-| unit_preamp_gain / unit_input_cap | >= 3 / 300 fF | 3.30 / 282 | all four | met |
-| unit_forced / unit_wrong | 0 | 0 / 0 | all four | met |
-| rf_decision / rf_extra_edges | 0.6 ns / 0 | 0.571 / 0 | all four | met |
-| clkg_skew / driver_logic | 10 ps / 0 | 0.64 / 0 | all four | met |
-| late_enable | 0 | 0 | all four | met |
-| feedthrough | 0.55 LSB | 2.08 (1.13 at tt) | tt, slow_hot | unmet, pending |
-| bias_units | 4-6 uA | 4.72-4.95 | all four | met |
-| logic_failures / cosim_errors | 0 | 0 / 0 | tt | met |
+| modes | fast_hot | 4.43 | 11.8 | 43.25 |
+| modes | slow_cold | 4.2 | 11.4 | 43.25 |
+| modes | slow_hot | 3.94 | 10.8 | 43.25 |
+| modes | tt | 4.4 | 11.9 | 43.25 |
+| offset | slow_cold_sample_1 | 9.78 | 19.5 | 30.15 |
+| offset | slow_cold_sample_2 | 9.47 | 18.8 | 30.15 |
+| offset | slow_hot_sample_1 | 8.89 | 17.7 | 30.15 |
+| offset | slow_hot_sample_2 | 9.53 | 18.4 | 30.15 |
+| overrange | fast_hot | 4.89 | 11.9 | 24.62 |
+| overrange | slow_cold | 4.28 | 10.4 | 24.62 |
+| overrange | slow_hot | 4.39 | 10.7 | 24.62 |
+| overrange | tt | 4.41 | 10.7 | 24.62 |
+| power | tt | 7.39 | 13.5 | 42.38 |
+| ramp | tt | 19 | 8.65 | 303 |
+| staircase | fast_hot | 9.37 | 10.6 | 111 |
+| staircase | slow_cold | 9.68 | 12 | 111 |
+| staircase | slow_hot | 4.13 | 10.9 | 82.5 |
+| staircase | tt | 9.55 | 11.7 | 82.5 |
+| step | fast_hot | 8.06 | 11.5 | 118.5 |
+| step | slow_cold | 8.42 | 11.7 | 118.5 |
+| step | slow_hot | 8.04 | 10.9 | 118.5 |
+| step | tt | 8.14 | 11.6 | 118.5 |
+| tone | slow_hot | 6.09 | 15.7 | 82.5 |
+| tone | tt | 6.67 | 16.5 | 82.5 |
+| trim | fast_hot | 5.36 | 11.1 | 44.5 |
+| trim | slow_cold | 4.94 | 10.4 | 89 |
+| trim | slow_hot | 5 | 10.6 | 89 |
+| trim | tt | 4.93 | 10.7 | 89 |
 
-Cost (DR-11), same run, with up to four bench runs side by side: ramp 56.7 minutes at 28.7 s of
-ngspice CPU per 8 ns period of the whole macro; modes 21.9 minutes at 32.7 s a period; trim 44.1
-minutes; step 22.2 minutes at 33.3 s a period (the first CI try: ramp 52.4 minutes at 27.5 s a
-period). The lead's unloaded speed runs gave about 17 s a period (design notes).
 <!-- results:end -->
 
 CPU per simulated period of the whole macro against the first cut (RV-7): `python3
