@@ -29,9 +29,12 @@ LSB = 0.0125
 PERIOD = 8e-9
 T0 = 1e-9           # first rise of clk
 WARMUP = 3          # conversions discarded at the start of each segment
-APERTURE = 1.65e-9  # nominal clk -> clk_u at tt (clkgen bench); only places slow ramps
-MAX_STEP = 0.5e-9   # largest time step, 1/16 period: the edges and decisions are placed by the
-                    # error control; a 0.1 ns limit only added points in quiet stretches (RV-7)
+APERTURE = 2.75e-9  # nominal clk -> clk_u at tt: t_rf 0.20 + t_d 2.54 ns (clkgen bench); places levels and ramps
+MAX_STEP = 0.1e-9   # largest time step. With 0.5 ns, steps of 0.2-0.5 ns ran over the clock
+                    # generator's slow timed edge into clk_u's fast one, and 4 of 5 segment decks
+                    # stopped there ('timestep too small', no trouble node; the same decks without
+                    # the encoder's d_cosim ran on); with 0.1 ns all 5 ran 120 ns at the same CPU
+                    # (design notes). procedure/ngspice_backend.tcl's tran line uses the same bound.
 
 
 def fail(message):

@@ -135,7 +135,8 @@ proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
         set state($chan,vin) 0.0
         set state($chan,newwords) 0
         set state($chan,vdd) $vdd
-        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 0.5n"
+        # 0.1 ns step bound, as benches/macro.py MAX_STEP (longer steps stopped runs at clk_u)
+        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 0.1n"
     }
     interp alias {} $cmd {} ::monwin::ngspice::dispatch $cmd
     return $cmd

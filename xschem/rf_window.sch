@@ -8,7 +8,7 @@ T {rf_window: latched window comparator (range finder). win = (Vin >= v(vla)-v(v
 T {Each edge: always-on differential-difference preamp, then a StrongARM latch on clk_rf; both feed a NAND set-reset latch of two complex gates, whose output is win. 56 devices (RV-7).} -1300 -1225 0 0 0.22 0.22 {}
 T {One change a strobe (DR-3): a StrongARM pulls exactly one output low, so set (pl and nh low) and reset (nl or ph low) never meet in one strobe; set waits for both edges, reset is final as soon as one edge fails.} -1300 -1200 0 0 0.22 0.22 {}
 T {Open edges (DR-5): use_lo = 0 bypasses pl in the set path (M38), cuts its pull-down branch (M44) and takes the reset pull-up M47 off (its source is use_lo); use_hi likewise (M40, M46, M48).} -1300 -1175 0 0 0.22 0.22 {}
-T {Defined start (RV-9), clk_rf low: pl nl ph nh, the StrongARM drains lxp lxn hxp hxn and tails lsx hsx all precharged to vdd, so no node rests on leakage but xw (between two off PMOS) and the hold latch (win, qb), the one memory; benches start it reset.} -1300 -1150 0 0 0.22 0.22 {}
+T {Defined start (RV-9), clk_rf low: pl nl ph nh, and the StrongARM drains lxp lxn hxp hxn precharged to vdd; each tail (lsx, hsx) sits one Vgs below the higher preamp output, the input pair working as a source follower from the precharged drains, so only xw (between two off PMOS) and the hold latch (win, qb), the one memory, have no driven level; benches start the latch reset.} -1300 -1150 0 0 0.22 0.22 {}
 T {vbf is not used in this cut (all bias from vbn).} -1300 -1125 0 0 0.22 0.22 {}
 C {ipin.sym} -1600 -900 0 0 {name=p1 lab=vinp}
 C {ipin.sym} -1600 -860 0 0 {name=p2 lab=vinn}
@@ -107,11 +107,6 @@ C {lab_pin.sym} -780 -180 0 0 {name=l57 lab=lsx}
 C {lab_pin.sym} -820 -150 0 0 {name=l58 lab=clk_rf}
 C {lab_pin.sym} -780 -120 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} -780 -150 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -150 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 -180 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} -620 -150 0 0 {name=l62 lab=clk_rf}
-C {lab_pin.sym} -580 -120 0 0 {name=l63 lab=lsx}
-C {lab_pin.sym} -580 -150 0 0 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -250 0 0 {name=M15 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -280 0 0 {name=l65 lab=lxp}
 C {lab_pin.sym} -1020 -250 0 0 {name=l66 lab=lop}
@@ -164,18 +159,13 @@ C {lab_pin.sym} -380 -270 0 0 {name=l103 lab=lxn}
 C {lab_pin.sym} -380 -300 0 0 {name=l104 lab=vdd}
 T {M15,M16: latch input pair W/L 2u/0.2u: 8.7 mV pair sigma, /preamp gain 2.0 (slow_hot) = 4.4 mV input-referred with the preamp pairs (budget 5 mV); 1.5u was 5.1 mV} -1300 -535 0 0 0.18 0.18 {}
 T {M13: clock tail 1.5u/0.13u (0.55 ns to win at 4 LSB, slow corners); M17-M20 regenerative pair 0.6u/0.13u (small: the latch energy counts in the 50 uA); M21-M24 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
-T {M14: precharges the tail node lsx with clk_rf low, so it has a defined level instead of resting on the input devices leakage (RV-9)} -1300 -495 0 0 0.18 0.18 {}
+T {No tail precharge: a PMOS that held lsx and hsx at vdd made 16 tails fall 0.9 V together at clk_rf, and the macro's runs stopped there ('timestep too small', design notes); without it the tails start near 0.7 V and the decision is no slower (rf_edges)} -1300 -495 0 0 0.18 0.18 {}
 T {UPPER EDGE STRONGARM: same sizes as the lower one (M25-M36). ph falls when Vin >= upper edge (fail), nh when below (pass).} 0 -560 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l105 lab=hsx}
 C {lab_pin.sym} 480 -150 0 0 {name=l106 lab=clk_rf}
 C {lab_pin.sym} 520 -120 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 520 -150 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -180 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 680 -150 0 0 {name=l110 lab=clk_rf}
-C {lab_pin.sym} 720 -120 0 0 {name=l111 lab=hsx}
-C {lab_pin.sym} 720 -150 0 0 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=M27 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 0 {name=l113 lab=hxp}
 C {lab_pin.sym} 280 -250 0 0 {name=l114 lab=hop}

@@ -59,7 +59,9 @@ input device keeps 0.22-0.30 V of drain voltage at every corner.
 beyond the 2.0 ns aperture gap. Fix: 4x4 um MIM (~24 fF): t_d 1.43 ns at tt, 1.95 ns at
 slow_cold, 1.91 ns at slow_hot, 1.10 ns at fast_hot (clkgen bench), clk_u duty 0.50-0.51.
 The MIMs were later replaced by NMOS capacitors of the same value ("Mid-run stops" below): t_d
-1.37 ns at tt, 1.60 ns at the slow corners, 1.21 ns at fast_hot.
+1.37 ns at tt, 1.60 ns at the slow corners, 1.21 ns at fast_hot. Since the aperture gap is measured
+with both preamp delays (t_d less about 0.7 ns), t_d went back up for the enable margin: see "The
+NMOS capacitors shortened t_d" below.
 
 ## Unit comparator
 
@@ -225,18 +227,59 @@ below its threshold, where the timed edge ends). In the step bench at slow_cold 
 signoff/monwin.toml step --corner slow_cold`, 2026-12-23, 06:23, the closing cells) group 4's enable
 rose 0.61 ns after clk_u after a full-scale step and its gated clock 0.86 ns after it; one
 conversion then had four deselected bits off their force level (code 59 for 62), and at slow_hot
-the margin was -0.24 ns. Planned fix, not yet made: larger capacitors (about 45 fF) for t_d near
-2.4 ns at the slow corners; the aperture gap, now measured with both preamp delays, leaves room for
-it (0.3-1.0 ns today against 2.0).
+the margin was -0.24 ns. Fix: each delay capacitor is two W=2.2u L=1u NMOS fingers (about 55 fF):
+t_d 2.54 ns at tt, 2.74 ns at slow_cold, 2.78 ns at slow_hot, 2.32 ns at fast_hot (clkgen bench), and
+the aperture gap 1.64, 1.77, 1.77 and 1.48 ns against 2.0 (aperture bench; both `signoff sim
+signoff/monwin.toml clkgen aperture --corner C`, one run a corner, 2026-12-23 11:30). Three
+fingers gave t_d 3.0-3.5 ns and a gap of 2.2-2.5 ns, over the limit (same command, 11:20). The
+architecture's plan of t_d 1.0-1.6 ns is left: the range finder's decision after a full-scale step
+and the drivers' settling take more than that at the slow corners. The encoder's setup stays about
+4 ns at 125 MS/s (therm settles about 1 ns after clk_u). Result in the macro (`make test` on the
+working tree, 2026-12-23 12:20): t_d 2.65 ns at tt, 2.75 at slow_cold, 2.82 at slow_hot and 2.47
+at fast_hot (step bench); enable_margin 1.64 and 1.70 ns at tt and fast_hot but still -0.21 and
+-0.20 ns at the slow corners, and deselected_forced 0 bits at every corner (was 4 at slow_cold).
+Still open: more t_d would pass the aperture gap at the slow corners; the range finder's decision
+after a full-scale step has to get faster (signoff/pending).
 
-**Stops still open (timestep_stops in signoff/pending).** In the runs of 2026-12-23 on the closing
+**The range finders' precharged tails stopped the macro's runs.** In the runs of 2026-12-23 on the closing
 cells, four of 28 macro bench runs stopped with 'timestep too small': the ramp at tt (segment 2,
 65.2 ns), and the staircase, step and trim corner run at fast_hot. A `.save all` rerun of the ramp's
 segment repeats its stop to the picosecond, at the instant the 16 range-finder StrongARMs fire: their
 tails, precharged to vdd by the PMOS that gave them a DC state (RV-9), are lifted to 1.25 V by
 clk_rf and fall to 0.34 V in 65 ps, all alike. The same instant stopped the staircase at 17.18 ns
 before the clock generator's MIMs went; with the first cut's range finder that deck ran through
-(2026-12-23, a deck with the old rf_window's netlist in place of the new one). Not mended yet.
+(2026-12-23, a deck with the old rf_window's netlist in place of the new one). Fix: no tail
+precharge. The same segment deck with the two precharge PMOS taken out of the netlist ran through
+to 75 ns, and the unchanged deck stopped again at 65.18 ns (ngspice, one thread each, 2026-12-23
+11:00). Without the PMOS each tail rests one Vgs below the higher preamp output, the input pair
+working as a source follower from the precharged drains: a driven level, so RV-9 still holds, and
+at clk_rf the tail starts from 0.72 V (tt, the ramp segment above) instead of 1.25 V. rf_edges is unchanged by it (t_win 0.34 ns
+at tt, 0.52-0.54 ns at the slow corners, 0.25 ns at fast_hot; i_rf 49.3, 45.6, 47.4 and 53.1 uA;
+`signoff sim signoff/monwin.toml rf_edges --corner C`, 2026-12-23 11:25). That instant was only one
+of many: see the next note.
+
+**The macro's runs stopped after long time steps into the clock generator's timed edge.** With the
+tail precharge gone and t_d at 2.5 ns, `make test` on the same day (11:36) stopped in the trim search
+at tt (91.45 ns), at 1.2 V on the ss process (43.29 ns) and on the ff process (107.33 ns), and in the
+step bench at tt (51.47 ns). Each stop lies 2.1-2.5 ns after a clk edge, where the clock generator's
+starved node d2 crosses mid-rail and d3 and clk_u begin to switch, and each follows steps of 0.2-0.5
+ns (the 0.5 ns bound then in benches/macro.py) across the slow ramp; ngspice records no trouble node.
+Tried, on segment decks run alone (ngspice, one thread, 120 ns, 2026-12-23 12:00-12:15):
+- MOS capacitors in place of the bias line's four MIMs: 3 of 4 decks still stopped (ramp at tt at
+  3.35 ns, step at tt and ff), so the MIMs' series resistance was not this cause;
+- ideal 55 fF capacitors in place of the clock generator's NMOS capacitors: the ramp deck stopped at
+  3.33 ns, so the MOS capacitor's curve was not it either;
+- the encoder's d_cosim and bridges taken out: the ramp deck ran on; the step deck ran past its stop
+  and stopped later at the bias pin's node ("trouble with node ibias");
+- a 0.1 ns step bound: all five decks (ramp at tt; step at tt, ss and ff; step at ff with the
+  closing cells) ran 120 ns, in 2.7-2.9 minutes each (the one deck that also ran through at 0.5 ns,
+  step on the ss process, took 3.1 minutes there).
+Fix: a 0.1 ns step bound in the macro benches and in the trim back end. The cause inside ngspice
+(why a rejected step across that edge could not be retried with the encoder's event-driven bridges
+in the circuit) is not found. Result (`make test` on the working tree, 2026-12-23
+12:20): none of the 28 macro bench runs and none of the trim searches stopped; the ramp at tt gives
+0 missing codes and DNL +-0.25 LSB at the words 3 and 3, the staircase 0 wrong levels at all four
+corners.
 
 ## Benches
 

@@ -37,12 +37,12 @@ README unless the line names another run.
 
 | id | finding (short) | covered by | result now |
 |---|---|---|---|
-| RV-1 | the step bench never judged a step | step bench rewritten: settled codes are the levels' codes 1 and 62, every conversion after the first post-step one judged (at least two a step); rows step_between, step_settled at every corner | step bench judged at every corner; step_settled 0 at tt, slow_cold, slow_hot; step_between 2 codes at slow_hot (pending); fast_hot stopped (pending, timestep_stops) |
-| RV-2 | enable margin, tap kick and input kick could not show their failure | signed margin from the last edge of en, hi or a clk_g rise in strobe +- P/2; tap kick as (a28 - b36), (a36 - b28); input kick as (vinp - vinn) against the source at steady strobes; project rows enable_margin, tap_kick, input_kick | enable_margin -0.86 to 0.42 ns (pending: t_d shortened at the slow corners), tap_kick 3.8-4.6 LSB and input_kick 0.21-0.38 LSB (pending); the signed margin found the late force level of the hi ripple, fixed by an OR tree (design notes) |
-| RV-3 | input feedthrough bends the ladder (10 MHz tone; full-scale steps) | matched capacitance from the opposite input onto each tap in the unit; project row feedthrough at every corner; tap_kick in the step bench | feedthrough 0.05-0.49 LSB at the four corners (met); tone_sndr 34.3 dB at slow_hot (met), tt in the README; the step kick is not cancelled (tap_kick, pending) |
+| RV-1 | the step bench never judged a step | step bench rewritten: settled codes are the levels' codes 1 and 62, every conversion after the first post-step one judged (at least two a step); rows step_between, step_settled at every corner | step bench judged at every corner; step_settled 0 at all four corners (met); step_between 2 codes at every corner (pending: the steps whose edge lands between clk_rf and clk_u) |
+| RV-2 | enable margin, tap kick and input kick could not show their failure | signed margin from the last edge of en, hi or a clk_g rise in strobe +- P/2; tap kick as (a28 - b36), (a36 - b28); input kick as (vinp - vinn) against the source at steady strobes; project rows enable_margin, tap_kick, input_kick | enable_margin 1.64 ns at tt, 1.70 at fast_hot, -0.21 and -0.20 ns at the slow corners (pending; -0.86 ns before t_d went to 2.5-2.8 ns), tap_kick 3.3-5.1 LSB and input_kick 0.22-0.42 LSB (pending); the signed margin found the late force level of the hi ripple, fixed by an OR tree (design notes) |
+| RV-3 | input feedthrough bends the ladder (10 MHz tone; full-scale steps) | matched capacitance from the opposite input onto each tap in the unit; project row feedthrough at every corner; tap_kick in the step bench | feedthrough at the four corners: see README; tone_sndr 34.4 dB at tt and 36.2 dB at slow_hot (met); the step kick is not cancelled (tap_kick, pending) |
 | RV-4 | the trim search read a ladder still moving | decoder sized for the switch gates; ladder bench figure word_settle_ns (project row word_settle); the back end's word wait; rows trim_offset, trim_gain, staircase_codes | word_settle 2.65-3.33 ns (met); the ladder's decoders had no supply in the macro (vdd renamed; fixed); the search returns 3 and 3 on every process; trim_offset -0.023 and trim_gain 0.000 LSB at tt and the slow corners; staircase_codes 0 at tt and the slow corners; trim at fast_hot stopped (pending) |
 | RV-5 | slow preamp recovery after a full-scale jump | project row unit_recovery (unit_recovery bench), row step_settled | unit_recovery 0 at every corner, tau_pre 1.53-1.80 ns (met); step_settled as RV-1 |
-| RV-6 | power and overrange stopped with 'timestep too small' | cause found: the units' static output latches start metastable (60 of 63 at 0.58 V after the operating point, at tt) and resolve together in the first nanoseconds; rows power, current_ratio, overrange | power and overrange run to their figures (README); fixed on the way: metastable start, the ladder's floating supply, the clock generator's MIMs; three macro runs still stop (timestep_stops, pending) |
+| RV-6 | power and overrange stopped with 'timestep too small' | cause found: the units' static output latches start metastable (60 of 63 at 0.58 V after the operating point, at tt) and resolve together in the first nanoseconds; rows power, current_ratio, overrange | power, overrange and every other macro bench run to their figures at every corner (README); fixed on the way: metastable start, the ladder's floating supply, the clock generator's MIMs, the range finders' tail precharge and steps of up to 0.5 ns across the clock generator's timed edge (design notes) |
 | RV-7 | CI ran the macro benches at tt only | every locked row at every corner in `make test`; fewer devices in unit and range finder; the trim search once a process; `tools/speed_ratio.py` against 6853122 | every locked row runs at every corner it names in `make test`; CPU a period 0.556 of 6853122's (cost_ratio, pending: target 0.5); the CI run's time in the README |
 | RV-8 | pending lines not true, runs named after people | every pending line names its run (command, corner, commit, date) and cause, rewritten from the closing CI run | the pending list of the closing run |
 | RV-9 | no operating point at slow_cold | every node of the unit, ladder and range finder given a defined DC state; every macro bench and the offset bench at slow_cold in CI | every macro bench and the offset bench start at slow_cold (the runs of 2026-12-23); the ladder, range-finder and late-enable benches' operating points still take gmin stepping (direct_op, pending) |
