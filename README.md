@@ -26,25 +26,25 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run`, `make test`, every locked row at every corner it names) of 2026-12-23, 07:31 to 08:48 UTC (76.6 minutes, 434 CPU minutes on 8 cores), on commit 1876e53. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
+Run: the clean-clone CI run (`.ci/run`, `make test`, every locked row at every corner it names) of 2026-12-23, 13:41 to 15:04 UTC (82.9 minutes on 8 cores; CPU minutes not measured in this run), on commit f5a165b. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
 'on the schematic' means the drawn core is not in yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| codes 0..63 that never appear on a 256-cycle full-scale ramp (samples 1/8 LSB off the ideal transitions), trim set by the production procedure | at most 0 |  | codes |  |  |  | not measured |
-| largest \|DNL\| of codes 1..62 on the same ramp, against the ideal 1 LSB (four samples) | at most 0.5 |  | LSB |  |  |  | not measured |
-| of the 64 mid-code DC levels, (c - 31.5) LSB for c = 0..63, trim held, those that do not convert to their own code c | at most 0 |  | levels |  |  |  | not measured |
-| least number of codes by which the comparators enabled at the unit-latch instant reach beyond the input code, either side, over the staircase levels; a side enabled to the end of the scale counts as 63 | at least 8 |  | codes |  |  |  | not measured |
-| full-scale steps between the middles of codes 1 and 62 (so that codes 0 and 63 count as outside), through 50 ohm with 100 ps edges, rising and falling, at 16 phases of the clock: codes outside the two settled codes | at most 0 |  | codes |  |  |  | not measured |
-| same steps: codes more than 1 LSB from the new settled code in any conversion after the first one whose sampling instant follows the step's 50 % point | at most 0 |  | codes |  |  |  | not measured |
-| invariant 1: (conversion, comparator) pairs in which a deselected comparator's bit, as the encoder takes it, is not the level that its window forces | at most 0 |  | bits |  |  |  | not measured |
-| invariant 2: window-decision edges other than the one decision that follows each range-finder strobe | at most 0 |  | edges |  |  |  | not measured |
+| codes 0..63 that never appear on a 256-cycle full-scale ramp (samples 1/8 LSB off the ideal transitions), trim set by the production procedure | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| largest \|DNL\| of codes 1..62 on the same ramp, against the ideal 1 LSB (four samples) | at most 0.5 | 0.25 | LSB | tt | 0.25 | 0.25 | met on the schematic |
+| of the 64 mid-code DC levels, (c - 31.5) LSB for c = 0..63, trim held, those that do not convert to their own code c | at most 0 | 0 | levels | tt | 0 | 0 | met on the schematic |
+| least number of codes by which the comparators enabled at the unit-latch instant reach beyond the input code, either side, over the staircase levels; a side enabled to the end of the scale counts as 63 | at least 8 | 10 | codes | fast_hot | 10 | 12 | met on the schematic |
+| full-scale steps between the middles of codes 1 and 62 (so that codes 0 and 63 count as outside), through 50 ohm with 100 ps edges, rising and falling, at 16 phases of the clock: codes outside the two settled codes | at most 0 | 2 | codes | tt | 2 | 2 | missed on the schematic |
+| same steps: codes more than 1 LSB from the new settled code in any conversion after the first one whose sampling instant follows the step's 50 % point | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| invariant 1: (conversion, comparator) pairs in which a deselected comparator's bit, as the encoder takes it, is not the level that its window forces | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| invariant 2: window-decision edges other than the one decision that follows each range-finder strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 | 2.0806 | mV | slow_hot sample 2 | 1.7449 | 2.0806 | missed on the schematic |
-| offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 |  | LSB |  |  |  | not measured |
-| gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 |  | LSB |  |  |  | not measured |
+| offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | 0.0469 | LSB | slow_cold | -0.0234 | 0.0469 | met on the schematic |
+| gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | 0.1406 | LSB | slow_cold | 0 | 0.1406 | met on the schematic |
 | largest move of an end transition for one step of either trim word, over all 16 codes | at most 0.4 | 0.11048 | LSB | slow_hot | 0.099356 | 0.11048 | met on the schematic |
-| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
-| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.67373 |  | tt | 0.67373 | 0.67373 | met on the schematic |
+| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 5.9077 | mW | tt | 5.9077 | 5.9077 | met on the schematic |
+| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.57773 |  | tt | 0.57773 | 0.57773 | met on the schematic |
 | of 200 model instances with mismatch drawn from this corner's block benches: those with no missing code and \|DNL\| <= 0.75 LSB | at least 90 |  | % |  |  |  | not measured |
 | model SNDR for a coherent full-scale tone near 10 MHz at 125 MS/s, with this corner's block figures | at least 34 |  | dB |  |  |  | not measured |
 | largest distance between a code transition of the model and of the transistors on the typical ramp | at most 0.5 |  | LSB |  |  |  | not measured |
@@ -52,18 +52,18 @@ Run: the clean-clone CI run (`.ci/run`, `make test`, every locked row at every c
 | the 64-level staircase, trim held, at 150 MS/s | at most 0 |  | levels |  |  |  | not measured (stretch) |
 | model SNDR as in model_sndr | at least 35.5 |  | dB |  |  |  | not measured (stretch) |
 | RV-4: largest time from a trim-word bit edge to both end transitions (T_1, T_63) staying within 0.05 LSB of their final value, over single-step, all-bit, 0->15 and 15->0 word changes of each word, every tap loaded with 300 fF; the trim back end reads a code 8.65 ns after a word change | at most 4 | 3.3323 | ns | slow_hot | 2.6462 | 3.3323 | met on the schematic |
-| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 0.6336 | ns | slow_cold | 0.3669 | 0.6336 | met on the schematic |
-| RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 33.483 | dB | tt | 33.483 | 34.327 | missed on the schematic |
-| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 |  | ns |  |  |  | not measured |
-| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 |  | LSB |  |  |  | not measured |
-| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 |  | LSB |  |  |  | not measured |
+| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 1.7727 | ns | slow_cold | 1.475 | 1.7727 | met on the schematic |
+| RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 34.396 | dB | tt | 34.396 | 36.153 | met on the schematic |
+| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 | -0.20972 | ns | slow_cold | -0.20972 | 1.6956 | missed on the schematic |
+| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 | 5.13 | LSB | slow_cold | 3.3288 | 5.13 | missed on the schematic |
+| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 | 0.42165 | LSB | slow_cold | 0.22326 | 0.42165 | missed on the schematic |
 | DR-4: allon toggled at 16 phases on DC levels; conversions more than 1 LSB from the level's code | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-5: +-1.1 and +-1.5 FS levels and steps; conversions from the second after a change that are not 0 or 63 | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-3: full-window jumps; window edges beyond one per strobe, on one range finder | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| range finder: clk_rf to win final at 4 LSB overdrive | at most 0.6 | 0.5447 | ns | slow_hot | 0.25372 | 0.5447 | met on the schematic |
+| range finder: clk_rf to win final at 4 LSB overdrive | at most 0.6 | 0.53514 | ns | slow_hot | 0.2492 | 0.53514 | met on the schematic |
 | range finder: strobe periods whose held win is not the ideal window (4 LSB overdrives and full-window jumps) | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
 | DR-5: range finders with the lower edge (as W_0) or the upper edge (as W_7) removed by their pins; periods with a wrong win | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
-| range finder: mean supply current with a strobe every period (architecture's budget, 50 uA a window) | at most 50 | 53.509 | uA | fast_hot | 46.268 | 53.509 | missed on the schematic |
+| range finder: mean supply current with a strobe every period (architecture's budget, 50 uA a window) | at most 50 | 53.059 | uA | fast_hot | 45.609 | 53.059 | missed on the schematic |
 | DR-7: clk_u to clk_g delay spread over the input states that enable a group | at most 10 | 0.64 | ps | slow_hot | 0.1 | 0.64 | met on the schematic |
 | driver states whose en, hi or clk_g is wrong | at most 0 | 0 | states | tt | 0 | 0 | met on the schematic |
 | clk_u to out final at 1/8 LSB overdrive | at most 1 | 0.90639 | ns | slow_cold | 0.24756 | 0.90639 | met on the schematic |
@@ -87,34 +87,34 @@ CPU seconds per simulated 8 ns period over its segments (with other benches runn
 
 | bench | corner | minutes | CPU s a period | simulated periods |
 |---|---|---|---|---|
-| modes | fast_hot | 4.43 | 11.8 | 43.25 |
-| modes | slow_cold | 4.2 | 11.4 | 43.25 |
-| modes | slow_hot | 3.94 | 10.8 | 43.25 |
-| modes | tt | 4.4 | 11.9 | 43.25 |
-| offset | slow_cold_sample_1 | 9.78 | 19.5 | 30.15 |
-| offset | slow_cold_sample_2 | 9.47 | 18.8 | 30.15 |
-| offset | slow_hot_sample_1 | 8.89 | 17.7 | 30.15 |
-| offset | slow_hot_sample_2 | 9.53 | 18.4 | 30.15 |
-| overrange | fast_hot | 4.89 | 11.9 | 24.62 |
-| overrange | slow_cold | 4.28 | 10.4 | 24.62 |
-| overrange | slow_hot | 4.39 | 10.7 | 24.62 |
-| overrange | tt | 4.41 | 10.7 | 24.62 |
-| power | tt | 7.39 | 13.5 | 42.38 |
-| ramp | tt | 19 | 8.65 | 303 |
-| staircase | fast_hot | 9.37 | 10.6 | 111 |
-| staircase | slow_cold | 9.68 | 12 | 111 |
-| staircase | slow_hot | 4.13 | 10.9 | 82.5 |
-| staircase | tt | 9.55 | 11.7 | 82.5 |
-| step | fast_hot | 8.06 | 11.5 | 118.5 |
-| step | slow_cold | 8.42 | 11.7 | 118.5 |
-| step | slow_hot | 8.04 | 10.9 | 118.5 |
-| step | tt | 8.14 | 11.6 | 118.5 |
-| tone | slow_hot | 6.09 | 15.7 | 82.5 |
-| tone | tt | 6.67 | 16.5 | 82.5 |
-| trim | fast_hot | 5.36 | 11.1 | 44.5 |
-| trim | slow_cold | 4.94 | 10.4 | 89 |
-| trim | slow_hot | 5 | 10.6 | 89 |
-| trim | tt | 4.93 | 10.7 | 89 |
+| modes | fast_hot | 4.75 | 13 | 43.25 |
+| modes | slow_cold | 4.52 | 12.5 | 43.25 |
+| modes | slow_hot | 4.44 | 12.1 | 43.25 |
+| modes | tt | 4.73 | 13.1 | 43.25 |
+| offset | slow_cold_sample_1 | 9.45 | 18.8 | 30.15 |
+| offset | slow_cold_sample_2 | 9.23 | 18.4 | 30.15 |
+| offset | slow_hot_sample_1 | 8.92 | 17.7 | 30.15 |
+| offset | slow_hot_sample_2 | 9.65 | 18.5 | 30.15 |
+| overrange | fast_hot | 5.1 | 12.4 | 24.62 |
+| overrange | slow_cold | 5.29 | 12.9 | 24.62 |
+| overrange | slow_hot | 4.85 | 11.8 | 24.62 |
+| overrange | tt | 5.04 | 12.3 | 24.62 |
+| power | tt | 8.24 | 14.8 | 42.38 |
+| ramp | tt | 20.9 | 10.7 | 274.5 |
+| staircase | fast_hot | 10.4 | 11.6 | 111 |
+| staircase | slow_cold | 9.96 | 11.8 | 111 |
+| staircase | slow_hot | 4.74 | 11.3 | 82.5 |
+| staircase | tt | 9.7 | 11.7 | 111 |
+| step | fast_hot | 8.38 | 12.3 | 118.5 |
+| step | slow_cold | 9.33 | 12.7 | 118.5 |
+| step | slow_hot | 8.82 | 12 | 118.5 |
+| step | tt | 8.7 | 11.8 | 118.5 |
+| tone | slow_hot | 6.9 | 17.1 | 82.5 |
+| tone | tt | 7.23 | 17.8 | 82.5 |
+| trim | fast_hot | 5.57 | 11.8 | 89 |
+| trim | slow_cold | 5.38 | 11.3 | 89 |
+| trim | slow_hot | 5.72 | 11.7 | 89 |
+| trim | tt | 5.27 | 11.2 | 89 |
 
 <!-- results:end -->
 
@@ -125,7 +125,10 @@ mid-scale ramp at the kit's typical corner, both converting the same codes): 11.
 21.2 s for commit 6853122, a ratio of **0.556** (the issue's target is 0.5: not met, in
 `signoff/pending` as cost_ratio). The unit's output stage (24 to 11 devices), the range finder's
 logic (94 to 56 devices a window), the ladder's decoders (460 to 266 devices) and the clock
-generator's MIMs (replaced by MOS capacitors) made it.
+generator's MIMs (replaced by MOS capacitors) made it. Since that measurement the macro benches'
+step bound went from 0.5 to 0.1 ns (it ended the runs' 'timestep too small' stops; design notes);
+the ratio has not been measured again, and the macro benches' cpu_s_per_period in the table above
+comes from the CI run.
 
 ## Set-up, main job, tests
 

@@ -311,6 +311,13 @@ ladder the search at tt returns 3 and 3, offset -0.023 and gain 0.000 LSB at tt 
 signoff/monwin.toml trim --corner tt`, 2026-12-23).
 The ramp met its rows at those words all the same (missing codes 0, DNL 0.25 LSB).
 
+**The trim search on the ss process chose trim_hi 2, which is worse than the centre word 3**
+(open, not a row's miss). In the run of `make test` on the working tree of 2026-12-23 12:20 the
+search at 1.2 V and 27 C returned 3 and 2 on the ss process: before the search (words 3 and 3) the
+procedure's own check gave offset -0.023 LSB and gain 0.000 LSB, after it offset 0.047 and gain
+0.141 LSB (trim bench at slow_cold and slow_hot; within the rows' limits). On tt and ff it returned
+3 and 3. Not analysed yet: the bisection's reading of T_63 one word either side of 3 on ss.
+
 **The power bench's all-on segment stopped with 'timestep too small' at 0.8 ns** in the sign-off
 run (gear, reltol 1e-3); with the trapezoidal method the same bench had run: 5.29 mW, current ratio
 0.625 (`python3 benches/power.py` at tt with `.option method=trap`, 2026-12-22). Cause and fix:
