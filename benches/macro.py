@@ -30,11 +30,6 @@ PERIOD = 8e-9
 T0 = 1e-9           # first rise of clk
 WARMUP = 3          # conversions discarded at the start of each segment
 APERTURE = 2.75e-9  # nominal clk -> clk_u at tt: t_rf 0.20 + t_d 2.54 ns (clkgen bench); places levels and ramps
-MAX_STEP = 0.1e-9   # largest time step. With 0.5 ns, steps of 0.2-0.5 ns ran over the clock
-                    # generator's slow timed edge into clk_u's fast one, and 4 of 5 segment decks
-                    # stopped there ('timestep too small', no trouble node; the same decks without
-                    # the encoder's d_cosim ran on); with 0.1 ns all 5 ran 120 ns at the same CPU
-                    # (design notes). procedure/ngspice_backend.tcl's tran line uses the same bound.
 
 
 def fail(message):
@@ -82,6 +77,27 @@ def tcl(args, folder):
     if done.returncode:
         fail(f"{' '.join(map(str, args))} failed: {done.stderr.strip() or done.stdout.strip()}")
     return done.stdout
+
+
+def _backend_max_step():
+    """The largest time step, from the trim procedure's ngspice back end, so that the benches' decks and
+    the procedure's sessions keep one bound (its reason stands there)."""
+    script = ROOT / "procedure" / "ngspice_backend.tcl"
+    try:
+        done = subprocess.run(["tclsh"], input=f"source {{{script}}}\nputs $::monwin::ngspice::max_step\n",
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        fail("tclsh is not installed")
+    try:
+        value = float(done.stdout.strip())
+    except ValueError:
+        value = 0.0
+    if done.returncode or not value > 0:
+        fail(f"no max_step from {script}: {done.stderr.strip() or done.stdout.strip()}")
+    return value
+
+
+MAX_STEP = _backend_max_step()   # largest time step (procedure/ngspice_backend.tcl gives the reason)
 
 
 def _search_key(corner):

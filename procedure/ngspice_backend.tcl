@@ -12,6 +12,12 @@ namespace eval ::monwin::ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 8e-9
     variable count 0
+    # Largest transient time step, for these sessions and for the macro benches (benches/macro.py
+    # reads it from here). With 0.5 ns, steps of 0.2-0.5 ns ran over the clock generator's slow timed
+    # edge into clk_u's fast one, and 4 of 5 segment decks stopped there ('timestep too small', no
+    # trouble node; the same decks without the encoder's d_cosim ran on); with 0.1 ns all 5 ran
+    # 120 ns at the same CPU (design notes).
+    variable max_step 1e-10
 }
 
 # The text of the bench around the macro: ideal sources, 50 ohm into each input, 20 uA bias, clk
@@ -117,6 +123,7 @@ proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
     variable count
     variable period
     variable state
+    variable max_step
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
     if {![string is integer -strict $sessions] || $sessions < 1} { error "back end: sessions must be a whole number >= 1" }
     set inc [prelude $folder $vdd $temp]
@@ -135,8 +142,7 @@ proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
         set state($chan,vin) 0.0
         set state($chan,newwords) 0
         set state($chan,vdd) $vdd
-        # 0.1 ns step bound, as benches/macro.py MAX_STEP (longer steps stopped runs at clk_u)
-        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 0.1n"
+        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 $max_step"
     }
     interp alias {} $cmd {} ::monwin::ngspice::dispatch $cmd
     return $cmd
