@@ -10,10 +10,10 @@ run. Rows named here are those of `signoff/monwin.toml` (the project's own) or o
 | id | finding (short) | covered by | result now |
 |---|---|---|---|
 | DR-1 | one string: both trim words act on the span only | two strings, each word trims its own end (tops of strings B and A); ladder bench prints each word's far-end effect; rows trim_step, trim_offset, trim_gain | see README: trim_step, trim_offset, trim_gain; far-end ratio 64-66 (ladder bench) |
-| DR-2 | forced levels reach therm through a live mux after the encoder's edge | unit output latch loads hi at clk_u, the decision overwrites it; rows deselected_forced, step_between (all corners); project row unit_forced | see README: deselected_forced, step_between, unit_forced |
-| DR-3 | window output glitches when both edges flip in one strobe | rf_window updates win once, after both decisions; rows window_latched (step bench, all corners) and rf_extra_edges (rf_edges bench, full-window jumps) | see README: window_latched, rf_extra_edges |
+| DR-2 | forced levels reach therm through a live mux after the encoder's edge | unit output latch loads hi at clk_u, the decision overwrites it; rows deselected_forced, step_between (all corners); project row unit_forced; planted fault tests/faults/dr2_live_force_mux.patch (a live output mux) fails unit_forced | see README: deselected_forced, step_between, unit_forced, faults |
+| DR-3 | window output glitches when both edges flip in one strobe | rf_window updates win once, after both decisions; rows window_latched (step bench, all corners) and rf_extra_edges (rf_edges bench, full-window jumps); planted fault tests/faults/dr3_window_glitch.patch (win a static AND of two held edges) fails rf_extra_edges | see README: window_latched, rf_extra_edges, faults |
 | DR-4 | asynchronous allon | allon sampled at clk_rf (a flip-flop in monwin.spice); project row modes (allon at 16 phases on DC) | see README: modes |
-| DR-5 | over-range sets no window | open edges removed by logic in rf_window (use_lo, use_hi); a period with no window enables every group; project row overrange | see README: overrange |
+| DR-5 | over-range sets no window | open edges removed by logic in rf_window (use_lo, use_hi); a period with no window enables every group; project rows overrange and rf_open_edges; planted fault tests/faults/dr5_open_edge_on_refs.patch (open edges tied to refn/refp, no use_lo/use_hi logic) fails rf_open_edges | see README: overrange, rf_open_edges, faults |
 | DR-6 | offset budget does not close | input devices 40 um^2 (72 in the first cut), preamp gain >= 3, second-stage gain >= 4; row unit_offset_sigma (offset bench, 63 units, 2 samples at each slow corner, in CI); project rows unit_preamp_gain, unit_second_gain, offset_one_draw | see README: unit_offset_sigma, offset_one_draw; unit_second_gain unmet at slow_hot and fast_hot (pending) |
 | DR-7 | two-bit bubbles OR'd to 63 by a one-hot ROM | majority then ones-count (logic bench: clean codes, single and multi-bit bubbles, DR-7's 53/58 case); matched clk_g gating, project row clkg_skew | logic: failures = 0 of 15057 cases; see README: clkg_skew, step_between |
 | DR-8 | input capacitance; "next period" undefined | project row unit_input_cap (<= 300 fF); step_settled counts conversions by their sampling instants | see README: unit_input_cap, step_settled |
