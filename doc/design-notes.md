@@ -109,6 +109,40 @@ Second cut (RV-3, RV-5, RV-7, RV-9; figures from `signoff sim signoff/monwin.tom
   slow_cold; in a selected unit the preload stops when the StrongARM starts, so a StrongARM that
   never completes leaves out at its previous level, not at hi.
 
+**A full-scale input edge just before clk_u turns the end units the wrong way (step_between, open).**
+The step bench at tt (`signoff sim signoff/monwin.toml step --corner tt`, 2026-12-23 17:11, cells of
+f5a165b) gave codes 0 and 63 in the first conversion after the rising edge that starts 0.35 ns before
+clk_u and the falling one that starts 0.28 ns before it (segment 1; groups 0-1, resp. 6-7, enabled
+from the old level, the rest forced to it). The kick bench (benches/kick.sp, same cells, same tt) shows
+why: unit 1, 0.5 LSB above T_1 before the rising edge, had p1p - p1n = +25 mV; 0.1-0.2 ns into the
+edge it was -42 and -94 mV, o2p - o2n -309 mV at clk_g, and it decided 0, while T_1 itself moved only
+0.3 LSB (in the helping sense). A single-unit rerun with ideal taps and the array's own input
+waveform repeats it (-97 mV). Cause: as a gate of MA1/MB1 (40 um^2, L = 2u) moves 0.38 V in a few
+hundred ps, the tail node lags (ta 0.28 -> 0.39 V while vinp 0.56 -> 0.74 V), the channel charge
+grows, and the drain's share of it enters p1n (p1p for vinn), against the gain; only the tail current
+(15 uA a pair) takes it back, about 0.5 ns later. Not the tap kick: the middle taps do move
+(a28 - b36 by -5.1 LSB, largest about 1 ns into the edge, gone after 4 ns: CFA/CFB put 78 fF x 0.38 V
+on each tap at once, the pairs' tail coupling puts back less and later), but the end units' taps
+move 0.3 LSB. Tried (figures: kick bench end_errors and step bench outside_codes, both at tt,
+2026-12-23 17:30-18:30):
+- CNA/CNB, 20 fF MIM from vinp onto p1p and vinn onto p1n (neutralization): 0 end errors at the
+  0.35 ns phase, but the preamp pole went from 1.67 to 2.23 ns at tt and 2.33 ns at slow_hot
+  (limit 2.0; unit bench).
+- The same with 4-unit tails (40 uA a preamp), 27 kohm loads and 8u bleed to buy the pole back:
+  pole 1.73 / 1.83 ns, gain 3.66 / 3.12 at tt / slow_hot, unit current +9.6 uA (about +0.73 mW for
+  63 units). In the macro t_d fell from 2.65 to 2.48 ns (vbn carries the array's tail kick into the
+  clock generator), the edges then land 0.12 ns before clk_u, and the step bench still gave 2 codes
+  outside (tap_kick 2.61, input_kick 0.32 LSB); the kick bench with a 0.12 ns phase repeats it
+  (2 end errors). Feedthrough 0.60 LSB at slow_hot (limit 0.55).
+- The same plus 1.5 kohm rppd gate resistors on MA1/MB1 (CFA/CFB left on the pins): single-unit
+  runs keep unit 1 right at both phases; step bench outside_codes 0 at tt (tap_kick 4.26,
+  input_kick 0.33 LSB); but the pole is 1.85 / 1.98 / 2.02 ns at tt / slow_hot / slow_cold and the
+  feedthrough 0.62 LSB at slow_hot (shift40 on the rising crossing, shift24 on the falling one), so
+  two met rows would be lost.
+Single-unit runs at tt (ideal taps, the array's input edge): without current, the dip needs 30-40 fF
+of neutralization (pole 2.5-2.7 ns), or 20 fF with 2 kohm gate resistors (2.36 ns). The cell is
+unchanged; the third attempt is the nearest (signoff/pending, step_between).
+
 ## Range finder
 
 - A copy of the unit's preamp in the range finder recovered too slowly after a 37 LSB jump
@@ -282,6 +316,15 @@ in the circuit) is not found. Result (`make test` on the working tree, 2026-12-2
 corners.
 
 ## Benches
+
+**The kick bench (benches/kick.sp) stands for the step bench's kick figures at block level.** The
+array (ladder and 63 units) with the bias mirror, ideal clocks, enables and force levels as the
+windows of the old and new level would set them, and steps through 50 ohm at 0.35, 0.85 and 0.12 ns
+before clk_u and 0.15 ns after it. At tt on the cells of f5a165b: tap_kick 5.05 LSB, input_kick
+0.240 LSB, 4 end errors (0 and 63 at both near phases), against 4.84, 0.223 and 2 codes outside
+from the step bench, whose nearest phase at t_d 2.65 ns is 0.35 ns (with a 1.35 ns phase in place of
+the 0.12 ns one: 5.05, 0.230 and 2); 3.5 minutes on one thread (2026-12-23). Its timing is that of
+tt: at slow_hot it gives 5.09 and 0.260 LSB against the step bench's 4.1 and 0.37.
 
 **The step bench's input kick counted a strobe inside the source's own edge.** A step whose 100 ps
 edge began 20 ps before a strobe was not excluded (the exclusion began at the edge's midpoint), and
