@@ -119,16 +119,15 @@ CPU seconds per simulated 8 ns period over its segments (with other benches runn
 <!-- results:end -->
 
 CPU per simulated period of the whole macro against the first cut (RV-7): `python3
-tools/speed_ratio.py 6853122 8`, run on this machine on 2026-12-23 at 06:01 UTC on the tree of the
-closing commit's cells (both netlists simulated at once, one thread each, the same 8-period
-mid-scale ramp at the kit's typical corner, both converting the same codes): 11.8 s a period here,
-21.2 s for commit 6853122, a ratio of **0.556** (the issue's target is 0.5: not met, in
-`signoff/pending` as cost_ratio). The unit's output stage (24 to 11 devices), the range finder's
-logic (94 to 56 devices a window), the ladder's decoders (460 to 266 devices) and the clock
-generator's MIMs (replaced by MOS capacitors) made it. Since that measurement the macro benches'
-step bound went from 0.5 to 0.1 ns (it ended the runs' 'timestep too small' stops; design notes);
-the ratio has not been measured again, and the macro benches' cpu_s_per_period in the table above
-comes from the CI run.
+tools/speed_ratio.py 6853122 8`, run on this machine on 2026-12-23 from 17:11 to 17:14 UTC on a clean
+clone of commit 7164361 (both netlists simulated at once, one thread each, beside other work on the
+machine, the same 8-period mid-scale ramp at the kit's typical corner): 14.5 s a period here, 21.7 s
+for commit 6853122, a ratio of **0.668** (the issue's target is 0.5: not met, in `signoff/pending` as
+cost_ratio). It was 0.556 (11.8 against 21.2 s, 06:01 the same day) before the macro benches' step
+bound went from 0.5 to 0.1 ns, which ended the runs' 'timestep too small' stops (design notes). The
+unit's output stage (24 to 11 devices), the range finder's logic (94 to 56 devices a window), the
+ladder's decoders (460 to 266 devices) and the clock generator's MIMs (replaced by MOS capacitors)
+made the saving.
 
 ## Set-up, main job, tests
 
@@ -147,8 +146,9 @@ The tests, the full sign-off:
 
     make test
 
-`make test` runs `signoff run signoff/monwin.toml`: every locked row at every corner it names, and
-the project's own rows. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
+`make test` runs `signoff run signoff/monwin.toml`: every locked row at every corner it names, the
+project's own rows, and the planted faults (`tests/faults/*.patch`, each a deliberate test bug that
+the sign-off's faults check applies to a copy; each must fail the row it names). Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, with
 its reason, its best figure and the run that gave it. CI (`.ci/run`) installs what it uses, runs
 `make test` and prints the pending list.
@@ -175,6 +175,7 @@ commit 6853122 (the first cut), both simulated at once on one machine.
 | `rtl/` | `encoder.sv`, its SystemVerilog bench, synthesis script, make rules |
 | `procedure/` | the production trim procedure and its ngspice back end |
 | `benches/` | ngspice decks and the command benches of the sign-off |
+| `tests/faults/` | planted faults: patches of deliberate test bugs for DR-2, DR-3 and DR-5, applied by the sign-off's faults check |
 | `signoff/` | `monwin.toml` (the configuration), the locked limits copy, `pending` |
 | `doc/` | `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
 | `tools/` | `results.py` (writes the results table above from a sign-off run), `summary.py` (CI's closing count), `speed_ratio.py` (CPU a period against the first cut) |
