@@ -1,4 +1,5 @@
-# Monwin build: netlists the xschem leaf cells, builds the encoder for d_cosim (rtl/rtl.mk).
+# Monwin build: netlists the xschem leaf cells, builds the encoder for d_cosim (rtl/rtl.mk) and
+# draws the comparator array's layout (layout/cmp_array.tcl) into build/layout/.
 # Every target writes under build/ only.
 
 PDK_ROOT ?= /opt/pdk
@@ -6,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ladder cmp_unit rf_window cc_driver clkgen bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist clean test ramp results
-all: netlist cosim
+.PHONY: all netlist layout clean test ramp results
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -18,17 +19,39 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
+# The drawn core: Magic runs the layout script in build/layout (its cells' .mag views land there), writes
+# the GDS, and the kit's missing EXTBlock goes over the rppd resistors (tool notes, "Layout and flow").
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/cmp_unit.gds
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/cmp_array.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmp_array.tcl </dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep -q '^cmp_unit: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout script did not finish"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 # The main job: the typical ramp after the production trim, with its DNL.
 ramp: all
 	signoff sim signoff/monwin.toml ramp --corner tt
 
-# The tests: the full sign-off (its last line is the verdict), then the closing count. Every locked
-# row runs at every corner it names. SIGNOFF_JOBS bench runs at once; a macro bench runs up to four
-# ngspice segments side by side, one thread each.
+# The tests: the full sign-off of the macro (its last line is the verdict) and of the drawn core
+# (signoff/cmp_array.toml: DRC, LVS, extraction and its row on the extracted units), then the closing
+# counts. Every locked row runs at every corner it names. SIGNOFF_JOBS bench runs at once; a macro
+# bench runs up to four ngspice segments side by side, one thread each. The drawn core's run (about
+# 10 minutes) goes beside the macro's, its output kept in build/cmp_array.log and printed after it;
+# either run's failure fails the tests.
 SIGNOFF_JOBS ?= 3
 test: all
-	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml
-	python3 tools/summary.py build/signoff/monwin/report.json
+	@signoff run -j 1 signoff/cmp_array.toml > build/cmp_array.log 2>&1 & core=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml; macro=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "== signoff run signoff/cmp_array.toml (the drawn core)"; cat build/cmp_array.log; \
+	python3 tools/summary.py build/signoff/cmp_array/report.json || drawn=1; \
+	python3 tools/summary.py build/signoff/monwin/report.json || macro=1; \
+	test $$macro -eq 0 && test $$drawn -eq 0
 
 # The README's results table from the last sign-off run: make results RUN="CI run of ..."
 results:

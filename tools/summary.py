@@ -1,5 +1,5 @@
 """Prints the closing count of a sign-off run from its report.json:
-'monwin: N passed, M failed, K skipped', where skipped counts the items that are open (on
+'NAME: N passed, M failed, K skipped' (NAME is the run's folder: monwin, cmp_array), where skipped counts the items that are open (on
 signoff/pending, with their reasons) or not applicable. Exits 1 if the report is missing."""
 import json
 import sys
@@ -15,4 +15,4 @@ for check in report.get("checks", {}).values():
         status = item.get("status", "")
         counts[status if status in ("pass", "fail") else "other"] += 1
 print(f"verdict {report.get('verdict')}: open items are in signoff/pending")
-print(f"monwin: {counts['pass']} passed, {counts['fail']} failed, {counts['other']} skipped")
+print(f"{path.parent.name}: {counts['pass']} passed, {counts['fail']} failed, {counts['other']} skipped")

@@ -135,7 +135,7 @@ On a fresh machine of the project's kind (the chip image: ngspice 45 with d_cosi
 Verilog 13, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command), two commands
 do all the set-up:
 
-    apt-get install -y make tcl python3 python3-numpy
+    apt-get install -y make tcl python3 python3-numpy klayout
     make
 
 The main job, the typical 256-cycle ramp after the production trim, with its DNL:
@@ -148,13 +148,16 @@ The tests, the full sign-off:
 
 `make test` runs `signoff run signoff/monwin.toml`: every locked row at every corner it names, the
 project's own rows, and the planted faults (`tests/faults/*.patch`, each a deliberate test bug that
-the sign-off's faults check applies to a copy; each must fail the row it names). Its last line is the verdict: only **SIGNOFF PASS** is signed off.
+the sign-off's faults check applies to a copy; each must fail the row it names); beside it,
+`signoff run signoff/cmp_array.toml` judges the drawn core (DRC with the kit's deck, LVS, extraction,
+and its row on the extracted units), its output printed after the macro's. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, with
 its reason, its best figure and the run that gave it. CI (`.ci/run`) installs what it uses, runs
 `make test` and prints the pending list.
 
 Tools the project needs: `signoff` (the project's sign-off; it judges, it builds nothing), ngspice,
-xschem, Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which matches ngspice's
+xschem, Magic (draws the core from `layout/cmp_array.tcl`), KLayout's Python module (package
+klayout), Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which matches ngspice's
 d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Python 3 with NumPy.
 
 The whole-macro benches (ramp, staircase, step, trim, power, modes, overrange) each run up to four
@@ -173,11 +176,12 @@ commit 6853122 (the first cut), both simulated at once on one machine.
 | `spice/monwin.spice` | the macro: pins as in the architecture |
 | `spice/encoder.spice` | the encoder's d_cosim view (Icarus) |
 | `rtl/` | `encoder.sv`, its SystemVerilog bench, synthesis script, make rules |
+| `layout/` | `cmp_array.tcl`, the drawn core in Magic Tcl with the kit's device generators (the unit comparator so far; `make layout` builds it into build/layout/), and `extblock.py`, which adds the EXTBlock that Magic leaves out of its GDS over the rppd resistors |
 | `procedure/` | the production trim procedure and its ngspice back end |
 | `benches/` | ngspice decks and the command benches of the sign-off |
 | `tests/faults/` | planted faults: patches of deliberate test bugs for DR-2, DR-3 and DR-5, applied by the sign-off's faults check |
-| `signoff/` | `monwin.toml` (the configuration), the locked limits copy, `pending` |
-| `doc/` | `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
+| `signoff/` | `monwin.toml` (the configuration), `cmp_array.toml` (the drawn core: DRC, LVS, extraction and its feedthrough row on the extracted units; `signoff run signoff/cmp_array.toml`), the locked limits copy, `pending` |
+| `doc/` | `cmp_unit_layout.png` (the drawn unit comparator), `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
 | `tools/` | `results.py` (writes the results table above from a sign-off run), `summary.py` (CI's closing count), `speed_ratio.py` (CPU a period against the first cut) |
 
 The specification, its locked rows, the architecture and the design review come from the

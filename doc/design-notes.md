@@ -315,6 +315,44 @@ in the circuit) is not found. Result (`make test` on the working tree, 2026-12-2
 0 missing codes and DNL +-0.25 LSB at the words 3 and 3, the staircase 0 wrong levels at all four
 corners.
 
+## Drawn core
+
+The unit comparator drawn by layout/cmp_array.tcl (`make layout`; signoff/cmp_array.toml; picture:
+![the drawn unit comparator](cmp_unit_layout.png)). Failures
+met on the way to a clean `signoff run signoff/cmp_array.toml --only drc,lvs,pex` (2026-12-23):
+
+**The two inputs were shorted (LVS: ports vinp and vinn shorted).** Cause: each feedthrough cap
+reaches its nets through a via stack and a Metal2 stub at the same x for both caps; CFA's stub to
+the vinn track ran up through CFB's top-plate stack (vinp). Fix: each cap's stacks and stubs have
+their own x (1 um apart).
+
+**A resistor was no device (LVS).** Cause: Magic writes rppd without EXTBlock (111/0) (tool notes);
+the first fix drew it over the resistor's heads only, since the body is the marker (128/0) and not
+GatPoly. Fix: layout/extblock.py grows body and heads by 0.18 um, as the kit's Magic output rule.
+
+**Every finger failed pSD.j (nMOS) or pSD.i (pMOS): 67 of them.** Cause: the kit's Magic generator
+puts the guard ring 0.22 um of pSD from the gate's end on the side without a gate contact; the
+kit's KLayout deck asks 0.30 um. Fix: `set_y_to_guard 0.40` on every finger.
+
+**The narrow fingers (w = 0.15 to 1 um) failed M1.b, M1.d, V1.b and M2.b.** Cause: a single-cut
+source or drain contact has 0.07 um2 of Metal1 (minimum 0.09), and the gate contact's Via1 and
+Metal2 stood 0.18 um from the source and drain vias. Fix: each such contact's Metal1 widened
+outward, away from the gate, and `gate_to_polycont 0.40`.
+
+**Minimum area of Metal2 on the resistors' upper heads and of Metal3/Metal4 in the caps' stacks.**
+Causes: the heads stood on the vdd track itself (a stub of zero length), and a stack's via pads
+alone are 0.06 um2. Fixes: the strings hang 0.3 um below the top channel; the stacks get 0.4 um
+square Metal3 and Metal4 pads, and they stand in a row's band, where no track runs.
+
+**The extracted units raised the feedthrough above its limit at the slow corners.** The feedthrough
+bench on the extracted units (`signoff run signoff/cmp_array.toml`, 2026-12-23 17:51) gave 0.569 LSB at
+slow_cold and 0.594 at slow_hot (limit 0.55), against 0.480 and 0.493 LSB on the schematic
+(`signoff sim signoff/monwin.toml feedthrough`, same day). Cause: in each pair's gate channel the
+input's track ran beside its own tap's track: 7.6 fF from vinp onto vra and 7.7 fF from vinn onto
+vrb, the direction that the 78 fF MIM cancellers do not cancel. Fix: a vss track between them
+(0.31 and 0.39 fF left); 0.462 LSB at slow_cold and 0.513 at slow_hot (`signoff sim
+signoff/cmp_array.toml feedthrough`).
+
 ## Benches
 
 **The kick bench (benches/kick.sp) stands for the step bench's kick figures at block level.** The
