@@ -403,3 +403,37 @@ procedure's own check gave offset -0.023 LSB and gain 0.000 LSB, after it offset
 run (gear, reltol 1e-3); with the trapezoidal method the same bench had run: 5.29 mW, current ratio
 0.625 (`python3 benches/power.py` at tt with `.option method=trap`, 2026-12-22). Cause and fix:
 see "Start of a simulation" and "Mid-run stops".
+
+**The step bench's enable margin at the slow corners is the drivers' own gated strobe, not a late
+enable** (open; found on the third attempt at the row, whose brief asked for a faster range finder).
+step.py takes a clk_g rise as the group's own strobe only within 0.15 ns of clk_u (STROBE_EDGE).
+The drivers' clk_u-to-clk_g delay (a NAND2 and an inverter into the eight units' clocks) is longer
+than that at the slow corners: 158 ps at slow_cold and 161 ps at slow_hot in the driver bench with
+its 150 fF load (107 ps at tt, 82 ps at fast_hot; `signoff sim signoff/monwin.toml driver --corner C`,
+2026-12-23 18:15-19:00), and 195-210 ps in the macro. There every enabled group's own strobe counts
+as an edge after the strobe, and en_margin_ns reads minus that delay at every strobe, whatever the
+range finders do. Hand runs of the step bench's own decks and measurement (clean cells, all 16
+phases, three segments side by side and then the fourth, with the corner header and cells as
+`signoff sim` writes them; 2026-12-23 18:30-19:05) give en_margin_ns -0.210 ns at slow_cold and
+-0.204 ns at slow_hot (the row's -0.21 and -0.20), with the own clk_g 195-210 ps after clk_u. With
+the own strobe taken as the first clk_g rise after clk_u in a group enabled at clk_u (every en and
+hi edge and every other clk_g rise still counted), the same waves give 1.01 ns at slow_cold and
+1.24 ns at slow_hot.
+Where the real time goes (slow_cold): in the macro's waves the last real edge is en4, 1.69 ns after
+clk_rf (t_d 2.70 ns), in the period after a rising step that landed 2 ns before clk_rf, the input
+still settling through the array's load (26.3 LSB at clk_rf): W_6 and W_5 set as intermediate
+windows at +0.74 and +1.08 ns, and the driver took 0.61 ns from W_5 to en4. A reduced deck (the eight
+range finders, glue, drivers, clock generator and bias; ideal taps, 16 pF on each input for the
+array; the same steps) splits a like case, 1.67 ns in all: the preamp still showed the old side at
+clk_rf (+26 mV, zero crossing 0.56 ns later), the StrongARM's output fell 0.36-0.46 ns after clk_rf,
+the window latch's set (two 1 um PMOS in series onto win) took 0.5-0.57 ns more, and the driver
+0.64-0.78 ns (its NOR3's 0.5 um NMOS into the 7 um of the NAND2).
+Tried: the NOR3's NMOS at 1.5 um. In the reduced deck the last real edge went from 1.67 to 1.56 ns
+at slow_cold but the real margin fell from 0.96 to 0.95 ns at slow_hot (the windows come 0.04-0.05
+ns later under the added load), and en_margin_ns stayed -0.18 ns at both: not kept. No range-finder
+or driver change is needed for the row; its fix is the bench's test for the own strobe. Two
+consequences: the aperture bench strobes its unit with clk_u (clk_g tied to clk_u), so the gap it
+reports lacks the drivers' 0.1-0.2 ns; and with about 1.0 ns of real margin at the slow corners,
+t_d could come down by up to about 0.8 ns and keep 0.2 ns, which would ease the aperture gap and
+narrow the window in which a step lands between clk_rf and clk_u (with t_d at 1.2-1.6 ns
+step_between read 0 at tt and slow_cold, signoff/pending).
