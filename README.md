@@ -26,7 +26,7 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run`, `make test`, every locked row at every corner it names) of 2026-12-23, 13:41 to 15:04 UTC (82.9 minutes on 8 cores; CPU minutes not measured in this run), on commit f5a165b. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
+Run: the clean-clone CI run (`.ci/run` with an empty HOME, `make test`: every locked row at every corner it names, the three planted faults, and beside it the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction of the unit passed) of 2026-12-23, 18:51 to 20:39 UTC (107.7 minutes on 8 cores, over the issue's 100; CPU minutes not measured in this run), on commit 0eb971f. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
 'on the schematic' means the drawn core is not in yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -87,34 +87,34 @@ CPU seconds per simulated 8 ns period over its segments (with other benches runn
 
 | bench | corner | minutes | CPU s a period | simulated periods |
 |---|---|---|---|---|
-| modes | fast_hot | 4.75 | 13 | 43.25 |
-| modes | slow_cold | 4.52 | 12.5 | 43.25 |
-| modes | slow_hot | 4.44 | 12.1 | 43.25 |
-| modes | tt | 4.73 | 13.1 | 43.25 |
-| offset | slow_cold_sample_1 | 9.45 | 18.8 | 30.15 |
-| offset | slow_cold_sample_2 | 9.23 | 18.4 | 30.15 |
-| offset | slow_hot_sample_1 | 8.92 | 17.7 | 30.15 |
-| offset | slow_hot_sample_2 | 9.65 | 18.5 | 30.15 |
-| overrange | fast_hot | 5.1 | 12.4 | 24.62 |
-| overrange | slow_cold | 5.29 | 12.9 | 24.62 |
-| overrange | slow_hot | 4.85 | 11.8 | 24.62 |
+| modes | fast_hot | 4.7 | 12.9 | 43.25 |
+| modes | slow_cold | 5.08 | 14 | 43.25 |
+| modes | slow_hot | 5.4 | 14.2 | 43.25 |
+| modes | tt | 5.19 | 14.4 | 43.25 |
+| offset | slow_cold_sample_1 | 12.1 | 24 | 30.15 |
+| offset | slow_cold_sample_2 | 11.6 | 23.1 | 30.15 |
+| offset | slow_hot_sample_1 | 11.3 | 22.5 | 30.15 |
+| offset | slow_hot_sample_2 | 13.1 | 25.1 | 30.15 |
+| overrange | fast_hot | 5.13 | 12.5 | 24.62 |
+| overrange | slow_cold | 5.14 | 12.5 | 24.62 |
+| overrange | slow_hot | 4.8 | 11.7 | 24.62 |
 | overrange | tt | 5.04 | 12.3 | 24.62 |
-| power | tt | 8.24 | 14.8 | 42.38 |
-| ramp | tt | 20.9 | 10.7 | 274.5 |
-| staircase | fast_hot | 10.4 | 11.6 | 111 |
-| staircase | slow_cold | 9.96 | 11.8 | 111 |
-| staircase | slow_hot | 4.74 | 11.3 | 82.5 |
-| staircase | tt | 9.7 | 11.7 | 111 |
-| step | fast_hot | 8.38 | 12.3 | 118.5 |
-| step | slow_cold | 9.33 | 12.7 | 118.5 |
-| step | slow_hot | 8.82 | 12 | 118.5 |
-| step | tt | 8.7 | 11.8 | 118.5 |
-| tone | slow_hot | 6.9 | 17.1 | 82.5 |
-| tone | tt | 7.23 | 17.8 | 82.5 |
-| trim | fast_hot | 5.57 | 11.8 | 89 |
-| trim | slow_cold | 5.38 | 11.3 | 89 |
-| trim | slow_hot | 5.72 | 11.7 | 89 |
-| trim | tt | 5.27 | 11.2 | 89 |
+| power | tt | 9.97 | 17.7 | 42.38 |
+| ramp | tt | 28.3 | 12.9 | 303 |
+| staircase | fast_hot | 14.1 | 14.5 | 111 |
+| staircase | slow_cold | 13.9 | 13.8 | 111 |
+| staircase | slow_hot | 5.9 | 12.6 | 82.5 |
+| staircase | tt | 13.8 | 13.6 | 82.5 |
+| step | fast_hot | 9.51 | 14 | 118.5 |
+| step | slow_cold | 10.7 | 14.5 | 118.5 |
+| step | slow_hot | 10.3 | 13.6 | 118.5 |
+| step | tt | 11.4 | 14.8 | 118.5 |
+| tone | slow_hot | 8.29 | 20.2 | 82.5 |
+| tone | tt | 8.7 | 20.9 | 82.5 |
+| trim | fast_hot | 6.63 | 13.9 | 89 |
+| trim | slow_cold | 7.45 | 15.6 | 89 |
+| trim | slow_hot | 7.34 | 14.9 | 89 |
+| trim | tt | 7.25 | 15.1 | 89 |
 
 <!-- results:end -->
 
