@@ -210,6 +210,16 @@ proc nearest {net y} {
     if {$best eq ""} { error "no track for $net" }
     return [lindex $best 1]
 }
+# a point at height y to the nearest track of its net: a Metal2 stub into that channel
+proc tie {x y net} { stub $x $y [nearest $net $y] $net }
+# a stack from Metal5 at (x, y) down to Metal2 (with its Metal3 and Metal4 pads), tied to its net
+proc drop {x y net} {
+    v4 $x $y
+    v3 $x $y
+    v2 $x $y
+    pads $x $y
+    tie $x $y $net
+}
 
 # ============================================================================================
 # cmp_unit: the unit comparator (xschem/cmp_unit.sch): DDA preamp (pairs A and B), second stage,
@@ -345,24 +355,14 @@ proc cmp_unit {} {
         # bottom plate: Metal5 tab and stack 1.2 um right of the plate
         set sx [snap [expr {$cx + 5.6 + $off}]]
         rect metal5 [expr {$cx + 4.0}] [expr {$cy - 0.5}] [expr {$sx + 0.3}] [expr {$cy + 0.5}]
-        v4 $sx $cy
-        v3 $sx $cy
-        v2 $sx $cy
-        pads $sx $cy
-        set ch [nearest $bot $cy]
-        stub $sx $cy $ch $bot
+        drop $sx $cy $bot
         # top plate: TopMetal1 strip to a TopVia1 2 um left of the plate, then down to Metal2
         set tx [snap [expr {$cx - 6.5 - $off}]]
         rect metal6 [expr {$tx - 0.82}] [expr {$cy - 0.82}] [expr {$cx - 2.0}] [expr {$cy + 0.82}]
         rect metal6 [expr {$tx - 0.63}] [expr {$cy - 0.63}] [expr {$tx + 0.63}] [expr {$cy + 0.63}]
         rect via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
         rect metal5 [expr {$tx - 0.5}] [expr {$cy - 0.5}] [expr {$tx + 0.5}] [expr {$cy + 0.5}]
-        v4 $tx $cy
-        v3 $tx $cy
-        v2 $tx $cy
-        pads $tx $cy
-        set ch [nearest $top $cy]
-        stub $tx $cy $ch $top
+        drop $tx $cy $top
     }
 
     # loads, right of the caps: straight rppd strings hanging from the top channel's vdd track;
@@ -379,8 +379,7 @@ proc cmp_unit {} {
         set hy [expr {$cy + $r2y}]
         set sx [expr {$rx + 0.8}]
         m2h $hy $rx [expr {$sx + 0.1}]
-        set ch [nearest $net $hy]
-        stub $sx $hy $ch $net
+        tie $sx $hy $net
         set rx [snap [expr {$rx + 2.0}]]
     }
     set xright [snap [expr {$rx + 0.5}]]
