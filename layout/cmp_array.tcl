@@ -5,19 +5,14 @@
 # It writes cmp_unit.gds (and the .mag views) into the current folder; the Makefile then adds the
 # EXTBlock layer over the rppd resistors, which Magic does not write (tool notes, "Layout and flow").
 #
-# Drawing scheme of a cell: devices stand in rows, each device one finger of the schematic's device
-# (nf = 1, its own guard ring), so a pair can be split and interleaved freely; LVS merges the parallel
-# fingers back (w adds). Every row has a gate channel above it and a source/drain channel below it.
-# A terminal reaches its net by one straight Metal2 stub (gates up, sources and drains down) to its
-# net's Metal3 track in that channel; a net in more than one channel is joined by one straight Metal4
-# spine in the lane field at the cell's left. The guard rings of a row sit on one Metal1 rail, tied
-# to vss (nMOS) or vdd (pMOS). Resistor heads and capacitor plates reach their tracks by Metal2 stubs
-# in their own columns, right of the rows. The ports shared along a row of units (inputs, clocks,
-# group controls, biases, supplies) run on full-width tracks, so units that abut join them.
-#
-# Drawn so far: the unit comparator (cmp_unit). The ladder (strings A and B side by side, running in
-# opposite directions) and the array (two rows of units with the strings between them, a dummy unit
-# at each row end) are the next procedures.
+# Drawing scheme of a cell: the matched groups (input pairs, tails, bleeds, second stage) are
+# multi-finger devices on shared diffusion, one guard ring around each group, a shorted dummy (gate,
+# source and drain on the ring's rail) at each end of the group; the small latch devices stand one
+# finger each in their own ring. Every row has a gate channel above it and a source/drain channel
+# below it; a terminal reaches its net's Metal3 track in that channel by one straight Metal2 stub, and
+# the tracks of a net in several channels are joined by a Metal4 spine in the lane field at the left.
+# The ports shared along a row of units run on full-width TopMetal2 lines, each reached by one stack;
+# the taps (vra, vrb) and out stay on their Metal3 tracks.
 
 set G 0.005 ;# manufacturing grid, um
 
@@ -46,12 +41,21 @@ proc pads {x y} {
 }
 proc m2v {x y1 y2} { rect metal2 [expr {$x-0.1}] $y1 [expr {$x+0.1}] $y2 }
 proc m2h {y x1 x2} { rect metal2 $x1 [expr {$y-0.1}] $x2 [expr {$y+0.1}] }
+# Metal5 to TopMetal2 at (x, y): Magic's via5 (TopVia1, 0.42 um) and via6 (TopVia2, 0.9 um) areas
+# hold the cut and the kit's enclosures (0.1 um of Metal5, 0.5 um of TopMetal1 and TopMetal2)
+proc topstack {x y} {
+    rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+    rect metal6 [expr {$x-0.95}] [expr {$y-0.95}] [expr {$x+0.95}] [expr {$y+0.95}]
+    rect via6 [expr {$x-0.95}] [expr {$y-0.95}] [expr {$x+0.95}] [expr {$y+0.95}]
+}
 
 # ---- leaf devices from the kit's generators, one cell per size; their pins are read back from
-# the saved view (labels D S G B, R1 R2, C1 C2), in um about the cell's origin.
+# the saved view (labels D S G B, R1 R2, C1 C2; a multi-finger cell's D0 and G0), in um about the
+# cell's origin. PITCH is a multi-finger cell's contact pitch.
 set ROWBAND {}
 array set PIN {}
 array set BBOX {}
+array set PITCH {}
 proc mkdev {name type params} {
     load $name -silent
     box values 0 0 0 0
@@ -70,8 +74,11 @@ proc mkdev {name type params} {
         }
     }
     close $f
+    if {[dict exists $params viagate] && [dict get $params viagate] == 0} { set ::NOGV($name) 1 }
+    if {[info exists ::PIN($name,D0)]} {
+        set ::PITCH($name) [expr {2.0 * ([lindex $::PIN($name,G0) 0] - [lindex $::PIN($name,D0) 0])}]
+    }
 }
-
 # ---- the channel router's data: tracks a channel, spines a net
 array set TRK {}   ;# TRK(channel,net) = track y
 array set TX {}    ;# TX(channel,net) = {xmin xmax} reached on the track
@@ -86,9 +93,20 @@ proc reach {ch net x} {
         set ::TX($ch,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
     } else { set ::TX($ch,$net) [list $x $x] }
 }
-# a terminal at (x, y) on Metal2 (the generators put Metal2 on every contact) to its track
+# a terminal at (x, y) on Metal2 (the generators put Metal2 on every contact) to its track; a stub
+# that would touch another net's stub is an error
+set STUBS {}
 proc stub {x y ch net} {
     set ty [track $ch $net]
+    set a [expr {min($y, $ty)}]
+    set b [expr {max($y, $ty)}]
+    foreach s $::STUBS {
+        lassign $s sx sa sb sn
+        if {$sn ne $net && abs($sx - $x) < 0.41 && $a < $sb + 0.35 && $sa < $b + 0.35} {
+            error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)"
+        }
+    }
+    lappend ::STUBS [list $x $a $b $net]
     m2v $x $y $ty
     v2 $x $ty
     reach $ch $net $x
@@ -132,7 +150,7 @@ proc row {cellname y0 x0 gap devs gch gnets sdch bulknet {well 0}} {
         }
         set x [expr {$cx + $bx2 + $gap}]
     }
-    lappend ::ROWBAND [list $y0 $top]
+    lappend ::ROWBAND [list $y0 $top [expr {$x - $gap}]]
     set gtop [channel $gch [expr {$top + 0.3}] $gnets]
     foreach t $terms { stub {*}$t }
     # the rail on the rings' bottom edges, and its tie to the bulk net's track below, left of the row
@@ -146,58 +164,16 @@ proc row {cellname y0 x0 gap devs gch gnets sdch bulknet {well 0}} {
     return [list $gtop [expr {$x - $gap}]]
 }
 
-# channel: its nets in track order, from y0 up; returns the channel's top
+# channel: its nets in track order, from y0 up ("-" leaves a track free); returns the channel's top
 proc channel {ch y0 nets} {
     set ::CHNETS($ch) $nets
     set ::CHY0($ch) $y0
     set i 0
     foreach n $nets {
-        set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]]
+        if {$n ne "-"} { set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]] }
         incr i
     }
     return [snap [expr {$y0 + 0.7 + 0.5 * max($i - 1, 0) + 0.7}]]
-}
-
-# draws every track over the x range its terminals and spine reach, joins the channels of a net by
-# its Metal4 spine in the lane field, and labels the ports on their first track
-proc finish {cellname lanex spinenets xleft xright ports fullwidth} {
-    load $cellname -silent
-    set lane 0
-    foreach net $spinenets {
-        set lx [snap [expr {$lanex + 0.5 * $lane}]]
-        incr lane
-        set ys {}
-        foreach key [array names ::TRK *,$net] {
-            set ch [lindex [split $key ,] 0]
-            set ty $::TRK($key)
-            lappend ys $ty
-            reach $ch $net $lx
-            v3 $lx $ty
-        }
-        rect metal4 [expr {$lx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
-            [expr {$lx + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-    }
-    foreach key [array names ::TRK] {
-        lassign [split $key ,] ch net
-        if {![info exists ::TX($key)]} { error "track $net in $ch reaches nothing" }
-        lassign $::TX($key) a b
-        set ty $::TRK($key)
-        if {[lsearch $fullwidth $net] >= 0} { set a $xleft; set b $xright }
-        rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.1}] [expr {$b + 0.145}] [expr {$ty + 0.1}]
-    }
-    # ports: a label on metal3 at the left end of one track of each port net, in the schematic's order
-    set i 0
-    foreach p $ports {
-        set keys [lsort [array names ::TRK *,$p]]
-        if {$keys eq ""} { error "port $p has no track" }
-        set key [lindex $keys 0]
-        lassign $::TX($key) a b
-        if {[lsearch $fullwidth $p] >= 0} { set a $xleft }
-        set ty $::TRK($key)
-        bx [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
-        label $p FreeSans 0.2 0 0 0 c metal3
-        port make [incr i]
-    }
 }
 
 # nearest track of a net to a height y, over every channel: {channel y}
@@ -221,171 +197,393 @@ proc drop {x y net} {
     tie $x $y $net
 }
 
+
+# ---- a guard ring whose outer edge is (x1 y1 x2 y2): a 0.3 um tap diffusion with contact strips
+# and Metal1 all round; nMOS groups get a substrate ring, pMOS groups an n-tap ring in an n-well
+proc ring {well x1 y1 x2 y2} {
+    lassign [expr {$well ? {nsd nsc} : {psd psc}}] d c
+    set w 0.3
+    foreach {a b e f} [list $x1 $y1 $x2 [expr {$y1+$w}]  $x1 [expr {$y2-$w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+$w}] $y2  [expr {$x2-$w}] $y1 $x2 $y2] {
+        rect $d $a $b $e $f
+        rect metal1 $a $b $e $f
+    }
+    # contact strips 0.16 wide, clear of the corners
+    rect $c [expr {$x1+0.5}] [expr {$y1+0.07}] [expr {$x2-0.5}] [expr {$y1+0.23}]
+    rect $c [expr {$x1+0.5}] [expr {$y2-0.23}] [expr {$x2-0.5}] [expr {$y2-0.07}]
+    rect $c [expr {$x1+0.07}] [expr {$y1+0.5}] [expr {$x1+0.23}] [expr {$y2-0.5}]
+    rect $c [expr {$x2-0.23}] [expr {$y1+0.5}] [expr {$x2-0.07}] [expr {$y2-0.5}]
+    if {$well} { rect nwell [expr {$x1-0.35}] [expr {$y1-0.35}] [expr {$x2+0.35}] [expr {$y2+0.35}] }
+}
+
+# ---- a row of matched groups side by side, each group in its own ring: groups are
+# {bulk well up {dev ...}}, a dev is {inst cell {contact nets, left to right} {gate nets} ?dir?}. A
+# terminal whose net is in the group's list up reaches the channel above (chup), any other the channel
+# below (chdn); a dummy's dir (up, dn) sends all its terminals one way; the ring's rail is tied to the bulk's track below at the ring's left end. Returns the row's
+# top and right end.
+proc grow {cellname y0 x0 groups chdn chup} {
+    set d 0.45   ;# ring to the devices' outline (the deck's pSD space at the gate ends)
+    set rw 0.3
+    load $cellname -silent
+    set yb [expr {$y0 + $rw + $d}]
+    set x $x0
+    set top $yb
+    set terms {}
+    set rings {}
+    foreach g $groups {
+        lassign $g bulk well up devs
+        set gx0 $x
+        set x [expr {$x + $rw + $d}]
+        foreach dv $devs {
+            lassign $dv inst c cn gn dir
+            lassign $::BBOX($c) bx1 by1 bx2 by2
+            set cx [snap [expr {$x - $bx1}]]
+            set cy [snap [expr {$yb - $by1}]]
+            getcell $c child 0 0 parent $cx $cy
+            load $cellname -silent
+            set top [expr {max($top, $cy + $by2)}]
+            set p [expr {[info exists ::PITCH($c)] ? $::PITCH($c) : 0}]
+            lassign [expr {$p > 0 ? [list $::PIN($c,D0) $::PIN($c,G0)] : [list $::PIN($c,D) $::PIN($c,G)]}] c0 g0
+            if {$p == 0} { set p [expr {[lindex $::PIN($c,S) 0] - [lindex $c0 0]}] }
+            set k 0
+            foreach n $cn {
+                lappend terms [list [expr {$cx + [lindex $c0 0] + $k * $p}] [expr {$cy + [lindex $c0 1]}] \
+                    [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
+                incr k
+            }
+            set k 0
+            foreach n $gn {
+                set tx [expr {$cx + [lindex $g0 0] + $k * $p}]
+                set ty [expr {$cy + [lindex $g0 1]}]
+                if {[info exists ::NOGV($c)]} {
+                    rect metal1 [expr {$tx - 0.15}] [expr {$ty - 0.16}] [expr {$tx + 0.15}] [expr {$ty + 0.16}]
+                    v1 $tx $ty
+                }
+                lappend terms [list $tx $ty [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
+                incr k
+            }
+            set x [expr {$cx + $bx2 + 0.3}]
+        }
+        set x [expr {$x - 0.3 + $d + $rw}]
+        lappend rings [list $bulk $well $gx0 $x]
+        set x [expr {$x + ($well ? 1.3 : 0.6)}]
+    }
+    set ytop [snap [expr {$top + $d + $rw}]]
+    lappend ::ROWBAND [list $y0 $ytop [expr {$x - 0.6}]]
+    return [list $ytop [expr {$x - 0.6}] $terms $rings]
+}
+# the stubs of a group row and its rings' ties, once both its channels stand
+proc growwire {y0 y1 terms rings chdn} {
+    foreach t $terms { stub {*}$t }
+    foreach r $rings {
+        lassign $r bulk well a b
+        ring $well $a $y0 $b $y1
+        set tx [expr {$a + 0.15}]
+        v1 $tx [expr {$y0 + 0.15}]
+        stub $tx [expr {$y0 + 0.15}] $chdn $bulk
+    }
+}
+
+# draws every track over the x range its terminals and spine reach; joins the tracks of a net by its
+# Metal4 spine at its lane (LANE(net)), which also reaches the net's extra points (SPY(net): cap plates,
+# a TopMetal2 line's stack); labels the ports in the schematic's order: on their TopMetal2 line where
+# they have one (TOPLINE(net) = {y width}), else at the left end of their first track
+proc finish {cellname xleft xright ports} {
+    load $cellname -silent
+    foreach net [array names ::LANE] {
+        set lx $::LANE($net)
+        set ys [expr {[info exists ::SPY($net)] ? $::SPY($net) : {}}]
+        foreach key [array names ::TRK *,$net] {
+            set ch [lindex [split $key ,] 0]
+            set ty $::TRK($key)
+            lappend ys $ty
+            reach $ch $net $lx
+            v3 $lx $ty
+        }
+        if {[info exists ::TOPLINE($net)]} {
+            lassign $::TOPLINE($net) ly lw
+            lappend ys $ly
+            v4 $lx $ly
+            topstack $lx $ly
+            rect metal7 $xleft [expr {$ly - $lw / 2.0}] $xright [expr {$ly + $lw / 2.0}]
+        }
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
+        rect metal4 [expr {$lx - 0.1}] [expr {$y1 - 0.145}] [expr {$lx + 0.1}] [expr {$y2 + 0.145}]
+    }
+    foreach key [array names ::TRK] {
+        lassign [split $key ,] ch net
+        if {![info exists ::TX($key)]} { error "track $net in $ch reaches nothing" }
+        lassign $::TX($key) a b
+        set ty $::TRK($key)
+        if {$b - $a < 0.6} { set b [expr {$a + 0.6}] }
+        rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.105}] [expr {$b + 0.145}] [expr {$ty + 0.105}]
+    }
+    set i 0
+    foreach p $ports {
+        if {[info exists ::TOPLINE($p)]} {
+            lassign $::TOPLINE($p) ly lw
+            bx $xleft [expr {$ly - 0.5}] [expr {$xleft + 1.0}] [expr {$ly + 0.5}]
+            label $p FreeSans 0.5 0 0 0 c metal7
+        } else {
+            set keys [lsort [array names ::TRK *,$p]]
+            if {$keys eq ""} { error "port $p has no track" }
+            set key [lindex $keys 0]
+            lassign $::TX($key) a b
+            set ty $::TRK($key)
+            bx [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
+            label $p FreeSans 0.2 0 0 0 c metal3
+        }
+        port make [incr i]
+    }
+}
+
 # ============================================================================================
 # cmp_unit: the unit comparator (xschem/cmp_unit.sch): DDA preamp (pairs A and B), second stage,
-# StrongARM latch, window/force logic; two rppd loads a stage, two MIM feedthrough cancellers.
+# StrongARM latch, window/force logic; two rppd loads a stage, MIM feedthrough cancellers and
+# neutralisation capacitors.
 # ============================================================================================
 proc cmp_unit {} {
-    # leaf cells: every finger of the schematic's devices (w = the schematic's w / ng)
+    # ---- sizes (the schematic's); a size change is a one-line edit here
+    set w_in 40;   set l_in 1     ;# MA1 MA2 MB1 MB2, each 4 fingers in an ABBA row of 8
+    set w_bl 12;   set l_bl 2     ;# MBP MBN, one finger each on a shared vdd contact
+    set w_2 5.5;   set l_2 0.5    ;# M21 M22, each 4 fingers in an ABBA row of 8
+    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 3, MT2F 1, MT2S 11
+    set w_cf 7.2                  ;# CFA CFB (square)
+    set w_cn 3.5                  ;# CNA CNB (square)
+    set l_rl 70;   set n_rl 4     ;# RL1 RL2 in n_rl straight segments in series
+    set l_r2 29;   set n_r2 2     ;# R21 R22
+
     set nm sg13_lv_nmos
     set pm sg13_lv_pmos
-    # guard rings 0.4 um from the gate's ends (the kit's deck wants 0.3 um of pSD space or enclosure
-    # at the gate, which the generator's default ring misses) and gate contacts 0.40 um off the gate
-    # (M1, Via1 and M2 spacing to the source and drain contacts of the narrow fingers)
+    # multi-finger cells: no ring of their own (the group's ring), gate contacts on top (t) or at the
+    # bottom (b), 0.40 um off the gate; cells whose contacts pass their gate contacts get a 0.2 um
+    # Via1 of the script's own there (viagate 0) instead of the kit's wider one
+    set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
+    set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
+    set q [list w [expr {$w_in / 4.0}] l $l_in]
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8}]             ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8}]             ;# pair B, gates down
+    mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies
+    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0]]  ;# MBP MBN, one finger each
+    mkdev p_bd  $pm [dict merge $mb [list w $w_bl l $l_bl nf 1 viagate 0]]
+    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8]]
+    mkdev n_2d  $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
+    mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 1 viagate 0}]   ;# MC1 MC2
+    mkdev n_t1  $nm [dict merge $mt [list w $w_t l $l_t nf 1]]
+    mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
+    mkdev n_t3  $nm [dict merge $mt [list w $w_t l $l_t nf 3]]
+    mkdev n_t11 $nm [dict merge $mt [list w $w_t l $l_t nf 11]]
+    # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
+    # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
     set mos {guard 1 topc 1 botc 0 nf 1 set_y_to_guard 0.40 gate_to_polycont 0.40}
-    mkdev n_in   $nm [dict merge $mos {w 5 l 2}]       ;# MA1 MA2 MB1 MB2: 20u/2u in 4 fingers
-    mkdev n_tail $nm [dict merge $mos {w 2 l 1}]       ;# MTA MTB MT2F MT2S: 2u/1u, m = 3, 3, 1, 11
-    mkdev n_sw   $nm [dict merge $mos {w 4 l 0.13}]    ;# MSW
-    mkdev n_c    $nm [dict merge $mos {w 0.5 l 1}]     ;# MC1 MC2
-    mkdev n_2    $nm [dict merge $mos {w 2.75 l 0.5}]  ;# M21 M22: 5.5u/0.5u in 2 fingers
     mkdev n_lt   $nm [dict merge $mos {w 2 l 0.13}]    ;# MLT
+    mkdev n_sw   $nm [dict merge $mos {w 4 l 0.13}]    ;# MSW
     mkdev n_l12  $nm [dict merge $mos {w 1.5 l 0.3}]   ;# ML1 ML2: 3u/0.3u in 2 fingers
     mkdev n_l34  $nm [dict merge $mos {w 1 l 0.13}]    ;# ML3 ML4
     mkdev n_015  $nm [dict merge $mos {w 0.15 l 0.13}] ;# NA NB NX1 NX2
     mkdev n_03   $nm [dict merge $mos {w 0.3 l 0.13}]  ;# NP NS NG
-    mkdev p_b    $pm [dict merge $mos {w 6 l 1}]       ;# MBP MBN
     mkdev p_1    $pm [dict merge $mos {w 1 l 0.13}]    ;# ML5 ML6 MWP MWN
     mkdev p_05   $pm [dict merge $mos {w 0.5 l 0.13}]  ;# MR1..MR4
     mkdev p_a    $pm [dict merge $mos {w 0.15 l 0.2}]  ;# PA
     mkdev p_pb   $pm [dict merge $mos {w 0.15 l 0.5}]  ;# PB
-    mkdev r_70   rppd {w 0.5 l 70 guard 0 bar 0}       ;# RL1 RL2 (straight, as the schematic's b = 0)
-    mkdev r_29   rppd {w 0.5 l 29 guard 0 bar 0}       ;# R21 R22
-    mkdev c_ff   cap_cmim {w 7.2 l 7.2}                ;# CFA CFB
+    mkdev r_l    rppd [list w 0.5 l [expr {$l_rl / double($n_rl)}] guard 0 bar 0]
+    mkdev r_2    rppd [list w 0.5 l [expr {$l_r2 / double($n_r2)}] guard 0 bar 0]
+    mkdev c_f    cap_cmim [list w $w_cf l $w_cf]
+    mkdev c_n    cap_cmim [list w $w_cn l $w_cn]
 
-    # rows, bottom to top: {inst cell D G S}
+    # ---- rows, bottom to top. A group row: {g {groups} channel-below channel-above}, a group
+    # {bulk well {nets that go up} devs}, a device {inst cell {contact nets} {gate nets}}.
+    # A single-finger row: {r well extra devs}, with channels sd$r below and g$r above.
+    # The preamp outputs meet in one channel, P, between pair B (drawn upside down: its drains up)
+    # and pair A (drains down), with the bleeds, the second stage's gates and the clamps; pair B
+    # stands half a finger pitch right of pair A, so that no drain of one meets a drain of the other.
     set rows {}
-    # tails: A and B alternate so their currents track along the row
-    lappend rows [list 0 "" {
-        {MTA0 n_tail ta vbn vss} {MTB0 n_tail tb vbn vss} {MTA1 n_tail ta vbn vss}
-        {MTB1 n_tail tb vbn vss} {MTA2 n_tail ta vbn vss} {MTB2 n_tail tb vbn vss}
-        {MT2F n_tail t2 vbn vss} {MSW n_sw t2 en t2s}}]
-    lappend rows [list 0 "" {
-        {MT2S0 n_tail t2s vbn vss} {MT2S1 n_tail t2s vbn vss} {MT2S2 n_tail t2s vbn vss}
-        {MT2S3 n_tail t2s vbn vss} {MT2S4 n_tail t2s vbn vss} {MT2S5 n_tail t2s vbn vss}
-        {MT2S6 n_tail t2s vbn vss} {MT2S7 n_tail t2s vbn vss} {MT2S8 n_tail t2s vbn vss}
-        {MT2S9 n_tail t2s vbn vss} {MT2S10 n_tail t2s vbn vss}}]
-    # pair A (vinp against tap a_k): fingers in ABBA ABBA, a common centroid along the row. In its gate
-    # channel a vss track stands between the input and the tap: their coupling is feedthrough that the
-    # MIM cancellers do not cancel (7.6 fF with the two tracks side by side)
-    lappend rows [list 0 "" {
-        {MA1a n_in p1n vinp ta} {MA2a n_in p1p vra ta} {MA2b n_in p1p vra ta} {MA1b n_in p1n vinp ta}
-        {MA1c n_in p1n vinp ta} {MA2c n_in p1p vra ta} {MA2d n_in p1p vra ta} {MA1d n_in p1n vinp ta}} \
-        {vra vss vinp}]
-    # pair B (vinn against tap b_(64-k)): the same
-    lappend rows [list 0 "" {
-        {MB1a n_in p1p vinn tb} {MB2a n_in p1n vrb tb} {MB2b n_in p1n vrb tb} {MB1b n_in p1p vinn tb}
-        {MB1c n_in p1p vinn tb} {MB2c n_in p1n vrb tb} {MB2d n_in p1n vrb tb} {MB1d n_in p1p vinn tb}} \
-        {vrb vss vinn}]
-    # clamps, second stage (ABBA) and latch
-    lappend rows [list 0 "" {
-        {MC1 n_c vdd p1n p1p} {MC2 n_c vdd p1p p1n}
-        {M21a n_2 o2n p1p t2} {M22a n_2 o2p p1n t2} {M22b n_2 o2p p1n t2} {M21b n_2 o2n p1p t2}
+    # tails, one mirror group on vbn
+    lappend rows [list g [list [list vss 0 {vbn} [list \
+        {TD0 n_td {vss vss} {vss} up} \
+        {MTA n_t3 {vss ta vss ta} {vbn vbn vbn}} {MTB n_t3 {tb vss tb vss} {vbn vbn vbn}} \
+        {MT2F n_t1 {t2 vss} {vbn}} \
+        {MT2S n_t11 {vss t2s vss t2s vss t2s vss t2s vss t2s vss t2s} {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
+        {TD1 n_td {vss vss} {vss} up}]]] t0 t1]
+    # pair B (vinn against tap b_(64-k)): MB1 MB2 MB2 MB1, two fingers a drain; the bleeds MBP MBN
+    lappend rows [list g [list \
+        [list vss 0 {tb p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
+            {MB n_qb {tb p1p tb p1n tb p1n tb p1p tb} {vinn vinn vrb vrb vrb vrb vinn vinn}} \
+            {QBD1 n_qd {vss vss} {vss} dn}}] \
+        [list vdd 1 {p1p p1n} {{BD0 p_bd {vdd vdd} {vdd} dn} {MBL p_b {p1n vdd p1p} {vbf vbf}} \
+            {BD1 p_bd {vdd vdd} {vdd} dn}}]] t1 P 0.69]
+    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
+    lappend rows [list g [list \
+        [list vss 0 {vinp vra} {{QAD0 n_qd {vss vss} {vss} dn} \
+            {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
+            {QAD1 n_qd {vss vss} {vss} dn}}] \
+        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} dn} \
+            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
+            {SD1 n_2d {vss vss} {vss} dn} {MC1 n_c {vdd p1p} {p1n}} {MC2 n_c {p1n vdd} {p1p}}}]] P a1]
+    # StrongARM inputs ABBA, tail and cross-coupled pair; MSW
+    lappend rows [list r 0 "" {
         {MLT n_lt lt clk_g vss}
         {ML1a n_l12 x1 o2p lt} {ML2a n_l12 x2 o2n lt} {ML2b n_l12 x2 o2n lt} {ML1b n_l12 x1 o2p lt}
-        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2}}]
+        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2} {MSW n_sw t2 en t2s}}]
     # output latch and its window gating
-    lappend rows [list 0 "" {
+    lappend rows [list r 0 "" {
         {NA n_015 out qb vss} {NB n_015 qb out vss} {NX1 n_015 out x1 pm} {NX2 n_015 qb x2 qs}
         {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss}}]
-    # pMOS: preamp bias loads, latch loads and resets, output pull-ups
-    lappend rows [list 1 "vdd" {
-        {MBP p_b p1p vbf vdd} {MBN p_b p1n vbf vdd} {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
+    # pMOS: latch loads and resets, output pull-ups
+    lappend rows [list r 1 "vdd" {
+        {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
         {MR1 p_05 ap clk_g vdd} {MR2 p_05 an clk_g vdd} {MR3 p_05 x1 clk_g vdd} {MR4 p_05 x2 clk_g vdd}
         {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
 
-    # the channels' nets, in track order: sources/drains and bulk below a row, gates above it
-    set chans {}
+    # the channels' nets, in the order given here (tracks from the bottom up), then as met
+    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn vinn vss vrb vbf vdd} P {tb - - p1p - - vss - - p1n - - ta}
+                  a1 {vinp vss vra t2 o2n o2p vdd}}
+    proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
-        lassign $rw well extra devs gorder
-        set sd {}
-        set g {}
-        foreach d $devs {
-            lassign $d inst c nd ng ns
-            foreach n [list $nd $ns] { if {[lsearch $sd $n] < 0} { lappend sd $n } }
-            if {[lsearch $g $ng] < 0} { lappend g $ng }
+        if {[lindex $rw 0] eq "g"} {
+            lassign $rw kind groups dn upch
+            foreach grp $groups {
+                lassign $grp bulk well up devs
+                foreach d $devs {
+                    set dir [lindex $d 4]
+                    foreach n [concat [lindex $d 2] [lindex $d 3]] {
+                        addnet CH([expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $upch : $dn}]) $n
+                    }
+                }
+                addnet CH($dn) $bulk
+            }
+        } else {
+            lassign $rw kind well extra devs
+            set CH(sd$r) {}
+            set CH(g$r) {}
+            foreach d $devs {
+                lassign $d inst c nd ng ns
+                addnet CH(sd$r) $nd
+                addnet CH(sd$r) $ns
+                addnet CH(g$r) $ng
+            }
+            addnet CH(sd$r) [expr {$well ? "vdd" : "vss"}]
+            foreach n $extra { addnet CH(g$r) $n }
         }
-        set bulk [expr {$well ? "vdd" : "vss"}]
-        if {[lsearch $sd $bulk] < 0} { lappend sd $bulk }
-        foreach n $extra { if {[lsearch $g $n] < 0} { lappend g $n } }
-        if {$gorder ne ""} {
-            foreach n $g { if {[lsearch $gorder $n] < 0} { error "row $r: gate order lacks $n" } }
-            set g $gorder
-        }
-        lappend chans [list sd$r $sd] [list g$r $g]
         incr r
     }
-    # a net in more than one channel gets a spine
-    set count [dict create]
-    foreach c $chans { foreach n [lindex $c 1] { dict incr count $n } }
-    set spines {}
-    dict for {n k} $count { if {$k > 1} { lappend spines $n } }
+    # the loads' ends reach the channel below the first latch row
+    foreach n {vdd p1p p1n o2p o2n} { addnet CH(sd3) $n }
 
-    set lanex 1.0
-    set x0 [snap [expr {$lanex + 0.5 * [llength $spines] + 1.5}]]
+    # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
+    # every cap plate's net; the preamp outputs' lanes have an empty lane on each side
+    set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
+    set count [dict create]
+    foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
+    set i 0
+    foreach n {vss vbn ta tb t2 t2s vinn vrb vinp vra en - p1n - p1p - vdd vbf o2p o2n lt x1 x2 ap an clk_g out qb hi clk_u pm qs} {
+        if {$n eq "-"} { incr i; continue }
+        if {([dict exists $count $n] && [dict get $count $n] > 1) || [lsearch [concat $tops {vra vrb p1p p1n}] $n] >= 0} {
+            set ::LANE($n) [snap [expr {1.0 + 0.5 * $i}]]
+            incr i
+        }
+    }
+
+    set x0 0.3
     load cmp_unit -silent
     set y 0
     set xr $x0
     set r 0
+    set made {}
     foreach rw $rows {
-        lassign $rw well extra devs
-        set y [channel sd$r $y [lindex $chans [expr {2 * $r}] 1]]
-        lassign [row cmp_unit $y $x0 0.3 $devs g$r [lindex $chans [expr {2 * $r + 1}] 1] \
-                     sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
+        if {[lindex $rw 0] eq "g"} {
+            lassign $rw kind groups dn upch xoff
+            if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
+            set y0 $y
+            lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch] y right terms rings
+            set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
+            lappend made $upch
+            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn
+        } else {
+            lassign $rw kind well extra devs
+            set devs [string map {"\n" " "} $devs]
+            set y [channel sd$r $y $CH(sd$r)]
+            lassign [row cmp_unit $y $x0 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
+        }
         set xr [expr {max($xr, $right)}]
+        puts "row $r: to $y, right $right"
         incr r
     }
     set ytop $y
     load cmp_unit -silent
 
-    # feedthrough cancellers, right of the rows: CFA (vinn over tap a_k), CFB (vinp over tap b_(64-k)).
-    # The top plate leaves on TopMetal1 to a stack on the left, the bottom plate on Metal5 to a stack
-    # on the right; each stack reaches its net's nearest track by a Metal2 stub. The caps sit at the
-    # height of the input pairs' rows, whose gate channels hold all four nets.
-    set cx [snap [expr {$xr + 9.5}]]
-    # (the stacks stand at the middle of a row's band, where no track runs)
-    lassign [lindex $::ROWBAND 2] a b
-    set yA [snap [expr {($a + $b) / 2.0}]]
-    lassign [lindex $::ROWBAND 3] a b
-    set yB [snap [expr {($a + $b) / 2.0}]]
-    # each cap's stacks and stubs have their own x, since one cap's stub may pass the other's stack
-    foreach {cy top bot off} [list $yA vinn vra 0 $yB vinp vrb 1.0] {
-        getcell c_ff child 0 0 parent $cx $cy
-        load cmp_unit -silent
-        # bottom plate: Metal5 tab and stack 1.2 um right of the plate
-        set sx [snap [expr {$cx + 5.6 + $off}]]
-        rect metal5 [expr {$cx + 4.0}] [expr {$cy - 0.5}] [expr {$sx + 0.3}] [expr {$cy + 0.5}]
-        drop $sx $cy $bot
-        # top plate: TopMetal1 strip to a TopVia1 2 um left of the plate, then down to Metal2
-        set tx [snap [expr {$cx - 6.5 - $off}]]
-        rect metal6 [expr {$tx - 0.82}] [expr {$cy - 0.82}] [expr {$cx - 2.0}] [expr {$cy + 0.82}]
-        rect metal6 [expr {$tx - 0.63}] [expr {$cy - 0.63}] [expr {$tx + 0.63}] [expr {$cy + 0.63}]
-        rect via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
-        rect metal5 [expr {$tx - 0.5}] [expr {$cy - 0.5}] [expr {$tx + 0.5}] [expr {$cy + 0.5}]
-        drop $tx $cy $top
-    }
-
-    # loads, right of the caps: straight rppd strings hanging from the top channel's vdd track;
-    # the lower head reaches its net's nearest track through a stub 0.8 um right of the string
-    set rx [snap [expr {$cx + 9.0}]]
-    set ytr [snap [expr {$::CHY0(g6) - 0.3}]]
-    foreach {c net} {r_70 p1p r_70 p1n r_29 o2p r_29 o2n} {
-        lassign $::PIN($c,R1) r1x r1y
-        lassign $::PIN($c,R2) r2x r2y
-        set cy [snap [expr {$ytr - [lindex $::BBOX($c) 3]}]]
+    # ---- loads, right of the latch rows: straight rppd strips standing on row 4's bottom, RL1 and
+    # RL2 mirrored about R21 and R22, a dummy strip (both heads on vss) at each end. Segments of one
+    # resistor are joined head to head on Metal2; its two ends reach row 4's source/drain channel.
+    set yb [lindex $::ROWBAND 3 0]
+    set rx [snap [expr {max([lindex $::ROWBAND 3 2], [lindex $::ROWBAND 4 2]) + 0.8}]]
+    set strips {}
+    lappend strips {RD0 r_l vss vss}
+    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL1 r_l [expr {$i == 1 ? "vdd" : ""}] [expr {$i == $n_rl ? "p1p" : ""}]] }
+    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R21 r_2 [expr {$i == 1 ? "vdd" : ""}] [expr {$i == $n_r2 ? "o2p" : ""}]] }
+    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "o2n" : ""}] [expr {$i == 1 ? "vdd" : ""}]] }
+    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "p1n" : ""}] [expr {$i == 1 ? "vdd" : ""}]] }
+    lappend strips {RD1 r_l vss vss}
+    set prev ""
+    set k 0
+    foreach s $strips {
+        lassign $s name c e1 e2
+        set cy [snap [expr {$yb - [lindex $::BBOX($c) 1]}]]
         getcell $c child 0 0 parent $rx $cy
         load cmp_unit -silent
-        stub $rx [expr {$cy + $r1y}] g6 vdd
-        set hy [expr {$cy + $r2y}]
-        set sx [expr {$rx + 0.8}]
-        m2h $hy $rx [expr {$sx + 0.1}]
-        tie $sx $hy $net
-        set rx [snap [expr {$rx + 2.0}]]
+        set top [expr {$cy + [lindex $::PIN($c,R1) 1]}]
+        set bot [expr {$cy + [lindex $::PIN($c,R2) 1]}]
+        # a strip's first end is its bottom head; strips of one resistor alternate top and bottom joins
+        if {$name eq $prev} {
+            set jy [expr {$k % 2 ? $top : $bot}]
+            m2h $jy [expr {$px - 0.1}] [expr {$rx + 0.1}]
+            incr k
+        } else { set k 1 }
+        if {$e1 ne "" && $e1 eq $e2} {
+            m2v $rx $bot $top
+            tie $rx $bot $e1
+        } else {
+            foreach e [list $e1 $e2] { if {$e ne ""} { tie $rx $bot $e } }
+        }
+        set prev $name
+        set px $rx
+        set rx [snap [expr {$rx + 0.9}]]
     }
-    set xright [snap [expr {$rx + 0.5}]]
+    set xright [snap [expr {max($xr, $rx - 0.9 + 0.6)}]]
+
+    # ---- TopMetal2 lines of the ports shared along a row of units, {y width}
+    array set ::TOPLINE {vss {3.0 3.0} vbn {8.5 2.0} vinp {20.0 2.0} vinn {30.0 2.0} vdd {40.0 3.0}
+                         vbf {46.0 2.0} en {52.0 2.0} clk_g {60.0 2.0} hi {70.0 2.0} clk_u {78.0 2.0}}
+
+    # ---- MIMs under the input lines: top plate (TopMetal1) up to the line by one TopVia2, bottom
+    # plate (Metal5) by a tab to its net's lane. Under vinp: CNA (vinp onto p1p), CFB (vinp over the
+    # tap b_(64-k)); under vinn: CNB (vinn onto p1n), CFA (vinn over the tap a_k).
+    set lxs {}
+    foreach {n lx} [array get ::LANE] { lappend lxs $lx }
+    set xl [snap [expr {[tcl::mathfunc::max {*}$lxs] + 3.0}]]
+    foreach {line cn cf} {vinp p1p vrb vinn p1n vra} {
+        set ly [lindex $::TOPLINE($line) 0]
+        set hn [expr {[lindex $::BBOX(c_n) 2]}]
+        set hf [expr {[lindex $::BBOX(c_f) 2]}]
+        set xn [snap [expr {$xl + $hn}]]
+        set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
+        foreach {c x net ty} [list c_n $xn $cn [expr {$ly - 1.5}] c_f $xf $cf [expr {$ly + $hf - 0.6}]] {
+            getcell $c child 0 0 parent $x $ly
+            load cmp_unit -silent
+            set h [expr {[lindex $::BBOX($c) 2] - 0.6 - 0.2}]
+            rect metal6 [expr {$x - $h}] [expr {$ly - $h}] [expr {$x + $h}] [expr {$ly + $h}]
+            rect via6 [expr {$x - 0.95}] [expr {$ly - 0.95}] [expr {$x + 0.95}] [expr {$ly + 0.95}]
+            set lx $::LANE($net)
+            rect metal5 [expr {$lx - 0.25}] [expr {$ty - 0.25}] $x [expr {$ty + 0.25}]
+            v4 $lx $ty
+            lappend ::SPY($net) $ty
+        }
+    }
 
     set ports {vinp vinn vra vrb clk_u clk_g en hi vbn vbf out vdd vss}
-    finish cmp_unit $lanex $spines 0 $xright $ports {vinp vinn clk_u clk_g en hi vbn vbf vdd vss}
+    finish cmp_unit 0 $xright $ports
     save cmp_unit
     return
 }
