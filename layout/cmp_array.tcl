@@ -309,7 +309,7 @@ proc finish {cellname xleft xright ports} {
         }
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
-        rect metal4 [expr {$lx - 0.1}] [expr {$y1 - 0.145}] [expr {$lx + 0.1}] [expr {$y2 + 0.145}]
+        rect metal4 [expr {$lx - 0.105}] [expr {$y1 - 0.145}] [expr {$lx + 0.105}] [expr {$y2 + 0.145}]
     }
     foreach key [array names ::TRK] {
         lassign [split $key ,] ch net
@@ -351,7 +351,7 @@ proc cmp_unit {} {
     set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 3, MT2F 1, MT2S 11
     set w_cf 7.2                  ;# CFA CFB (square)
     set w_cn 3.5                  ;# CNA CNB (square)
-    set l_rl 70;   set n_rl 4     ;# RL1 RL2 in n_rl straight segments in series
+    set l_rl 70;   set n_rl 4     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
     set l_r2 29;   set n_r2 2     ;# R21 R22
 
     set nm sg13_lv_nmos
@@ -469,22 +469,50 @@ proc cmp_unit {} {
         }
         incr r
     }
-    # the loads' ends reach the channel below the first latch row
-    foreach n {vdd p1p p1n o2p o2n} { addnet CH(sd3) $n }
+
+    # the loads' ends reach the channel below the first latch row, the preamp outputs first
+    set base $CH(sd3)
+    set CH(sd3) {p1p - - p1n - - vdd - o2p - o2n - -}
+    foreach n $base { addnet CH(sd3) $n }
 
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
-    # every cap plate's net; the preamp outputs' lanes have an empty lane on each side
+    # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
+    # the TopMetal2 ports' right of the caps' TopMetal1.
     set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
+    array set ::LANE {p1p 3.0 p1n 5.0 vra 7.0 vrb 8.0}
     set count [dict create]
     foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
-    set i 0
-    foreach n {vss vbn ta tb t2 t2s vinn vrb vinp vra en - p1n - p1p - vdd vbf o2p o2n lt x1 x2 ap an clk_g out qb hi clk_u pm qs} {
-        if {$n eq "-"} { incr i; continue }
-        if {([dict exists $count $n] && [dict get $count $n] > 1) || [lsearch [concat $tops {vra vrb p1p p1n}] $n] >= 0} {
-            set ::LANE($n) [snap [expr {1.0 + 0.5 * $i}]]
-            incr i
-        }
+    set lx 9.0
+    foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
+        if {[dict exists $count $n] && [dict get $count $n] > 1} { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
     }
+    set lx [expr {max($lx, 16.5)}]
+    foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
+
+    # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom, RL1 and
+    # RL2 mirrored with their outputs in the middle, then R21 and R22, a dummy strip (both heads on
+    # vss) at each end. Segments of one resistor are joined head to head on Metal2 (top first); the
+    # ends (bottom heads) reach row 3's source/drain channel.
+    set strips {{RD0 r_l vss}}
+    for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
+    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
+    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
+    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
+    lappend strips {RD1 r_l vss}
+    # strips 0.75 um apart, 1.2 um where a head faces a longer strip (Sal.d); the latch rows' rail tie
+    # stands 0.8 um left of them
+    set rpitch 0.75
+    set rx0 0.8
+    set rxs {}
+    set rx $rx0
+    set pc ""
+    foreach s $strips {
+        if {$pc ne "" && [lindex $s 1] ne $pc} { set rx [expr {$rx + 0.45}] }
+        lappend rxs [snap $rx]
+        set pc [lindex $s 1]
+        set rx [expr {$rx + $rpitch}]
+    }
+    set xlatch [snap [expr {[lindex $rxs end] + 1.5}]]
 
     set x0 0.3
     load cmp_unit -silent
@@ -505,7 +533,9 @@ proc cmp_unit {} {
             lassign $rw kind well extra devs
             set devs [string map {"\n" " "} $devs]
             set y [channel sd$r $y $CH(sd$r)]
-            lassign [row cmp_unit $y $x0 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
+            # the two nMOS latch rows stand right of the loads
+            set xs [expr {$r == 3 || $r == 4 ? $xlatch : $x0}]
+            lassign [row cmp_unit $y $xs 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
         }
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
@@ -514,70 +544,49 @@ proc cmp_unit {} {
     set ytop $y
     load cmp_unit -silent
 
-    # ---- loads, right of the latch rows: straight rppd strips standing on row 4's bottom, RL1 and
-    # RL2 mirrored about R21 and R22, a dummy strip (both heads on vss) at each end. Segments of one
-    # resistor are joined head to head on Metal2; its two ends reach row 4's source/drain channel.
     set yb [lindex $::ROWBAND 3 0]
-    set rx [snap [expr {max([lindex $::ROWBAND 3 2], [lindex $::ROWBAND 4 2]) + 0.8}]]
-    set strips {}
-    lappend strips {RD0 r_l vss vss}
-    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL1 r_l [expr {$i == 1 ? "vdd" : ""}] [expr {$i == $n_rl ? "p1p" : ""}]] }
-    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R21 r_2 [expr {$i == 1 ? "vdd" : ""}] [expr {$i == $n_r2 ? "o2p" : ""}]] }
-    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "o2n" : ""}] [expr {$i == 1 ? "vdd" : ""}]] }
-    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "p1n" : ""}] [expr {$i == 1 ? "vdd" : ""}]] }
-    lappend strips {RD1 r_l vss vss}
     set prev ""
     set k 0
-    foreach s $strips {
-        lassign $s name c e1 e2
+    foreach s $strips rx $rxs {
+        lassign $s name c end
         set cy [snap [expr {$yb - [lindex $::BBOX($c) 1]}]]
         getcell $c child 0 0 parent $rx $cy
         load cmp_unit -silent
         set top [expr {$cy + [lindex $::PIN($c,R1) 1]}]
         set bot [expr {$cy + [lindex $::PIN($c,R2) 1]}]
-        # a strip's first end is its bottom head; strips of one resistor alternate top and bottom joins
         if {$name eq $prev} {
-            set jy [expr {$k % 2 ? $top : $bot}]
-            m2h $jy [expr {$px - 0.1}] [expr {$rx + 0.1}]
+            m2h [expr {$k % 2 ? $top : $bot}] [expr {$px - 0.1}] [expr {$rx + 0.1}]
             incr k
         } else { set k 1 }
-        if {$e1 ne "" && $e1 eq $e2} {
-            m2v $rx $bot $top
-            tie $rx $bot $e1
-        } else {
-            foreach e [list $e1 $e2] { if {$e ne ""} { tie $rx $bot $e } }
-        }
+        if {$name eq "RD0" || $name eq "RD1"} { m2v $rx $bot $top }
+        if {$end ne ""} { tie $rx $bot $end }
         set prev $name
         set px $rx
-        set rx [snap [expr {$rx + 0.9}]]
     }
-    set xright [snap [expr {max($xr, $rx - 0.9 + 0.6)}]]
+    if {[lindex $::ROWBAND 5 0] < $top + 0.5} { error "the loads reach row 5" }
+    set xright [snap [expr {$xr + 0.3}]]
 
-    # ---- TopMetal2 lines of the ports shared along a row of units, {y width}
-    array set ::TOPLINE {vss {3.0 3.0} vbn {8.5 2.0} vinp {20.0 2.0} vinn {30.0 2.0} vdd {40.0 3.0}
-                         vbf {46.0 2.0} en {52.0 2.0} clk_g {60.0 2.0} hi {70.0 2.0} clk_u {78.0 2.0}}
+    # ---- TopMetal2 lines of the ports shared along a row of units, {y width}; vinp and vinn over
+    # the neutralisation caps, between the preamp outputs' channel and the loads
+    array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0} clk_g {27.0 2.0}
+                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {65.0 2.0} clk_u {73.0 2.0}}
 
     # ---- MIMs under the input lines: top plate (TopMetal1) up to the line by one TopVia2, bottom
-    # plate (Metal5) by a tab to its net's lane. Under vinp: CNA (vinp onto p1p), CFB (vinp over the
-    # tap b_(64-k)); under vinn: CNB (vinn onto p1n), CFA (vinn over the tap a_k).
-    set lxs {}
-    foreach {n lx} [array get ::LANE] { lappend lxs $lx }
-    set xl [snap [expr {[tcl::mathfunc::max {*}$lxs] + 3.0}]]
+    # plate (Metal5) down to its net's lane by one Via4. Under vinp: CNA (vinp onto p1p), CFB (vinp
+    # over the tap b_(64-k)); under vinn: CNB (vinn onto p1n), CFA (vinn over the tap a_k).
+    set hn [lindex $::BBOX(c_n) 2]
+    set hf [lindex $::BBOX(c_f) 2]
+    set xn 3.0
+    set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
     foreach {line cn cf} {vinp p1p vrb vinn p1n vra} {
         set ly [lindex $::TOPLINE($line) 0]
-        set hn [expr {[lindex $::BBOX(c_n) 2]}]
-        set hf [expr {[lindex $::BBOX(c_f) 2]}]
-        set xn [snap [expr {$xl + $hn}]]
-        set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
-        foreach {c x net ty} [list c_n $xn $cn [expr {$ly - 1.5}] c_f $xf $cf [expr {$ly + $hf - 0.6}]] {
+        foreach {c x net ty} [list c_n $xn $cn [expr {$ly - 1.0}] c_f $xf $cf [expr {$ly + 2.0}]] {
             getcell $c child 0 0 parent $x $ly
             load cmp_unit -silent
             set h [expr {[lindex $::BBOX($c) 2] - 0.6 - 0.2}]
             rect metal6 [expr {$x - $h}] [expr {$ly - $h}] [expr {$x + $h}] [expr {$ly + $h}]
             rect via6 [expr {$x - 0.95}] [expr {$ly - 0.95}] [expr {$x + 0.95}] [expr {$ly + 0.95}]
-            set lx $::LANE($net)
-            rect metal5 [expr {$lx - 0.25}] [expr {$ty - 0.25}] $x [expr {$ty + 0.25}]
-            v4 $lx $ty
+            v4 $::LANE($net) $ty
             lappend ::SPY($net) $ty
         }
     }
