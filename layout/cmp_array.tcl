@@ -75,6 +75,15 @@ proc mkdev {name type params} {
     }
     close $f
     if {[dict exists $params viagate] && [dict get $params viagate] == 0} { set ::NOGV($name) 1 }
+    # contacts without the kit's Via1 (viadrn 0: the even ones, viasrc 0: the odd ones)
+    foreach {key par} {viadrn 0 viasrc 1} {
+        if {[dict exists $params $key] && [dict get $params $key] == 0} { lappend ::NOV($name) $par }
+    }
+    # the contacts' Metal1 length (w less the diffusion's enclosure, times the coverage diffcov)
+    if {[dict exists $params w]} {
+        set cov [expr {[dict exists $params diffcov] ? [dict get $params diffcov] / 100.0 : 1.0}]
+        set ::CL($name) [expr {([dict get $params w] - 0.14) * $cov}]
+    }
     if {[info exists ::PIN($name,D0)]} {
         set ::PITCH($name) [expr {2.0 * ([lindex $::PIN($name,G0) 0] - [lindex $::PIN($name,D0) 0])}]
     }
@@ -247,8 +256,15 @@ proc grow {cellname y0 x0 groups chdn chup} {
             if {$p == 0} { set p [expr {[lindex $::PIN($c,S) 0] - [lindex $c0 0]}] }
             set k 0
             foreach n $cn {
-                lappend terms [list [expr {$cx + [lindex $c0 0] + $k * $p}] [expr {$cy + [lindex $c0 1]}] \
-                    [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
+                set tx [expr {$cx + [lindex $c0 0] + $k * $p}]
+                set ty [expr {$cy + [lindex $c0 1]}]
+                set goup [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0)}]
+                # a contact without the kit's Via1 gets one at its end toward its channel
+                if {[info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0} {
+                    set ty [expr {$ty + ($goup ? 1 : -1) * ($::CL($c) / 2.0 - 0.105)}]
+                    v1 $tx $ty
+                }
+                lappend terms [list $tx $ty [expr {$goup ? $chup : $chdn}] $n]
                 incr k
             }
             set k 0
@@ -273,14 +289,19 @@ proc grow {cellname y0 x0 groups chdn chup} {
     return [list $ytop [expr {$x - 0.6}] $terms $rings]
 }
 # the stubs of a group row and its rings' ties, once both its channels stand
-proc growwire {y0 y1 terms rings chdn} {
+proc growwire {y0 y1 terms rings chdn {tieup ""}} {
     foreach t $terms { stub {*}$t }
     foreach r $rings {
         lassign $r bulk well a b
         ring $well $a $y0 $b $y1
         set tx [expr {$a + 0.15}]
-        v1 $tx [expr {$y0 + 0.15}]
-        stub $tx [expr {$y0 + 0.15}] $chdn $bulk
+        if {$tieup ne ""} {
+            v1 $tx [expr {$y1 - 0.15}]
+            stub $tx [expr {$y1 - 0.15}] $tieup $bulk
+        } else {
+            v1 $tx [expr {$y0 + 0.15}]
+            stub $tx [expr {$y0 + 0.15}] $chdn $bulk
+        }
     }
 }
 
@@ -362,18 +383,20 @@ proc cmp_unit {} {
     set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
-    mkdev n_qa  $nm [dict merge $mt $q {nf 8}]             ;# pair A, gates up
-    mkdev n_qb  $nm [dict merge $mb $q {nf 8}]             ;# pair B, gates down
-    mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies
-    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0]]  ;# MBP MBN, one finger each
+    # (the preamp outputs' contacts carry Metal1 only, with one Via1 at their end: viasrc 0 on the
+    # pairs' odd contacts, viadrn 0 on the bleeds' even ones)
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 50}]  ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 50}]  ;# pair B, gates down
+    mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
+    mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
+    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0 viadrn 0 diffcov 50]]  ;# MBP MBN, one finger each
     mkdev p_bd  $pm [dict merge $mb [list w $w_bl l $l_bl nf 1 viagate 0]]
     mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8]]
-    mkdev n_2d  $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
-    mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 1 viagate 0}]   ;# MC1 MC2
-    mkdev n_t1  $nm [dict merge $mt [list w $w_t l $l_t nf 1]]
+    mkdev n_2d  $nm [dict merge $mt [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
+    mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
-    mkdev n_t3  $nm [dict merge $mt [list w $w_t l $l_t nf 3]]
-    mkdev n_t11 $nm [dict merge $mt [list w $w_t l $l_t nf 11]]
+    mkdev n_t6  $nm [dict merge $mt [list w $w_t l $l_t nf 6]]
+    mkdev n_t12 $nm [dict merge $mt [list w $w_t l $l_t nf 12]]
     # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
     # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
     set mos {guard 1 topc 1 botc 0 nf 1 set_y_to_guard 0.40 gate_to_polycont 0.40}
@@ -399,37 +422,39 @@ proc cmp_unit {} {
     # and pair A (drains down), with the bleeds, the second stage's gates and the clamps; pair B
     # stands half a finger pitch right of pair A, so that no drain of one meets a drain of the other.
     set rows {}
-    # tails, one mirror group on vbn
+    # tails, one mirror group on vbn: MTA and MTB interleaved (A B B A A B) on one diffusion, MT2F
+    # the first finger of MT2S's
     lappend rows [list g [list [list vss 0 {vbn} [list \
         {TD0 n_td {vss vss} {vss} up} \
-        {MTA n_t3 {vss ta vss ta} {vbn vbn vbn}} {MTB n_t3 {tb vss tb vss} {vbn vbn vbn}} \
-        {MT2F n_t1 {t2 vss} {vbn}} \
-        {MT2S n_t11 {vss t2s vss t2s vss t2s vss t2s vss t2s vss t2s} {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
+        {MTAB n_t6 {ta vss tb vss ta vss tb} {vbn vbn vbn vbn vbn vbn}} \
+        {MT2 n_t12 {t2 vss t2s vss t2s vss t2s vss t2s vss t2s vss t2s} {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
         {TD1 n_td {vss vss} {vss} up}]]] t0 t1]
     # pair B (vinn against tap b_(64-k)): MB1 MB2 MB2 MB1, two fingers a drain; the bleeds MBP MBN
     lappend rows [list g [list \
-        [list vss 0 {tb p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
+        [list vss 0 {p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
             {MB n_qb {tb p1p tb p1n tb p1n tb p1p tb} {vinn vinn vrb vrb vrb vrb vinn vinn}} \
             {QBD1 n_qd {vss vss} {vss} dn}}] \
         [list vdd 1 {p1p p1n} {{BD0 p_bd {vdd vdd} {vdd} dn} {MBL p_b {p1n vdd p1p} {vbf vbf}} \
             {BD1 p_bd {vdd vdd} {vdd} dn}}]] t1 P 0.69]
     # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
+    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P, and their contacts
+    # cover the middle half of the finger (less Metal1 beside the gates on the preamp outputs).
     lappend rows [list g [list \
-        [list vss 0 {vinp vra} {{QAD0 n_qd {vss vss} {vss} dn} \
+        [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
-            {QAD1 n_qd {vss vss} {vss} dn}}] \
-        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} dn} \
+            {QAD1 n_qdt {vss vss} {vss} up}}] \
+        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} up} \
             {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
-            {SD1 n_2d {vss vss} {vss} dn} {MC1 n_c {vdd p1p} {p1n}} {MC2 n_c {p1n vdd} {p1p}}}]] P a1]
-    # StrongARM inputs ABBA, tail and cross-coupled pair; MSW
+            {SD1 n_2d {vss vss} {vss} up} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] P a1 0 up]
+    # StrongARM inputs ABBA, tail and cross-coupled pair
     lappend rows [list r 0 "" {
         {MLT n_lt lt clk_g vss}
         {ML1a n_l12 x1 o2p lt} {ML2a n_l12 x2 o2n lt} {ML2b n_l12 x2 o2n lt} {ML1b n_l12 x1 o2p lt}
-        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2} {MSW n_sw t2 en t2s}}]
-    # output latch and its window gating
+        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2}}]
+    # output latch and its window gating; MSW
     lappend rows [list r 0 "" {
         {NA n_015 out qb vss} {NB n_015 qb out vss} {NX1 n_015 out x1 pm} {NX2 n_015 qb x2 qs}
-        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss}}]
+        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss} {MSW n_sw t2 en t2s}}]
     # pMOS: latch loads and resets, output pull-ups
     lappend rows [list r 1 "vdd" {
         {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
@@ -437,13 +462,13 @@ proc cmp_unit {} {
         {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
-    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn vinn vss vrb vbf vdd} P {tb - - p1p - - vss - - p1n - - ta}
-                  a1 {vinp vss vra t2 o2n o2p vdd}}
+    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn tb vinn vss vrb vbf vdd} P {p1p - - - p1n}
+                  a1 {vinp vss vra ta t2 o2n o2p vdd}}
     proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
         if {[lindex $rw 0] eq "g"} {
-            lassign $rw kind groups dn upch
+            lassign $rw kind groups dn upch xoff tieup
             foreach grp $groups {
                 lassign $grp bulk well up devs
                 foreach d $devs {
@@ -452,7 +477,7 @@ proc cmp_unit {} {
                         addnet CH([expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $upch : $dn}]) $n
                     }
                 }
-                addnet CH($dn) $bulk
+                addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk
             }
         } else {
             lassign $rw kind well extra devs
@@ -522,13 +547,13 @@ proc cmp_unit {} {
     set made {}
     foreach rw $rows {
         if {[lindex $rw 0] eq "g"} {
-            lassign $rw kind groups dn upch xoff
+            lassign $rw kind groups dn upch xoff tieup
             if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
             set y0 $y
             lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch] y right terms rings
             set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
             lappend made $upch
-            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn
+            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : ""}]
         } else {
             lassign $rw kind well extra devs
             set devs [string map {"\n" " "} $devs]
