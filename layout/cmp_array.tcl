@@ -267,16 +267,25 @@ proc grow {cellname y0 x0 groups chdn chup} {
                 lappend terms [list $tx $ty [expr {$goup ? $chup : $chdn}] $n]
                 incr k
             }
+            # gates: without the kit's Via1 (viagate 0), a run of neighbouring gates on one net is
+            # joined on Metal1 at its contacts and leaves by one Via1 and stub
+            set ty [expr {$cy + [lindex $g0 1]}]
             set k 0
-            foreach n $gn {
-                set tx [expr {$cx + [lindex $g0 0] + $k * $p}]
-                set ty [expr {$cy + [lindex $g0 1]}]
+            while {$k < [llength $gn]} {
+                set n [lindex $gn $k]
+                set e $k
                 if {[info exists ::NOGV($c)]} {
-                    rect metal1 [expr {$tx - 0.15}] [expr {$ty - 0.16}] [expr {$tx + 0.15}] [expr {$ty + 0.16}]
+                    while {$e + 1 < [llength $gn] && [lindex $gn [expr {$e + 1}]] eq $n} { incr e }
+                }
+                set xa [expr {$cx + [lindex $g0 0] + $k * $p}]
+                set xb [expr {$cx + [lindex $g0 0] + $e * $p}]
+                set tx [expr {$cx + [lindex $g0 0] + ($k + ($e - $k) / 2) * $p}]
+                if {[info exists ::NOGV($c)]} {
+                    rect metal1 [expr {$xa - 0.15}] [expr {$ty - 0.16}] [expr {$xb + 0.15}] [expr {$ty + 0.16}]
                     v1 $tx $ty
                 }
                 lappend terms [list $tx $ty [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
-                incr k
+                set k [expr {$e + 1}]
             }
             set x [expr {$cx + $bx2 + 0.3}]
         }
@@ -391,7 +400,7 @@ proc cmp_unit {} {
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
     mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0 viadrn 0 diffcov 50]]  ;# MBP MBN, one finger each
     mkdev p_bd  $pm [dict merge $mb [list w $w_bl l $l_bl nf 1 viagate 0]]
-    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8]]
+    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8 viagate 0]]
     mkdev n_2d  $nm [dict merge $mt [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
     mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
@@ -504,23 +513,27 @@ proc cmp_unit {} {
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
     set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
-    array set ::LANE {p1p 3.0 p1n 5.0 vra 7.0 vrb 8.0}
+    array set ::LANE {p1p 3.8 p1n 6.8 vrb 10.0 vra 16.0}
     set count [dict create]
     foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
-    set lx 9.0
+    set lx 10.5
     foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
-        if {[dict exists $count $n] && [dict get $count $n] > 1} { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
+        if {[dict exists $count $n] && [dict get $count $n] > 1} {
+            if {$lx == 16.0} { set lx 16.5 }
+            set ::LANE($n) $lx
+            set lx [expr {$lx + 0.5}]
+        }
     }
-    set lx [expr {max($lx, 16.5)}]
+    set lx [expr {max($lx, 20.0)}]
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
     # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom, RL1 and
-    # RL2 mirrored with their outputs in the middle, then R21 and R22, a dummy strip (both heads on
+    # RL2 side by side (outputs at each one's right end, under its lane), then R21 and R22, a dummy strip (both heads on
     # vss) at each end. Segments of one resistor are joined head to head on Metal2 (top first); the
     # ends (bottom heads) reach row 3's source/drain channel.
     set strips {{RD0 r_l vss}}
     for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
-    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
+    for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
     for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
     for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
     lappend strips {RD1 r_l vss}
@@ -599,12 +612,13 @@ proc cmp_unit {} {
     # ---- MIMs under the input lines: top plate (TopMetal1) up to the line by one TopVia2, bottom
     # plate (Metal5) down to its net's lane by one Via4. Under vinp: CNA (vinp onto p1p), CFB (vinp
     # over the tap b_(64-k)); under vinn: CNB (vinn onto p1n), CFA (vinn over the tap a_k).
+    # Each cap's plate covers its own net's lane and no other preamp output's.
     set hn [lindex $::BBOX(c_n) 2]
     set hf [lindex $::BBOX(c_f) 2]
-    set xn 3.0
-    set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
     foreach {line cn cf} {vinp p1p vrb vinn p1n vra} {
         set ly [lindex $::TOPLINE($line) 0]
+        set xn $::LANE($cn)
+        set xf [snap [expr {max($xn + $hn + 0.6 + $hf, $::LANE(p1n) + 0.41 + $hf)}]]
         foreach {c x net ty} [list c_n $xn $cn [expr {$ly - 1.0}] c_f $xf $cf [expr {$ly + 2.0}]] {
             getcell $c child 0 0 parent $x $ly
             load cmp_unit -silent
