@@ -504,43 +504,42 @@ proc cmp_unit {} {
         incr r
     }
 
-    # the loads' ends reach the channel below the first latch row, the preamp outputs first
+    # the loads' ends reach the channel below the first latch row (the preamp outputs: their lanes)
     set base $CH(sd3)
-    set CH(sd3) {p1p - - p1n - - vdd - o2p - o2n - -}
+    set CH(sd3) {vdd - o2p - o2n - -}
     foreach n $base { addnet CH(sd3) $n }
 
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
     set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
-    array set ::LANE {p1p 3.8 p1n 6.8 vrb 10.0 vra 16.0}
+    array set ::LANE {p1p 2.55 p1n 7.8 vrb 9.5 vra 17.0}
     set count [dict create]
     foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
     set lx 10.5
     foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
         if {[dict exists $count $n] && [dict get $count $n] > 1} {
-            if {$lx == 16.0} { set lx 16.5 }
+            if {$lx == 17.0} { set lx 17.5 }
             set ::LANE($n) $lx
             set lx [expr {$lx + 0.5}]
         }
     }
-    set lx [expr {max($lx, 20.0)}]
+    set lx [expr {max($lx, 21.0)}]
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
-    # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom, RL1 and
-    # RL2 side by side (outputs at each one's right end, under its lane), then R21 and R22, a dummy strip (both heads on
-    # vss) at each end. Segments of one resistor are joined head to head on Metal2 (top first); the
-    # ends (bottom heads) reach row 3's source/drain channel.
+    # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom: RL1 and RL2
+    # side by side with their outputs at the band's outer ends (RL1's beside the dummy, RL2's beside
+    # R21's vdd end), then R21 and R22, a dummy strip (both heads on vss) at each end. Segments of one
+    # resistor are joined head to head on Metal2 (top first); the ends (bottom heads) reach row 3's
+    # source/drain channel, the outputs their lanes by a Via2/Via3 stack under the head.
     set strips {{RD0 r_l vss}}
-    for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
+    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
     for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
-    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
+    for {set i $n_r2} {$i >= 1} {incr i -1} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
     for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
     lappend strips {RD1 r_l vss}
-    # strips 0.75 um apart, 1.2 um where a head faces a longer strip (Sal.d); the latch rows' rail tie
-    # stands 0.8 um left of them
     set rpitch 0.75
-    set rx0 0.8
+    set rx0 1.8
     set rxs {}
     set rx $rx0
     set pc ""
@@ -597,7 +596,14 @@ proc cmp_unit {} {
             incr k
         } else { set k 1 }
         if {$name eq "RD0" || $name eq "RD1"} { m2v $rx $bot $top }
-        if {$end ne ""} { tie $rx $bot $end }
+        if {[string match p1? $end]} {
+            if {abs($::LANE($end) - $rx) > 0.001} { error "lane of $end is not at its load's end ($rx)" }
+            rect metal2 [expr {$rx - 0.2}] [expr {$bot - 0.2}] [expr {$rx + 0.2}] [expr {$bot + 0.2}]
+            v2 $rx $bot
+            v3 $rx $bot
+            pads $rx $bot
+            lappend ::SPY($end) $bot
+        } elseif {$end ne ""} { tie $rx $bot $end }
         set prev $name
         set px $rx
     }
