@@ -380,7 +380,7 @@ proc cmp_unit {} {
     set w_2 5.5;   set l_2 0.5    ;# M21 M22, each 4 fingers in an ABBA row of 8
     set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 3, MT2F 1, MT2S 11
     set w_cf 7.2                  ;# CFA CFB (square)
-    set w_cn 3.5                  ;# CNA CNB (square)
+    set w_cn 3.5;  set cn_out_top 0  ;# CNA CNB (square); 1: the output on the top plate
     set l_rl 70;   set n_rl 4     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
     set l_r2 29;   set n_r2 2     ;# R21 R22
 
@@ -393,14 +393,15 @@ proc cmp_unit {} {
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
     # (the preamp outputs' contacts carry Metal1 only, with one Via1 at their end: viasrc 0 on the
-    # pairs' odd contacts, viadrn 0 on the bleeds' even ones)
-    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 50}]  ;# pair A, gates up
-    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 50}]  ;# pair B, gates down
+    # pairs' odd contacts, viadrn 0 on the bleeds' even ones; the contacts on the pairs, bleeds and
+    # second stage cover the middle 35, 25 and 50 % of the finger: less Metal1 beside the gates)
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair B, gates down
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
-    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0 viadrn 0 diffcov 50]]  ;# MBP MBN, one finger each
+    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0 viadrn 0 diffcov 25]]  ;# MBP MBN, one finger each
     mkdev p_bd  $pm [dict merge $mb [list w $w_bl l $l_bl nf 1 viagate 0]]
-    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8 viagate 0]]
+    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8 viagate 0 diffcov 50]]
     mkdev n_2d  $nm [dict merge $mt [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
     mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
@@ -446,8 +447,7 @@ proc cmp_unit {} {
         [list vdd 1 {p1p p1n} {{BD0 p_bd {vdd vdd} {vdd} dn} {MBL p_b {p1n vdd p1p} {vbf vbf}} \
             {BD1 p_bd {vdd vdd} {vdd} dn}}]] t1 P 0.69]
     # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
-    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P, and their contacts
-    # cover the middle half of the finger (less Metal1 beside the gates on the preamp outputs).
+    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P.
     lappend rows [list g [list \
         [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
@@ -513,18 +513,25 @@ proc cmp_unit {} {
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
     set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
-    array set ::LANE {p1p 2.55 p1n 7.8 vrb 9.5 vra 17.0}
+    # (lanes and loads as the neutralisation caps' plate order needs: see the MIMs below)
+    if {$cn_out_top} {
+        array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
+        set rstart 1.05; set rlgap 0.75; set xtop 26.0
+    } else {
+        array set ::LANE {p1p 2.55 p1n 7.8 vrb 12.0 vra 17.0}
+        set rstart 1.8; set rlgap 0.0; set xtop 21.0
+    }
     set count [dict create]
     foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
-    set lx 10.5
+    set lx 12.5
     foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
         if {[dict exists $count $n] && [dict get $count $n] > 1} {
-            if {$lx == 17.0} { set lx 17.5 }
+            if {$lx == $::LANE(vra)} { set lx [expr {$lx + 0.5}] }
             set ::LANE($n) $lx
             set lx [expr {$lx + 0.5}]
         }
     }
-    set lx [expr {max($lx, 21.0)}]
+    set lx [expr {max($lx, $xtop)}]
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
     # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom: RL1 and RL2
@@ -538,15 +545,20 @@ proc cmp_unit {} {
     for {set i $n_r2} {$i >= 1} {incr i -1} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
     for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
     lappend strips {RD1 r_l vss}
+    # strips 0.75 um apart, 1.2 um where a head faces a longer strip (Sal.d), rlgap more between RL1
+    # and RL2; the latch rows' rail tie stands 0.8 um left of them
     set rpitch 0.75
-    set rx0 1.8
+    set rx $rstart
     set rxs {}
-    set rx $rx0
     set pc ""
+    set pn ""
     foreach s $strips {
-        if {$pc ne "" && [lindex $s 1] ne $pc} { set rx [expr {$rx + 0.45}] }
+        lassign $s name c
+        if {$pc ne "" && $c ne $pc} { set rx [expr {$rx + 0.45}] }
+        if {$pn eq "RL1" && $name eq "RL2"} { set rx [expr {$rx + $rlgap}] }
         lappend rxs [snap $rx]
-        set pc [lindex $s 1]
+        set pc $c
+        set pn $name
         set rx [expr {$rx + $rpitch}]
     }
     set xlatch [snap [expr {[lindex $rxs end] + 1.5}]]
@@ -615,25 +627,55 @@ proc cmp_unit {} {
     array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0} clk_g {27.0 2.0}
                          vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {65.0 2.0} clk_u {73.0 2.0}}
 
-    # ---- MIMs under the input lines: top plate (TopMetal1) up to the line by one TopVia2, bottom
-    # plate (Metal5) down to its net's lane by one Via4. Under vinp: CNA (vinp onto p1p), CFB (vinp
-    # over the tap b_(64-k)); under vinn: CNB (vinn onto p1n), CFA (vinn over the tap a_k).
-    # Each cap's plate covers its own net's lane and no other preamp output's.
+    # ---- MIMs under the input lines. Neutralisation CNA (vinp onto p1p) and CNB (vinn onto p1n), by
+    # the schematic's plate order: with the output on the top plate (cn_out_top 1) its TopMetal1
+    # reaches a TopVia1 2.95 um left of the cap, over the output's lane, and the input's bottom plate
+    # (Metal5) a TopVia1 and TopVia2 4.5 um right of the cap, under its line; with the input on top,
+    # the cap stands over the output's lane, the top plate goes up to the line by a TopVia2 over the
+    # cap and the bottom plate down to the lane by a Via4. Feedthrough cancellers CFB (vinp over the
+    # tap b_(64-k)) and CFA (vinn over the tap a_k): top plate up to the line by a TopVia2 over the
+    # cap, bottom plate down to the tap's lane by a Via4.
     set hn [lindex $::BBOX(c_n) 2]
     set hf [lindex $::BBOX(c_f) 2]
     foreach {line cn cf} {vinp p1p vrb vinn p1n vra} {
         set ly [lindex $::TOPLINE($line) 0]
-        set xn $::LANE($cn)
-        set xf [snap [expr {max($xn + $hn + 0.6 + $hf, $::LANE(p1n) + 0.41 + $hf)}]]
-        foreach {c x net ty} [list c_n $xn $cn [expr {$ly - 1.0}] c_f $xf $cf [expr {$ly + 2.0}]] {
-            getcell $c child 0 0 parent $x $ly
+        if {$cn_out_top} {
+            set xn [expr {$::LANE($cn) + 2.95}]
+            getcell c_n child 0 0 parent $xn $ly
             load cmp_unit -silent
-            set h [expr {[lindex $::BBOX($c) 2] - 0.6 - 0.2}]
-            rect metal6 [expr {$x - $h}] [expr {$ly - $h}] [expr {$x + $h}] [expr {$ly + $h}]
-            rect via6 [expr {$x - 0.95}] [expr {$ly - 0.95}] [expr {$x + 0.95}] [expr {$ly + 0.95}]
-            v4 $::LANE($net) $ty
-            lappend ::SPY($net) $ty
+            set tl [expr {$xn - 2.95}]
+            rect metal6 [expr {$xn - $hn + 0.8}] [expr {$ly - $hn + 0.8}] [expr {$xn + $hn - 0.8}] [expr {$ly + $hn - 0.8}]
+            rect metal6 [expr {$tl - 0.63}] [expr {$ly - 0.82}] $xn [expr {$ly + 0.82}]
+            rect via5 [expr {$tl - 0.31}] [expr {$ly - 0.31}] [expr {$tl + 0.31}] [expr {$ly + 0.31}]
+            v4 $tl $ly
+            lappend ::SPY($cn) $ly
+            set tr [expr {$xn + 4.5}]
+            rect metal5 [expr {$xn + 2.0}] [expr {$ly - 0.5}] [expr {$tr + 0.31}] [expr {$ly + 0.5}]
+            rect via5 [expr {$tr - 0.31}] [expr {$ly - 0.31}] [expr {$tr + 0.31}] [expr {$ly + 0.31}]
+            rect metal6 [expr {$tr - 0.95}] [expr {$ly - 0.95}] [expr {$tr + 0.95}] [expr {$ly + 0.95}]
+            rect via6 [expr {$tr - 0.95}] [expr {$ly - 0.95}] [expr {$tr + 0.95}] [expr {$ly + 0.95}]
+            set xf [snap [expr {$tr + 0.31 + 0.21 + $hf}]]
+            set tm [expr {$tr}]
+        } else {
+            set xn $::LANE($cn)
+            getcell c_n child 0 0 parent $xn $ly
+            load cmp_unit -silent
+            set h [expr {$hn - 0.8}]
+            rect metal6 [expr {$xn - $h}] [expr {$ly - $h}] [expr {$xn + $h}] [expr {$ly + $h}]
+            rect via6 [expr {$xn - 0.95}] [expr {$ly - 0.95}] [expr {$xn + 0.95}] [expr {$ly + 0.95}]
+            v4 $xn [expr {$ly - 1.0}]
+            lappend ::SPY($cn) [expr {$ly - 1.0}]
+            set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
+            set tm ""
         }
+        getcell c_f child 0 0 parent $xf $ly
+        load cmp_unit -silent
+        set h [expr {$hf - 0.8}]
+        if {$tm ne ""} { rect metal6 $tm [expr {$ly - 0.95}] [expr {$xf - $h}] [expr {$ly + 0.95}] }
+        rect metal6 [expr {$xf - $h}] [expr {$ly - $h}] [expr {$xf + $h}] [expr {$ly + $h}]
+        rect via6 [expr {$xf - 0.95}] [expr {$ly - 0.95}] [expr {$xf + 0.95}] [expr {$ly + 0.95}]
+        v4 $::LANE($cf) [expr {$ly + 2.0}]
+        lappend ::SPY($cf) [expr {$ly + 2.0}]
     }
 
     set ports {vinp vinn vra vrb clk_u clk_g en hi vbn vbf out vdd vss}
