@@ -230,27 +230,36 @@ proc ring {well x1 y1 x2 y2} {
 # terminal whose net is in the group's list up reaches the channel above (chup), any other the channel
 # below (chdn); a dummy's dir (up, dn) sends all its terminals one way; the ring's rail is tied to the bulk's track below at the ring's left end. Returns the row's
 # top and right end.
-proc grow {cellname y0 x0 groups chdn chup} {
+proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set d 0.45   ;# ring to the devices' outline (the deck's pSD space at the gate ends)
     set rw 0.3
     load $cellname -silent
     set yb [expr {$y0 + $rw + $d}]
+    # (a pMOS cell's outline holds its n-well, 0.31 um beyond the diffusion)
     set x $x0
     set top $yb
     set terms {}
     set rings {}
+    # devices stand on the row's bottom line, or hang from its top line (align top)
+    set hmax 0
+    foreach g $groups { foreach dv [lindex $g 3] { lassign $::BBOX([lindex $dv 1]) bx1 by1 bx2 by2; set hmax [expr {max($hmax, $by2 - $by1)}] } }
+    set pw ""
     foreach g $groups {
         lassign $g bulk well up devs
+        # groups 0.6 um apart, 1.0 um beside an n-well
+        if {$pw ne ""} { set x [expr {$x + ($well || $pw ? 1.0 : 0.6)}] }
+        set pw $well
         set gx0 $x
         set x [expr {$x + $rw + $d}]
         foreach dv $devs {
             lassign $dv inst c cn gn dir
             lassign $::BBOX($c) bx1 by1 bx2 by2
             set cx [snap [expr {$x - $bx1}]]
-            set cy [snap [expr {$yb - $by1}]]
+            set cy [snap [expr {$align eq "top" ? $yb + $hmax - $by2 : $yb - $by1}]]
             getcell $c child 0 0 parent $cx $cy
             load $cellname -silent
             set top [expr {max($top, $cy + $by2)}]
+            set nt [llength $terms]
             set p [expr {[info exists ::PITCH($c)] ? $::PITCH($c) : 0}]
             lassign [expr {$p > 0 ? [list $::PIN($c,D0) $::PIN($c,G0)] : [list $::PIN($c,D) $::PIN($c,G)]}] c0 g0
             if {$p == 0} { set p [expr {[lindex $::PIN($c,S) 0] - [lindex $c0 0]}] }
@@ -287,15 +296,28 @@ proc grow {cellname y0 x0 groups chdn chup} {
                 lappend terms [list $tx $ty [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
                 set k [expr {$e + 1}]
             }
+            # a dummy's terminals (one net, one way) meet on Metal2 at its contacts' end toward the
+            # channel and leave by one stub
+            if {$dir ne ""} {
+                set mine [lrange $terms $nt end]
+                set terms [lrange $terms 0 [expr {$nt - 1}]]
+                set ys {}
+                set xs {}
+                foreach t $mine { lappend ys [lindex $t 1]; lappend xs [lindex $t 0] }
+                set yj [expr {$dir eq "up" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+                foreach t $mine { m2v [lindex $t 0] [lindex $t 1] $yj }
+                rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$yj - 0.145}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$yj + 0.145}]
+                lappend terms [list [lindex $xs 0] $yj [lindex $mine 0 2] [lindex $mine 0 3]]
+            }
             set x [expr {$cx + $bx2 + 0.3}]
         }
         set x [expr {$x - 0.3 + $d + $rw}]
         lappend rings [list $bulk $well $gx0 $x]
-        set x [expr {$x + ($well ? 1.3 : 0.6)}]
     }
     set ytop [snap [expr {$top + $d + $rw}]]
-    lappend ::ROWBAND [list $y0 $ytop [expr {$x - 0.6}]]
-    return [list $ytop [expr {$x - 0.6}] $terms $rings]
+    lappend ::ROWBAND [list $y0 $ytop $x]
+    return [list $ytop $x $terms $rings]
 }
 # the stubs of a group row and its rings' ties, once both its channels stand
 proc growwire {y0 y1 terms rings chdn {tieup ""}} {
@@ -368,6 +390,56 @@ proc finish {cellname xleft xright ports} {
     }
 }
 
+
+# ---- the loads: straight rppd strips lying along the row (the kit's cell turned by 90 degrees),
+# their left heads on one line, 0.75 um apart (1.2 um where a head faces a longer strip, Sal.d):
+# a dummy (both heads on vss), RL1 and RL2 with their outputs outermost, R21 and R22, a dummy.
+# Segments of one resistor are joined head to head on Metal2 (right heads first). Every end is a
+# left head and reaches its net's lane by a Metal3 jog. Returns the band's top.
+proc loads {y0 n_rl n_r2} {
+    set strips {{RD0 r_l vss}}
+    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
+    for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
+    for {set i $n_r2} {$i >= 1} {incr i -1} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
+    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
+    lappend strips {RD1 r_l vss}
+    load cmp_unit -silent
+    set xl 1.2
+    set y [expr {$y0 + 0.6}]
+    set prev ""
+    set pc ""
+    set k 0
+    foreach s $strips {
+        lassign $s name c end
+        if {$pc ne "" && $c ne $pc} { set y [expr {$y + 0.45}] }
+        set y [snap $y]
+        # the turned cell: R2 (its bottom head) at the left, R1 at the right
+        set h [lindex $::PIN($c,R1) 1]
+        set cx [snap [expr {$xl + $h}]]
+        getcell $c 90 child 0 0 parent $cx $y
+        load cmp_unit -silent
+        set xr [expr {$cx + $h}]
+        if {$name eq $prev} {
+            if {$k % 2} { m2v $xr $py $y } else { m2v $xl $py $y }
+            incr k
+        } else { set k 1 }
+        if {$end eq "vss"} { m2h $y $xl $xr }
+        if {$end ne ""} {
+            set lx $::LANE($end)
+            rect metal2 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$xl + 0.2}] [expr {$y + 0.2}]
+            v2 $xl $y
+            rect metal3 [expr {$xl - 0.145}] [expr {$y - 0.105}] [expr {$lx + 0.145}] [expr {$y + 0.105}]
+            v3 $lx $y
+            lappend ::SPY($end) $y
+        }
+        set prev $name
+        set pc $c
+        set py $y
+        set y [expr {$y + 0.75}]
+    }
+    return [snap [expr {$y - 0.75 + 0.6}]]
+}
+
 # ============================================================================================
 # cmp_unit: the unit comparator (xschem/cmp_unit.sch): DDA preamp (pairs A and B), second stage,
 # StrongARM latch, window/force logic; two rppd loads a stage, MIM feedthrough cancellers and
@@ -376,43 +448,44 @@ proc finish {cellname xleft xright ports} {
 proc cmp_unit {} {
     # ---- sizes (the schematic's); a size change is a one-line edit here
     set w_in 40;   set l_in 1     ;# MA1 MA2 MB1 MB2, each 4 fingers in an ABBA row of 8
-    set w_bl 12;   set l_bl 2     ;# MBP MBN, one finger each on a shared vdd contact
-    set w_2 5.5;   set l_2 0.5    ;# M21 M22, each 4 fingers in an ABBA row of 8
-    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 3, MT2F 1, MT2S 11
+    set w_bl 12;   set l_bl 2     ;# MBP MBN, each 2 fingers on its own drain
+    set w_2 8;     set l_2 0.4    ;# M21 M22, each 4 fingers in an ABBA row of 8
+    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 4, MT2F 1, MT2S 6
     set w_cf 7.2                  ;# CFA CFB (square)
-    set w_cn 3.5;  set cn_out_top 0  ;# CNA CNB (square); 1: the output on the top plate
-    set l_rl 70;   set n_rl 4     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
-    set l_r2 29;   set n_r2 2     ;# R21 R22
+    set w_cn 3.2;  set cn_out_top 0  ;# CNA CNB (square); 1: the output on the top plate
+    set l_rl 40;   set n_rl 2     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
+    set l_r2 46;   set n_r2 2     ;# R21 R22
 
     set nm sg13_lv_nmos
     set pm sg13_lv_pmos
-    # multi-finger cells: no ring of their own (the group's ring), gate contacts on top (t) or at the
-    # bottom (b), 0.40 um off the gate; cells whose contacts pass their gate contacts get a 0.2 um
-    # Via1 of the script's own there (viagate 0) instead of the kit's wider one
+    # multi-finger cells: no ring of their own (the group's ring), gate contacts on top (mt) or at
+    # the bottom (mb), 0.40 um off the gate; cells whose contacts pass their gate contacts get a
+    # 0.2 um Via1 of the script's own there (viagate 0) instead of the kit's wider one. The preamp
+    # outputs' contacts carry Metal1 only, with one Via1 at their end (viasrc 0 on the pairs' odd
+    # contacts, viadrn 0 on the bleeds' even ones); the contacts on the pairs, bleeds and second
+    # stage cover the middle 35, 25 and 50 % of the finger: less Metal1 beside the gates.
     set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
-    # (the preamp outputs' contacts carry Metal1 only, with one Via1 at their end: viasrc 0 on the
-    # pairs' odd contacts, viadrn 0 on the bleeds' even ones; the contacts on the pairs, bleeds and
-    # second stage cover the middle 35, 25 and 50 % of the finger: less Metal1 beside the gates)
     mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair A, gates up
     mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair B, gates down
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
-    mkdev p_b   $pm [dict merge $mb [list w $w_bl l $l_bl nf 2 viagate 0 viadrn 0 diffcov 25]]  ;# MBP MBN, one finger each
-    mkdev p_bd  $pm [dict merge $mb [list w $w_bl l $l_bl nf 1 viagate 0]]
-    mkdev n_2   $nm [dict merge $mb [list w [expr {$w_2 / 4.0}] l $l_2 nf 8 viagate 0 diffcov 50]]
-    mkdev n_2d  $nm [dict merge $mt [list w [expr {$w_2 / 4.0}] l $l_2 nf 1 viagate 0]]
-    mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
+    # bleeds: a dummy, MBP's two fingers, MBN's two, a dummy on one diffusion
+    mkdev p_b   $pm [dict merge $mt [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 25]]
+    set s2 [list w [expr {$w_2 / 4.0}] l $l_2]
+    mkdev n_2   $nm [dict merge $mt $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates up
+    mkdev n_2d  $nm [dict merge $mb $s2 {nf 1 viagate 0}]              ;# its dummies, all down
+    mkdev n_c   $nm [dict merge $mt {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
-    mkdev n_t6  $nm [dict merge $mt [list w $w_t l $l_t nf 6]]
-    mkdev n_t12 $nm [dict merge $mt [list w $w_t l $l_t nf 12]]
+    mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
+    mkdev n_t7  $nm [dict merge $mt [list w $w_t l $l_t nf 7]]
+    mkdev n_sw  $nm [dict merge $mt {w 4 l 0.13 nf 1}]      ;# MSW
     # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
     # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
     set mos {guard 1 topc 1 botc 0 nf 1 set_y_to_guard 0.40 gate_to_polycont 0.40}
     mkdev n_lt   $nm [dict merge $mos {w 2 l 0.13}]    ;# MLT
-    mkdev n_sw   $nm [dict merge $mos {w 4 l 0.13}]    ;# MSW
-    mkdev n_l12  $nm [dict merge $mos {w 1.5 l 0.3}]   ;# ML1 ML2: 3u/0.3u in 2 fingers
+    mkdev n_l12  $nm [dict merge $mos {w 1.5 l 0.4}]   ;# ML1 ML2: 3u/0.4u in 2 fingers
     mkdev n_l34  $nm [dict merge $mos {w 1 l 0.13}]    ;# ML3 ML4
     mkdev n_015  $nm [dict merge $mos {w 0.15 l 0.13}] ;# NA NB NX1 NX2
     mkdev n_03   $nm [dict merge $mos {w 0.3 l 0.13}]  ;# NP NS NG
@@ -425,45 +498,49 @@ proc cmp_unit {} {
     mkdev c_f    cap_cmim [list w $w_cf l $w_cf]
     mkdev c_n    cap_cmim [list w $w_cn l $w_cn]
 
-    # ---- rows, bottom to top. A group row: {g {groups} channel-below channel-above}, a group
-    # {bulk well {nets that go up} devs}, a device {inst cell {contact nets} {gate nets}}.
-    # A single-finger row: {r well extra devs}, with channels sd$r below and g$r above.
+    # ---- rows, bottom to top. A group row: {g {groups} channel-below channel-above x-offset tie align},
+    # a group {bulk well {nets that go up} devs}, a device {inst cell {contact nets} {gate nets}
+    # ?dir?}; tie up: the rings' rails go to the channel above; align top: the devices hang from the
+    # row's top (pair B's row, so that the small ones stand at P). A single-finger row:
+    # {r well extra devs}, with channels sd$r below and g$r above.
     # The preamp outputs meet in one channel, P, between pair B (drawn upside down: its drains up)
-    # and pair A (drains down), with the bleeds, the second stage's gates and the clamps; pair B
-    # stands half a finger pitch right of pair A, so that no drain of one meets a drain of the other.
+    # with the second stage's gates and the clamps, and pair A (drains down) with the bleeds. Both
+    # pairs put p1n on their outer drains and p1p on their inner ones, so that a drain of one faces
+    # a drain of the other on the same net.
     set rows {}
-    # tails, one mirror group on vbn: MTA and MTB interleaved (A B B A A B) on one diffusion, MT2F
-    # the first finger of MT2S's
+    # tails, one mirror group on vbn: MTA and MTB interleaved (A B B A A B B A) on one diffusion, MT2F
+    # the first finger of MT2S's; MSW beside them
     lappend rows [list g [list [list vss 0 {vbn} [list \
         {TD0 n_td {vss vss} {vss} up} \
-        {MTAB n_t6 {ta vss tb vss ta vss tb} {vbn vbn vbn vbn vbn vbn}} \
-        {MT2 n_t12 {t2 vss t2s vss t2s vss t2s vss t2s vss t2s vss t2s} {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
-        {TD1 n_td {vss vss} {vss} up}]]] t0 t1]
-    # pair B (vinn against tap b_(64-k)): MB1 MB2 MB2 MB1, two fingers a drain; the bleeds MBP MBN
+        {MTAB n_t8 {ta vss tb vss ta vss tb vss ta} {vbn vbn vbn vbn vbn vbn vbn vbn}} \
+        {MT2 n_t7 {t2 vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn}} \
+        {TD1 n_td {vss vss} {vss} up}]] \
+        [list vss 0 {en} {{MSW n_sw {t2 t2s} {en}}}]] t0 t1]
+    # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; second stage
+    # M21 M22 M22 M21 and the clamps (MC1 the left finger, MC2 the right)
     lappend rows [list g [list \
         [list vss 0 {p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
-            {MB n_qb {tb p1p tb p1n tb p1n tb p1p tb} {vinn vinn vrb vrb vrb vrb vinn vinn}} \
+            {MB n_qb {tb p1n tb p1p tb p1p tb p1n tb} {vrb vrb vinn vinn vinn vinn vrb vrb}} \
             {QBD1 n_qd {vss vss} {vss} dn}}] \
-        [list vdd 1 {p1p p1n} {{BD0 p_bd {vdd vdd} {vdd} dn} {MBL p_b {p1n vdd p1p} {vbf vbf}} \
-            {BD1 p_bd {vdd vdd} {vdd} dn}}]] t1 P 0.69]
-    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
-    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P.
+        [list vss 0 {p1p p1n} {{SD0 n_2d {vss vss} {vss} dn} \
+            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
+            {SD1 n_2d {vss vss} {vss} dn} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] t1 P 0 "" top]
+    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; the bleeds MBP MBP MBN MBN from vbf, their
+    # dummies' gates on vdd. The pairs' sources leave away from P.
     lappend rows [list g [list \
         [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
             {QAD1 n_qdt {vss vss} {vss} up}}] \
-        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} up} \
-            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
-            {SD1 n_2d {vss vss} {vss} up} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] P a1 0 up]
+        [list vdd 1 {vdd vbf} {{MBL p_b {vdd vdd p1p vdd p1n vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] P a1 0 up]
     # StrongARM inputs ABBA, tail and cross-coupled pair
     lappend rows [list r 0 "" {
         {MLT n_lt lt clk_g vss}
         {ML1a n_l12 x1 o2p lt} {ML2a n_l12 x2 o2n lt} {ML2b n_l12 x2 o2n lt} {ML1b n_l12 x1 o2p lt}
         {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2}}]
-    # output latch and its window gating; MSW
+    # output latch and its window gating
     lappend rows [list r 0 "" {
         {NA n_015 out qb vss} {NB n_015 qb out vss} {NX1 n_015 out x1 pm} {NX2 n_015 qb x2 qs}
-        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss} {MSW n_sw t2 en t2s}}]
+        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss}}]
     # pMOS: latch loads and resets, output pull-ups
     lappend rows [list r 1 "vdd" {
         {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
@@ -471,8 +548,8 @@ proc cmp_unit {} {
         {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
-    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn tb vinn vss vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd}}
+    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb t2 o2n o2p vdd} P {p1p - - - p1n}
+                  a1 {vinp vss vra ta vbf vdd}}
     proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
@@ -504,22 +581,18 @@ proc cmp_unit {} {
         incr r
     }
 
-    # the loads' ends reach the channel below the first latch row (the preamp outputs: their lanes)
-    set base $CH(sd3)
-    set CH(sd3) {vdd - o2p - o2n - -}
-    foreach n $base { addnet CH(sd3) $n }
 
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
     set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
-    # (lanes and loads as the neutralisation caps' plate order needs: see the MIMs below)
+    # (lanes as the neutralisation caps' plate order needs: see the MIMs below)
     if {$cn_out_top} {
         array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
-        set rstart 1.05; set rlgap 0.75; set xtop 26.0
+        set xtop 26.0
     } else {
-        array set ::LANE {p1p 2.55 p1n 7.8 vrb 12.0 vra 17.0}
-        set rstart 1.8; set rlgap 0.0; set xtop 21.0
+        array set ::LANE {p1p 2.55 p1n 5.55 vrb 12.0 vra 15.0}
+        set xtop 19.0
     }
     set count [dict create]
     foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
@@ -534,35 +607,6 @@ proc cmp_unit {} {
     set lx [expr {max($lx, $xtop)}]
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
-    # ---- loads, left of the latch rows: straight rppd strips standing on row 3's bottom: RL1 and RL2
-    # side by side with their outputs at the band's outer ends (RL1's beside the dummy, RL2's beside
-    # R21's vdd end), then R21 and R22, a dummy strip (both heads on vss) at each end. Segments of one
-    # resistor are joined head to head on Metal2 (top first); the ends (bottom heads) reach row 3's
-    # source/drain channel, the outputs their lanes by a Via2/Via3 stack under the head.
-    set strips {{RD0 r_l vss}}
-    for {set i 1} {$i <= $n_rl} {incr i} { lappend strips [list RL1 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1p" : ""}]] }
-    for {set i $n_rl} {$i >= 1} {incr i -1} { lappend strips [list RL2 r_l [expr {$i == $n_rl ? "vdd" : $i == 1 ? "p1n" : ""}]] }
-    for {set i $n_r2} {$i >= 1} {incr i -1} { lappend strips [list R21 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2p" : ""}]] }
-    for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
-    lappend strips {RD1 r_l vss}
-    # strips 0.75 um apart, 1.2 um where a head faces a longer strip (Sal.d), rlgap more between RL1
-    # and RL2; the latch rows' rail tie stands 0.8 um left of them
-    set rpitch 0.75
-    set rx $rstart
-    set rxs {}
-    set pc ""
-    set pn ""
-    foreach s $strips {
-        lassign $s name c
-        if {$pc ne "" && $c ne $pc} { set rx [expr {$rx + 0.45}] }
-        if {$pn eq "RL1" && $name eq "RL2"} { set rx [expr {$rx + $rlgap}] }
-        lappend rxs [snap $rx]
-        set pc $c
-        set pn $name
-        set rx [expr {$rx + $rpitch}]
-    }
-    set xlatch [snap [expr {[lindex $rxs end] + 1.5}]]
-
     set x0 0.3
     load cmp_unit -silent
     set y 0
@@ -571,10 +615,11 @@ proc cmp_unit {} {
     set made {}
     foreach rw $rows {
         if {[lindex $rw 0] eq "g"} {
-            lassign $rw kind groups dn upch xoff tieup
+            lassign $rw kind groups dn upch xoff tieup align
             if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
             set y0 $y
-            lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch] y right terms rings
+            lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch \
+                         [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
             set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
             lappend made $upch
             growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : ""}]
@@ -582,45 +627,20 @@ proc cmp_unit {} {
             lassign $rw kind well extra devs
             set devs [string map {"\n" " "} $devs]
             set y [channel sd$r $y $CH(sd$r)]
-            # the two nMOS latch rows stand right of the loads
-            set xs [expr {$r == 3 || $r == 4 ? $xlatch : $x0}]
+            # a single-finger row's rail tie stands 0.8 um left of it
+            set xs [expr {$x0 + 0.8}]
             lassign [row cmp_unit $y $xs 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
         }
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
+        if {$r == 2} { set y [loads $y $n_rl $n_r2] }
         incr r
     }
     set ytop $y
     load cmp_unit -silent
 
-    set yb [lindex $::ROWBAND 3 0]
-    set prev ""
-    set k 0
-    foreach s $strips rx $rxs {
-        lassign $s name c end
-        set cy [snap [expr {$yb - [lindex $::BBOX($c) 1]}]]
-        getcell $c child 0 0 parent $rx $cy
-        load cmp_unit -silent
-        set top [expr {$cy + [lindex $::PIN($c,R1) 1]}]
-        set bot [expr {$cy + [lindex $::PIN($c,R2) 1]}]
-        if {$name eq $prev} {
-            m2h [expr {$k % 2 ? $top : $bot}] [expr {$px - 0.1}] [expr {$rx + 0.1}]
-            incr k
-        } else { set k 1 }
-        if {$name eq "RD0" || $name eq "RD1"} { m2v $rx $bot $top }
-        if {[string match p1? $end]} {
-            if {abs($::LANE($end) - $rx) > 0.001} { error "lane of $end is not at its load's end ($rx)" }
-            rect metal2 [expr {$rx - 0.2}] [expr {$bot - 0.2}] [expr {$rx + 0.2}] [expr {$bot + 0.2}]
-            v2 $rx $bot
-            v3 $rx $bot
-            pads $rx $bot
-            lappend ::SPY($end) $bot
-        } elseif {$end ne ""} { tie $rx $bot $end }
-        set prev $name
-        set px $rx
-    }
-    if {[lindex $::ROWBAND 5 0] < $top + 0.5} { error "the loads reach row 5" }
     set xright [snap [expr {$xr + 0.3}]]
+    puts "cmp_unit pitch: $xright um"
 
     # ---- TopMetal2 lines of the ports shared along a row of units, {y width}; vinp and vinn over
     # the neutralisation caps, between the preamp outputs' channel and the loads
@@ -665,7 +685,7 @@ proc cmp_unit {} {
             rect via6 [expr {$xn - 0.95}] [expr {$ly - 0.95}] [expr {$xn + 0.95}] [expr {$ly + 0.95}]
             v4 $xn [expr {$ly - 1.0}]
             lappend ::SPY($cn) [expr {$ly - 1.0}]
-            set xf [snap [expr {$xn + $hn + 0.6 + $hf}]]
+            set xf [snap [expr {max($xn + $hn + 0.6, $::LANE(p1n) + 0.41) + $hf}]]
             set tm ""
         }
         getcell c_f child 0 0 parent $xf $ly
