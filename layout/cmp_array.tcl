@@ -392,7 +392,7 @@ proc finish {cellname xleft xright ports} {
 
 
 # ---- the loads: straight rppd strips lying along the row (the kit's cell turned by 90 degrees),
-# their left heads on one line, 0.75 um apart (1.2 um where a head faces a longer strip, Sal.d):
+# their left heads on one line between the preamp outputs' lanes, 0.75 um apart (1.2 um where a head faces a longer strip, Sal.d):
 # a dummy (both heads on vss), RL1 and RL2 with their outputs outermost, R21 and R22, a dummy.
 # Segments of one resistor are joined head to head on Metal2 (right heads first). Every end is a
 # left head and reaches its net's lane by a Metal3 jog. Returns the band's top.
@@ -404,7 +404,7 @@ proc loads {y0 n_rl n_r2} {
     for {set i 1} {$i <= $n_r2} {incr i} { lappend strips [list R22 r_2 [expr {$i == $n_r2 ? "vdd" : $i == 1 ? "o2n" : ""}]] }
     lappend strips {RD1 r_l vss}
     load cmp_unit -silent
-    set xl 1.2
+    set xl 4.05
     set y [expr {$y0 + 0.6}]
     set prev ""
     set pc ""
@@ -463,12 +463,12 @@ proc cmp_unit {} {
     # 0.2 um Via1 of the script's own there (viagate 0) instead of the kit's wider one. The preamp
     # outputs' contacts carry Metal1 only, with one Via1 at their end (viasrc 0 on the pairs' odd
     # contacts, viadrn 0 on the bleeds' even ones); the contacts on the pairs, bleeds and second
-    # stage cover the middle 35, 25 and 50 % of the finger: less Metal1 beside the gates.
+    # stage cover the middle 25, 25 and 50 % of the finger: less Metal1 beside the gates.
     set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
-    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair A, gates up
-    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 35}]  ;# pair B, gates down
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair B, gates down
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
     # bleeds: a dummy, MBP's two fingers, MBN's two, a dummy on one diffusion
