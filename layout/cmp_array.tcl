@@ -472,11 +472,11 @@ proc cmp_unit {} {
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
     # bleeds: a dummy, MBP's two fingers, MBN's two, a dummy on one diffusion
-    mkdev p_b   $pm [dict merge $mt [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 25]]
+    mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 25]]
     set s2 [list w [expr {$w_2 / 4.0}] l $l_2]
-    mkdev n_2   $nm [dict merge $mt $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates up
-    mkdev n_2d  $nm [dict merge $mb $s2 {nf 1 viagate 0}]              ;# its dummies, all down
-    mkdev n_c   $nm [dict merge $mt {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
+    mkdev n_2   $nm [dict merge $mb $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates down
+    mkdev n_2d  $nm [dict merge $mt $s2 {nf 1 viagate 0}]              ;# its dummies, all up
+    mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
     mkdev n_t7  $nm [dict merge $mt [list w $w_t l $l_t nf 7]]
@@ -504,7 +504,7 @@ proc cmp_unit {} {
     # row's top (pair B's row, so that the small ones stand at P). A single-finger row:
     # {r well extra devs}, with channels sd$r below and g$r above.
     # The preamp outputs meet in one channel, P, between pair B (drawn upside down: its drains up)
-    # with the second stage's gates and the clamps, and pair A (drains down) with the bleeds. Both
+    # with the bleeds, and pair A (drains down) with the second stage's gates and the clamps. Both
     # pairs put p1n on their outer drains and p1p on their inner ones, so that a drain of one faces
     # a drain of the other on the same net.
     set rows {}
@@ -516,22 +516,22 @@ proc cmp_unit {} {
         {MT2 n_t7 {t2 vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn}} \
         {TD1 n_td {vss vss} {vss} up}]] \
         [list vss 0 {en} {{MSW n_sw {t2 t2s} {en}}}]] t0 t1]
-    # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; second stage
-    # M21 M22 M22 M21 and the clamps (MC1 the left finger, MC2 the right)
+    # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; the bleeds MBP MBP
+    # MBN MBN from vbf, their dummies' gates on vdd
     lappend rows [list g [list \
         [list vss 0 {p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
             {MB n_qb {tb p1n tb p1p tb p1p tb p1n tb} {vrb vrb vinn vinn vinn vinn vrb vrb}} \
             {QBD1 n_qd {vss vss} {vss} dn}}] \
-        [list vss 0 {p1p p1n} {{SD0 n_2d {vss vss} {vss} dn} \
-            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
-            {SD1 n_2d {vss vss} {vss} dn} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] t1 P 0 "" top]
-    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; the bleeds MBP MBP MBN MBN from vbf, their
-    # dummies' gates on vdd. The pairs' sources leave away from P.
+        [list vdd 1 {p1p p1n} {{MBL p_b {vdd vdd p1p vdd p1n vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] t1 P 0 "" top]
+    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
+    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P.
     lappend rows [list g [list \
         [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
             {QAD1 n_qdt {vss vss} {vss} up}}] \
-        [list vdd 1 {vdd vbf} {{MBL p_b {vdd vdd p1p vdd p1n vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] P a1 0 up]
+        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} up} \
+            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
+            {SD1 n_2d {vss vss} {vss} up} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] P a1 0 up]
     # StrongARM inputs ABBA, tail and cross-coupled pair
     lappend rows [list r 0 "" {
         {MLT n_lt lt clk_g vss}
@@ -548,8 +548,8 @@ proc cmp_unit {} {
         {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
-    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb t2 o2n o2p vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta vbf vdd}}
+    array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
+                  a1 {vinp vss vra ta t2 o2n o2p vdd}}
     proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
