@@ -235,7 +235,6 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set rw 0.3
     load $cellname -silent
     set yb [expr {$y0 + $rw + $d}]
-    # (a pMOS cell's outline holds its n-well, 0.31 um beyond the diffusion)
     set x $x0
     set top $yb
     set terms {}
@@ -245,12 +244,14 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     foreach g $groups { foreach dv [lindex $g 3] { lassign $::BBOX([lindex $dv 1]) bx1 by1 bx2 by2; set hmax [expr {max($hmax, $by2 - $by1)}] } }
     set pw ""
     foreach g $groups {
-        lassign $g bulk well up devs
-        # groups 0.6 um apart, 1.0 um beside an n-well
-        if {$pw ne ""} { set x [expr {$x + ($well || $pw ? 1.0 : 0.6)}] }
+        lassign $g bulk well up devs gap
+        # groups 0.6 um apart, 0.8 um beside an n-well, or gap
+        if {$pw ne ""} { set x [expr {$x + ($gap ne "" ? $gap : $well || $pw ? 0.8 : 0.6)}] }
         set pw $well
         set gx0 $x
-        set x [expr {$x + $rw + $d}]
+        # (a pMOS cell's outline holds its n-well, 0.31 um beyond the diffusion: the ring keeps 0.45
+        # um from the diffusion along the row)
+        set x [expr {$x + $rw + $d - ($well ? 0.31 : 0)}]
         foreach dv $devs {
             lassign $dv inst c cn gn dir
             lassign $::BBOX($c) bx1 by1 bx2 by2
@@ -312,7 +313,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
             }
             set x [expr {$cx + $bx2 + 0.3}]
         }
-        set x [expr {$x - 0.3 + $d + $rw}]
+        set x [expr {$x - 0.3 + $d + $rw - ($well ? 0.31 : 0)}]
         lappend rings [list $bulk $well $gx0 $x]
     }
     set ytop [snap [expr {$top + $d + $rw}]]
@@ -516,22 +517,22 @@ proc cmp_unit {} {
         {MT2 n_t7 {t2 vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn}} \
         {TD1 n_td {vss vss} {vss} up}]] \
         [list vss 0 {en} {{MSW n_sw {t2 t2s} {en}}}]] t0 t1]
-    # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; the bleeds MBP MBP
-    # MBN MBN from vbf, their dummies' gates on vdd
+    # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; the bleeds MBN MBN
+    # MBP MBP from vbf, their dummies' gates on vdd
     lappend rows [list g [list \
         [list vss 0 {p1p p1n} {{QBD0 n_qd {vss vss} {vss} dn} \
             {MB n_qb {tb p1n tb p1p tb p1p tb p1n tb} {vrb vrb vinn vinn vinn vinn vrb vrb}} \
             {QBD1 n_qd {vss vss} {vss} dn}}] \
-        [list vdd 1 {p1p p1n} {{MBL p_b {vdd vdd p1p vdd p1n vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] t1 P 0 "" top]
-    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; second stage M21 M22 M22 M21 and the clamps
-    # (MC1 the left finger, MC2 the right). The pairs' sources leave away from P.
+        [list vdd 1 {p1p p1n} {{MBL p_b {vdd vdd p1n vdd p1p vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] t1 P 0 "" top]
+    # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; the clamps (MC1 the left finger, MC2 the
+    # right) and the second stage M22 M21 M21 M22. The pairs' sources leave away from P.
     lappend rows [list g [list \
         [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
             {QAD1 n_qdt {vss vss} {vss} up}}] \
-        [list vss 0 {t2 o2n o2p vdd} {{SD0 n_2d {vss vss} {vss} up} \
-            {M2 n_2 {t2 o2n t2 o2p t2 o2p t2 o2n t2} {p1p p1p p1n p1n p1n p1n p1p p1p}} \
-            {SD1 n_2d {vss vss} {vss} up} {MC n_c {p1p vdd p1n} {p1n p1p}}}]] P a1 0 up]
+        [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
+            {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
+            {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
     # StrongARM inputs ABBA, tail and cross-coupled pair
     lappend rows [list r 0 "" {
         {MLT n_lt lt clk_g vss}
