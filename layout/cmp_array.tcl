@@ -5,14 +5,16 @@
 # It writes cmp_unit.gds (and the .mag views) into the current folder; the Makefile then adds the
 # EXTBlock layer over the rppd resistors, which Magic does not write (tool notes, "Layout and flow").
 #
-# Drawing scheme of a cell: the matched groups (input pairs, tails, bleeds, second stage) are
-# multi-finger devices on shared diffusion, one guard ring around each group, a shorted dummy (gate,
-# source and drain on the ring's rail) at each end of the group; the small latch devices stand one
-# finger each in their own ring. Every row has a gate channel above it and a source/drain channel
-# below it; a terminal reaches its net's Metal3 track in that channel by one straight Metal2 stub, and
-# the tracks of a net in several channels are joined by a Metal4 spine in the lane field at the left.
-# The ports shared along a row of units run on full-width TopMetal2 lines, each reached by one stack;
-# the taps (vra, vrb) and out stay on their Metal3 tracks.
+# Drawing scheme of a cell: the matched groups (input pairs, tails, bleeds, second stage and
+# clamps) are multi-finger devices on shared diffusion, one guard ring around each group, a shorted
+# dummy (gate, source and drain on one net) at each end of a group; the small latch devices stand
+# one finger each in their own ring. Rows stand between channels of Metal3 tracks, in an order
+# written out per channel; a terminal reaches its net's track by one straight Metal2 stub, and a
+# net's tracks in several channels are joined by its Metal4 lane at an x written out per net.
+# The preamp outputs have one channel (P) between the two input pairs, and their lanes run only
+# from there to their loads and neutralisation caps. The ports shared along a row of units run on
+# full-width TopMetal2 lines, each reached by one stack on its lane; the taps (vra, vrb) and out
+# are labelled on their Metal3 tracks.
 
 set G 0.005 ;# manufacturing grid, um
 
@@ -88,7 +90,7 @@ proc mkdev {name type params} {
         set ::PITCH($name) [expr {2.0 * ([lindex $::PIN($name,G0) 0] - [lindex $::PIN($name,D0) 0])}]
     }
 }
-# ---- the channel router's data: tracks a channel, spines a net
+# ---- the channels' data: a net's track in a channel, its lane (Metal4 spine)
 array set TRK {}   ;# TRK(channel,net) = track y
 array set TX {}    ;# TX(channel,net) = {xmin xmax} reached on the track
 array set CHNETS {}
@@ -185,26 +187,6 @@ proc channel {ch y0 nets} {
     return [snap [expr {$y0 + 0.7 + 0.5 * max($i - 1, 0) + 0.7}]]
 }
 
-# nearest track of a net to a height y, over every channel: {channel y}
-proc nearest {net y} {
-    set best ""
-    foreach key [array names ::TRK *,$net] {
-        set d [expr {abs($::TRK($key) - $y)}]
-        if {$best eq "" || $d < [lindex $best 0]} { set best [list $d [lindex [split $key ,] 0]] }
-    }
-    if {$best eq ""} { error "no track for $net" }
-    return [lindex $best 1]
-}
-# a point at height y to the nearest track of its net: a Metal2 stub into that channel
-proc tie {x y net} { stub $x $y [nearest $net $y] $net }
-# a stack from Metal5 at (x, y) down to Metal2 (with its Metal3 and Metal4 pads), tied to its net
-proc drop {x y net} {
-    v4 $x $y
-    v3 $x $y
-    v2 $x $y
-    pads $x $y
-    tie $x $y $net
-}
 
 
 # ---- a guard ring whose outer edge is (x1 y1 x2 y2): a 0.3 um tap diffusion with contact strips
