@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cmp_unit: unit comparator of Monwin, 37 MOS (was 56). Differential-difference preamp (always on, 30 uA),
-second stage (60 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
+T {cmp_unit: unit comparator of Monwin, 39 devices. Differential-difference preamp (always on, 40 uA),
+second stage (35 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
 hi at clk_u and overwritten by the StrongARM's decision. Trips at v(vinp)-v(vinn) = v(vra)-v(vrb); out = 1
 when Vin >= threshold. Bias: vbn = one 5 uA NMOS unit (W2u/L1u), vbf = one 5 uA PMOS unit (W4u/L1u).
 Polarity: p1p-p1n and o2p-o2n follow Vin; ap falls on a 1. With both clocks low every node has a DC path:
@@ -24,39 +24,38 @@ C {ipin.sym} -600 -840 0 0 {name=p10 lab=vbf}
 C {opin.sym} -600 -800 0 0 {name=p11 lab=out}
 C {iopin.sym} -600 -760 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 -720 0 0 {name=p13 lab=vss}
-T {PREAMP. MA1,MA2 (pair A: vinp, vra) and MB1,MB2 (pair B: vinn, vrb): W/L 20u/2u, 40 um^2 each, the DR-6 floor
-(1.23 mV from the two pairs). W/L 10 keeps them in weak inversion (most gm per uA; VGS about 0.3 V at slow_cold,
-so the tails keep >= 0.2 V at 0.55 V inputs). 20 um instead of 36 um of width: less drain capacitance on the
-preamp outputs (pole, RV-5) and less gate charge into the taps (feedthrough, RV-3). 4 fingers of 5 um.} 0 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MA1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PREAMP. MA1,MA2 (pair A: vinp, vra) and MB1,MB2 (pair B: vinn, vrb): W/L 40u/1u, 40 um^2 each, the DR-6 floor
+(1.23 mV from the two pairs). W/L 40 keeps them in weak inversion (most gm per uA). L = 1u (was 2u, RV-12):
+about a quarter of the channel charge that a full-scale edge pushes into the far output. 8 fingers of 5 um.} 0 -1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MA1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=lMA1d lab=p1n}
 C {lab_pin.sym} -20 -1000 0 0 {name=lMA1g lab=vinp}
 C {lab_pin.sym} 20 -970 0 0 {name=lMA1s lab=ta}
 C {lab_pin.sym} 20 -1000 0 0 {name=lMA1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1000 0 0 {name=MA2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1000 0 0 {name=MA2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -1030 0 0 {name=lMA2d lab=p1p}
 C {lab_pin.sym} 230 -1000 0 0 {name=lMA2g lab=vra}
 C {lab_pin.sym} 270 -970 0 0 {name=lMA2s lab=ta}
 C {lab_pin.sym} 270 -1000 0 0 {name=lMA2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1000 0 0 {name=MB1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1000 0 0 {name=MB1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -1030 0 0 {name=lMB1d lab=p1p}
 C {lab_pin.sym} 480 -1000 0 0 {name=lMB1g lab=vinn}
 C {lab_pin.sym} 520 -970 0 0 {name=lMB1s lab=tb}
 C {lab_pin.sym} 520 -1000 0 0 {name=lMB1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -1000 0 0 {name=MB2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -1000 0 0 {name=MB2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -1030 0 0 {name=lMB2d lab=p1n}
 C {lab_pin.sym} 730 -1000 0 0 {name=lMB2g lab=vrb}
 C {lab_pin.sym} 770 -970 0 0 {name=lMB2s lab=tb}
 C {lab_pin.sym} 770 -1000 0 0 {name=lMB2b lab=vss}
-T {MTA,MTB: tails of pair A and B, 3 bias units
-each (3 x W2u/L1u from vbn) = 15 uA a pair:
-30 uA a preamp (was 20) buys the 2 ns pole} 1000 -1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MTA l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {MTA,MTB: tails of pair A and B, 4 bias units
+each (4 x W2u/L1u from vbn) = 20 uA a pair:
+the pole's gm; the bleed keeps RL's drop} 1000 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MTA l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1030 0 0 {name=lMTAd lab=ta}
 C {lab_pin.sym} 980 -1000 0 0 {name=lMTAg lab=vbn}
 C {lab_pin.sym} 1020 -970 0 0 {name=lMTAs lab=vss}
 C {lab_pin.sym} 1020 -1000 0 0 {name=lMTAb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -1000 0 0 {name=MTB l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -1000 0 0 {name=MTB l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -1030 0 0 {name=lMTBd lab=tb}
 C {lab_pin.sym} 1230 -1000 0 0 {name=lMTBg lab=vbn}
 C {lab_pin.sym} 1270 -970 0 0 {name=lMTBs lab=vss}
@@ -73,24 +72,36 @@ C {lab_pin.sym} 1500 -970 0 0 {name=lCFAm lab=vra}
 C {sg13g2_pr/cap_cmim.sym} 1750 -1000 0 0 {name=CFB model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1750 -1030 0 0 {name=lCFBp lab=vinp}
 C {lab_pin.sym} 1750 -970 0 0 {name=lCFBm lab=vrb}
-T {RL1,RL2: preamp loads, rppd 0.5u x 70u (about 36 kOhm, 35 um^2). With the bleed they carry
-15 - 7.5 = 7.5 uA at balance: 0.27 V drop, so p1p/p1n sit near 0.81 V at 1.08 V and the input
-devices with 0.95 V gates stay in saturation at slow_cold; gain = gm x (36k || ro).} 0 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RL1 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CNA,CNB: neutralisation (RV-12), MIM 3.2u x 3.2u
+(~15 fF): vinp onto p1p, vinn onto p1n, against the
+input devices' drain coupling (Cgd and the drain share
+of the channel charge) that a full-scale edge puts
+on the other output just before clk_u (kick bench
+end_errors 0 at four corners with >= 10 mV of p1).} 2000 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -1000 0 0 {name=CNA model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -1030 0 0 {name=lCNAp lab=vinp}
+C {lab_pin.sym} 2000 -970 0 0 {name=lCNAm lab=p1p}
+C {sg13g2_pr/cap_cmim.sym} 2250 -1000 0 0 {name=CNB model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2250 -1030 0 0 {name=lCNBp lab=vinn}
+C {lab_pin.sym} 2250 -970 0 0 {name=lCNBm lab=p1n}
+T {RL1,RL2: preamp loads, rppd 0.5u x 40u (about 21 kOhm). With the bleed they carry
+20 - 7.5 = 12.5 uA at balance: about 0.26 V drop, so the input devices of pair A (0.95 V gates) keep
+>= 0.15 V of VDS at slow_hot. Gain 3.1-4.3 over the corners, pole <= 1.9 ns (RV-12).} 0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RL1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -730 0 0 {name=lRL1p lab=vdd}
 C {lab_pin.sym} 0 -670 0 0 {name=lRL1m lab=p1p}
-C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=RL2 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=RL2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 -730 0 0 {name=lRL2p lab=vdd}
 C {lab_pin.sym} 250 -670 0 0 {name=lRL2m lab=p1n}
-T {MBP, MBN: bleed from vbf into each preamp output, one W/L 6u/1u device a side
-(1.5 vbf units, 7.5 uA): takes half the branch current off RL, doubling the gain at the same
-drop. 6 um^2 (was 16): less drain capacitance on p1; its mismatch is about 0.35 mV input-referred.} 500 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MBP l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MBP, MBN: bleed from vbf into each preamp output, W/L 12u/2u (two fingers of 6 um,
+1.5 vbf units, 7.5 uA): takes part of the branch current off RL, raising the gain at the same drop.
+Four times the area of 6u/1u at the same W/L (RV-13): about 0.15 mV input-referred.} 500 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MBP l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -730 0 0 {name=lMBPs lab=vdd}
 C {lab_pin.sym} 480 -700 0 0 {name=lMBPg lab=vbf}
 C {lab_pin.sym} 520 -670 0 0 {name=lMBPd lab=p1p}
 C {lab_pin.sym} 520 -700 0 0 {name=lMBPb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -700 0 0 {name=MBN l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -700 0 0 {name=MBN l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -730 0 0 {name=lMBNs lab=vdd}
 C {lab_pin.sym} 730 -700 0 0 {name=lMBNg lab=vbf}
 C {lab_pin.sym} 770 -670 0 0 {name=lMBNd lab=p1n}
@@ -113,22 +124,23 @@ C {lab_pin.sym} 1270 -730 0 0 {name=lMC2d lab=vdd}
 C {lab_pin.sym} 1230 -700 0 0 {name=lMC2g lab=p1p}
 C {lab_pin.sym} 1270 -670 0 0 {name=lMC2s lab=p1n}
 C {lab_pin.sym} 1270 -700 0 0 {name=lMC2b lab=vss}
-T {SECOND STAGE. M21,M22: W/L 5.5u/0.5u (2.75 um^2), 30 uA each when selected. Their offset is divided by the
-preamp gain; their gate capacitance is the largest part of the preamp's load, hence 5.5u (was 6u).} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {SECOND STAGE. M21,M22: W/L 8u/0.4u (3.2 um^2), 17.5 uA each when selected. Their offset is divided by the
+preamp gain; their gate capacitance is the largest part of the preamp's load. Less current and a lower
+VDSsat than 5.5u/0.5u at 30 uA: more gain at the same drop, and they stay saturated at fast_hot.} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lM21d lab=o2n}
 C {lab_pin.sym} -20 -400 0 0 {name=lM21g lab=p1p}
 C {lab_pin.sym} 20 -370 0 0 {name=lM21s lab=t2}
 C {lab_pin.sym} 20 -400 0 0 {name=lM21b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -400 0 0 {name=M22 l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -400 0 0 {name=M22 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -430 0 0 {name=lM22d lab=o2p}
 C {lab_pin.sym} 230 -400 0 0 {name=lM22g lab=p1n}
 C {lab_pin.sym} 270 -370 0 0 {name=lM22s lab=t2}
 C {lab_pin.sym} 270 -400 0 0 {name=lM22b lab=vss}
 T {MT2F: floor tail, 1 unit (5 uA),
-always on. MT2S: 11 units (55 uA),
-switched in series by MSW (W4u/L0.13u,
-about 30 mV at 50 uA, slow) from en.} 500 -520 0 0 0.2 0.2 {}
+always on. MT2S: 6 units (30 uA),
+switched in series by MSW (W4u/L0.13u)
+from en.} 500 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=MT2F l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=lMT2Fd lab=t2}
 C {lab_pin.sym} 480 -400 0 0 {name=lMT2Fg lab=vbn}
@@ -139,23 +151,23 @@ C {lab_pin.sym} 770 -430 0 0 {name=lMSWd lab=t2}
 C {lab_pin.sym} 730 -400 0 0 {name=lMSWg lab=en}
 C {lab_pin.sym} 770 -370 0 0 {name=lMSWs lab=t2s}
 C {lab_pin.sym} 770 -400 0 0 {name=lMSWb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MT2S l=1u w=2u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MT2S l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=lMT2Sd lab=t2s}
 C {lab_pin.sym} 980 -400 0 0 {name=lMT2Sg lab=vbn}
 C {lab_pin.sym} 1020 -370 0 0 {name=lMT2Ss lab=vss}
 C {lab_pin.sym} 1020 -400 0 0 {name=lMT2Sb lab=vss}
-T {R21,R22: rppd 0.5u x 29u (about
-15 kOhm): 30 uA gives 0.45 V drop,
-gain about 4; o2 common mode suits
+T {R21,R22: rppd 0.5u x 46u (about
+24 kOhm): 17.5 uA gives about 0.42 V
+drop, gain 4.1-5.8; o2 common mode suits
 the StrongARM's NMOS inputs.} 1250 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1250 -400 0 0 {name=R21 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 -400 0 0 {name=R21 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -430 0 0 {name=lR21p lab=vdd}
 C {lab_pin.sym} 1250 -370 0 0 {name=lR21m lab=o2p}
-C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=lR22p lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=lR22m lab=o2n}
 T {STRONGARM on clk_g (clk_g low: reset, ap = an = x1 = x2 = vdd). MLT: clocked tail W2u/L0.13u. ML1,ML2: inputs
-W/L 3u/0.3u (0.9 um^2): latch offset is divided by both gains. ML3-ML6: cross-coupled W1u, minimum L for speed.
+W/L 3u/0.4u (1.2 um^2, was 0.9; RV-13): latch offset is divided by both gains. ML3-ML6: cross-coupled W1u, minimum L for speed.
 MR1-MR4: reset of ap, an, x1, x2, W0.5u (small: energy a decision). x1 and x2 also gate NX1 and NX2 below:
 one minimum NMOS each, so both sides carry the same load.} 0 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MLT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,12 +175,12 @@ C {lab_pin.sym} 20 -130 0 0 {name=lMLTd lab=lt}
 C {lab_pin.sym} -20 -100 0 0 {name=lMLTg lab=clk_g}
 C {lab_pin.sym} 20 -70 0 0 {name=lMLTs lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=lMLTb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -100 0 0 {name=ML1 l=0.3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -100 0 0 {name=ML1 l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -130 0 0 {name=lML1d lab=x1}
 C {lab_pin.sym} 230 -100 0 0 {name=lML1g lab=o2p}
 C {lab_pin.sym} 270 -70 0 0 {name=lML1s lab=lt}
 C {lab_pin.sym} 270 -100 0 0 {name=lML1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=ML2 l=0.3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=ML2 l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=lML2d lab=x2}
 C {lab_pin.sym} 480 -100 0 0 {name=lML2g lab=o2n}
 C {lab_pin.sym} 520 -70 0 0 {name=lML2s lab=lt}
