@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cmp_unit: unit comparator of Monwin, 39 devices. Differential-difference preamp (always on, 40 uA),
+T {cmp_unit: unit comparator of Monwin, 37 MOS. Differential-difference preamp (always on, 40 uA),
 second stage (35 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
 hi at clk_u and overwritten by the StrongARM's decision. Trips at v(vinp)-v(vinn) = v(vra)-v(vrb); out = 1
 when Vin >= threshold. Bias: vbn = one 5 uA NMOS unit (W2u/L1u), vbf = one 5 uA PMOS unit (W4u/L1u).
