@@ -1,8 +1,9 @@
 kick: the comparator array's kick on the ladder taps and on the input during full-scale steps
-* Block bench for DR-10 and RV-2 (rows tap_kick and input_kick, judged on the step bench): the
-* ladder and the 63 units of cmp_array with the bias mirror; ideal clocks, enables, force levels and
-* references stand in for the clock generator, range finders and drivers (no range finder loads the
-* edge taps here). Figures are those of benches/step.py, printed by benches/kick.py (post script):
+* Block bench for DR-10, RV-2 (rows tap_kick and input_kick, judged on the step bench) and RV-12 (row
+* kick_end_errors, judged here): the ladder and the 63 units of cmp_array with the bias mirror; ideal
+* clocks, enables, force levels and references stand in for the clock generator, range finders and
+* drivers (no range finder loads the edge taps here). Figures are those of benches/step.py, printed
+* by benches/kick.py (post script):
 *   tap_kick_lsb     largest move, at the clk_u rises after the warm-up, of (a28 - b36) and
 *                    (a36 - b28) from their median over the run
 *   input_kick_lsb   largest |(v(vinp) - v(vinn)) - (source)| at a clk_u rise more than one period

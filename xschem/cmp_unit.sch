@@ -77,7 +77,7 @@ T {CNA,CNB: neutralisation (RV-12), MIM 3.2u x 3.2u
 input devices' drain coupling (Cgd and the drain share
 of the channel charge) that a full-scale edge puts
 on the other output just before clk_u (kick bench
-end_errors 0 at four corners with >= 10 mV of p1).} 2000 -1110 0 0 0.2 0.2 {}
+end_errors 0 at four corners, p1 >= 7 mV right).} 2000 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -1000 0 0 {name=CNA model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -1030 0 0 {name=lCNAp lab=vinp}
 C {lab_pin.sym} 2000 -970 0 0 {name=lCNAm lab=p1p}
