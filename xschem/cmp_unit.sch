@@ -26,7 +26,7 @@ C {iopin.sym} -600 -760 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 -720 0 0 {name=p13 lab=vss}
 T {PREAMP. MA1,MA2 (pair A: vinp, vra) and MB1,MB2 (pair B: vinn, vrb): W/L 40u/1u, 40 um^2 each, the DR-6 floor
 (1.23 mV from the two pairs). W/L 40 keeps them in weak inversion (most gm per uA). L = 1u (was 2u, RV-12):
-about a quarter of the channel charge that a full-scale edge pushes into the far output. 8 fingers of 5 um.} 0 -1400 0 0 0.2 0.2 {}
+less of the channel charge that a full-scale edge pushes into the far output. 8 fingers of 5 um.} 0 -1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MA1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=lMA1d lab=p1n}
 C {lab_pin.sym} -20 -1000 0 0 {name=lMA1g lab=vinp}
@@ -85,8 +85,8 @@ C {sg13g2_pr/cap_cmim.sym} 2250 -1000 0 0 {name=CNB model=cap_cmim w=3.2u l=3.2u
 C {lab_pin.sym} 2250 -1030 0 0 {name=lCNBp lab=vinn}
 C {lab_pin.sym} 2250 -970 0 0 {name=lCNBm lab=p1n}
 T {RL1,RL2: preamp loads, rppd 0.5u x 40u (about 21 kOhm). With the bleed they carry
-20 - 7.5 = 12.5 uA at balance: about 0.26 V drop, so the input devices of pair A (0.95 V gates) keep
->= 0.15 V of VDS at slow_hot. Gain 3.1-4.3 over the corners, pole <= 1.9 ns (RV-12).} 0 -820 0 0 0.2 0.2 {}
+20 - 7.5 = 12.5 uA at balance: 0.23-0.30 V of drop, so the input devices of pair A (0.95 V gates) keep
+about 0.15 V of VDS at slow_hot. Gain 3.1-4.3 over the corners, pole <= 1.9 ns (RV-12).} 0 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RL1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -730 0 0 {name=lRL1p lab=vdd}
 C {lab_pin.sym} 0 -670 0 0 {name=lRL1m lab=p1p}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 250 -730 0 0 {name=lRL2p lab=vdd}
 C {lab_pin.sym} 250 -670 0 0 {name=lRL2m lab=p1n}
 T {MBP, MBN: bleed from vbf into each preamp output, W/L 12u/2u (two fingers of 6 um,
 1.5 vbf units, 7.5 uA): takes part of the branch current off RL, raising the gain at the same drop.
-Four times the area of 6u/1u at the same W/L (RV-13): about 0.15 mV input-referred.} 500 -820 0 0 0.2 0.2 {}
+Four times the area of 6u/1u at the same W/L (RV-13): about 0.2 mV input-referred (both).} 500 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MBP l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -730 0 0 {name=lMBPs lab=vdd}
 C {lab_pin.sym} 480 -700 0 0 {name=lMBPg lab=vbf}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 1230 -700 0 0 {name=lMC2g lab=p1p}
 C {lab_pin.sym} 1270 -670 0 0 {name=lMC2s lab=p1n}
 C {lab_pin.sym} 1270 -700 0 0 {name=lMC2b lab=vss}
 T {SECOND STAGE. M21,M22: W/L 8u/0.4u (3.2 um^2), 17.5 uA each when selected. Their offset is divided by the
-preamp gain; their gate capacitance is the largest part of the preamp's load. Less current and a lower
-VDSsat than 5.5u/0.5u at 30 uA: more gain at the same drop, and they stay saturated at fast_hot.} 0 -520 0 0 0.2 0.2 {}
+preamp gain; their gate capacitance is a large part of the preamp's load. Less current and a lower
+VDSsat than 5.5u/0.5u at 30 uA: more gain at the same drop (4.05 at fast_hot, was 3.51).} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lM21d lab=o2n}
 C {lab_pin.sym} -20 -400 0 0 {name=lM21g lab=p1p}
