@@ -1,28 +1,4 @@
 * unit: bench of one cmp_unit (the unit comparator)
-* A plain deck for sign-off: models, temperature and the cmp_unit netlist come from the tool;
-* the supply is the parameter vdd. Figures are printed as "name = value".
-*
-* Stimulus (8 ns periods, 125 MHz; clk_u rises at 1.5 ns into each period, high 4 ns; clk_g is
-* clk_u delayed by 30 ps in selected periods and stays low in deselected ones; en and hi move at
-* 0.6 ns into a period, as the range finders and drivers make them):
-*   comparator kk: pair A = (vinp, a_kk), pair B = (vinn, b_(64-kk)), threshold T = (kk-32) LSB.
-*   Vin = T + 1/8 LSB in even periods, T - 1/8 LSB in odd ones (the input moves 3.5 ns before
-*   the strobe, through 50 ohm with 100 ps edges); hi = 1 in odd periods, 0 in even ones, so a
-*   preloaded hi is always the wrong answer and must be overwritten by the decision.
-*   periods 0-2   selected, warm-up (discarded: latches start from an undefined state)
-*   periods 3-6   selected: decision time, wrong decisions, supply current, decision energy
-*   periods 7-10  deselected (en = 0, clk_g low): out must be hi; supply current
-*   periods 11-13 selected again (en rises 0.9 ns before the strobe): decision time, wrong decisions
-*   (the run ends at 114 ns, after period 13's held value is read at 113.4 ns)
-* Small-signal figures (preamp gain and pole, second-stage gain, input capacitance) come from an AC
-* run at the operating point of t = 0 (selected, clocks low, Vin = T + 1/8 LSB), with vinp and vinn
-* driven in antiphase (the input capacitance then includes the Miller part the preamp gain adds).
-* The decision energy is that of period 4, whose preload (hi = 0) is the wrong answer: the output
-* latch toggles twice, the worst case for a selected unit.
-* Offset by stage (DR-6): each device's mismatch sigma from the kit's cards, referred to the input
-* through the gains of the AC run; printed as each stage's share of the input-referred variance and
-* the estimated sigma (offset_share_*, offset_sigma_est_mv). Loads and pairs are at this unit's
-* operating point (comparator 63); the offset bench's array sigma is the row.
 
 * comparator 63: pair A at 0.95 V and pair B at 0.55 V common mode, the least headroom (slow_hot)
 .param kk=63
@@ -96,9 +72,6 @@ op
 * second-stage load drop with the tail settled (selected), kept for the en settling figure
 let i2st = 2*v(vddu) - v(xdut.o2p) - v(xdut.o2n)
 set i2st_s = "$&i2st"
-* second-stage load drop (one side), for the offset estimate
-let dr2op = v(vddu) - v(xdut.o2p)
-set dr2_s = "$&dr2op"
 ac dec 20 1meg 20g
 let vpre = v(xdut.p1p)-v(xdut.p1n)
 let v2nd = v(xdut.o2p)-v(xdut.o2n)
@@ -118,68 +91,6 @@ echo "gain_pre = $&gain_pre"
 echo "tau_pre_ns = $&tau_pre_ns"
 echo "gain_2nd = $&gain_2nd"
 echo "cin_ff = $&cin_ff"
-* ---- input-referred offset by stage (DR-6), at this operating point. Each device's sigma from the
-* kit's mismatch cards with its own W, L and m: sigma VT = A/sqrt(m W L), A = 3.9 mV um NMOS and
-* 2.2 mV um PMOS, current factor 0.5 and 0.33 % um; rppd sigma R/R from its sheet (1.5 % um), width
-* and length (0.01 um^1.5) terms. Referred to Vin through the pairs' transconductance G (a current
-* into p1p or p1n), the preamp gain (at p1) or both gains (at o2). The StrongARM counts by its
-* input pair alone.
-let ga1 = @n.xdut.xma1.nsg13_lv_nmos[gm]
-let ga2 = @n.xdut.xma2.nsg13_lv_nmos[gm]
-let gb1 = @n.xdut.xmb1.nsg13_lv_nmos[gm]
-let gb2 = @n.xdut.xmb2.nsg13_lv_nmos[gm]
-let gpa = 2*ga1*ga2/(ga1 + ga2)
-let gpb = 2*gb1*gb2/(gb1 + gb2)
-let gin = (gpa + gpb)/2
-* area of a device in um^2: m W L
-let apr = @n.xdut.xma1.nsg13_lv_nmos[mult]*@n.xdut.xma1.nsg13_lv_nmos[w]*@n.xdut.xma1.nsg13_lv_nmos[l]*1e12
-let abl = @n.xdut.xmbp.nsg13_lv_pmos[mult]*@n.xdut.xmbp.nsg13_lv_pmos[w]*@n.xdut.xmbp.nsg13_lv_pmos[l]*1e12
-let a21 = @n.xdut.xm21.nsg13_lv_nmos[mult]*@n.xdut.xm21.nsg13_lv_nmos[w]*@n.xdut.xm21.nsg13_lv_nmos[l]*1e12
-let al1 = @n.xdut.xml1.nsg13_lv_nmos[mult]*@n.xdut.xml1.nsg13_lv_nmos[w]*@n.xdut.xml1.nsg13_lv_nmos[l]*1e12
-* pairs MA1, MA2, MB1, MB2
-let ida = @n.xdut.xma1.nsg13_lv_nmos[ids]
-let idb = @n.xdut.xmb1.nsg13_lv_nmos[ids]
-let svp = 3.9e-3/sqrt(apr)
-let sbp = 0.005/sqrt(apr)
-let v_pairs = 2*(gpa/gin)^2*(svp^2 + (sbp*ida/gpa)^2) + 2*(gpb/gin)^2*(svp^2 + (sbp*idb/gpb)^2)
-* bleed MBP, MBN: a current error into p1
-let gbl = @n.xdut.xmbp.nsg13_lv_pmos[gm]
-let ibl = abs(@n.xdut.xmbp.nsg13_lv_pmos[ids])
-let v_bleed = 2*((gbl*2.2e-3)^2 + (ibl*0.0033)^2)/abl/gin^2
-* loads RL1, RL2, carrying the pairs' current less the bleed's
-let wrl = @n.xdut.xrl1.nr1[w]*1e6
-let lrl = @n.xdut.xrl1.nr1[l]*1e6
-let srl = sqrt(0.015^2/(wrl*lrl) + (0.01/wrl)^2/lrl + (0.01/lrl)^2/wrl)
-let irl = ida + idb - ibl
-let v_loads = 2*(irl*srl/gin)^2
-* second stage M21, M22, at p1
-let g21 = @n.xdut.xm21.nsg13_lv_nmos[gm]
-let i21 = @n.xdut.xm21.nsg13_lv_nmos[ids]
-let v_second = 2*((3.9e-3)^2 + (0.005*i21/g21)^2)/a21/gain_pre^2
-* second-stage loads R21, R22: their drop's error at o2
-let wr2 = @n.xdut.xr21.nr1[w]*1e6
-let lr2 = @n.xdut.xr21.nr1[l]*1e6
-let sr2 = sqrt(0.015^2/(wr2*lr2) + (0.01/wr2)^2/lr2 + (0.01/lr2)^2/wr2)
-let dr2 = $dr2_s
-let v_second_loads = 2*(dr2*sr2)^2/(gain_pre*gain_2nd)^2
-* StrongARM inputs ML1, ML2, at o2
-let v_latch = 2*(3.9e-3)^2/al1/(gain_pre*gain_2nd)^2
-let v_all = v_pairs + v_bleed + v_loads + v_second + v_second_loads + v_latch
-let offset_share_pairs = v_pairs/v_all
-let offset_share_bleed = v_bleed/v_all
-let offset_share_loads = v_loads/v_all
-let offset_share_second = v_second/v_all
-let offset_share_second_loads = v_second_loads/v_all
-let offset_share_latch = v_latch/v_all
-let offset_sigma_est_mv = sqrt(v_all)*1e3
-echo "offset_share_pairs = $&offset_share_pairs"
-echo "offset_share_bleed = $&offset_share_bleed"
-echo "offset_share_loads = $&offset_share_loads"
-echo "offset_share_second = $&offset_share_second"
-echo "offset_share_second_loads = $&offset_share_second_loads"
-echo "offset_share_latch = $&offset_share_latch"
-echo "offset_sigma_est_mv = $&offset_sigma_est_mv"
-
 * ---- transient
 tran 2p 114n
 let vd = v(vddu)
