@@ -1,23 +1,4 @@
-* aperture: the aperture gap, measured on the blocks that set it (clkgen, one unit, one range finder)
-* A plain deck for sign-off: models, temperature and the cells come from the tool; the supply is
-* the parameter vdd. Figures are printed as "name = value".
-*
-* The range finder decides on what its preamp shows at clk_rf, the unit on what its preamp shows at
-* clk_u; each preamp shows the input of some time t_pre before. The two effective sampling instants
-* are therefore t_d + t_pre_rf - t_pre_unit apart (architecture, "clkgen": t_d plus the unit/RF
-* preamp delay difference), and that gap must stay <= 2.0 ns.
-*   t_d_ns        clk_rf rise to clk_u rise (50 %), mean over periods 2..8
-*   t_pre_unit_ns from the middle of an input step (100 ps source edge, 50 ohm each side) to the zero
-*                 crossing of the unit's preamp output p1p - p1n
-*   t_pre_rf_ns   the same for the range finder's preamp of the edge the step crosses (lop - lon)
-*   gap_ns        largest |t_d + t_pre_rf - t_pre_unit| over the steps, each step's two delays taken
-*                 on the same step (negative: the unit's effective instant comes first); gap_max_ns
-*                 and gap_min_ns the signed extremes
-* Unit 28 and the range finder's lower edge share the threshold T_28 = -4 LSB (taps a28, b36, as in
-* the macro: W_4's lower edge). The input steps across it once a period, 3 ns after a clk rise,
-* between the strobes: 4 LSB either side (the rf_decision overdrive), then full-window jumps
-* (+16 to -4 and -16 to +4 LSB about the threshold); the steps from +4 to +16 and from -4 to -16
-* cross nothing and are not measured.
+* aperture: the aperture gap on the blocks that set it (clkgen, a driver, its units, one range finder)
 
 .param lsb=12.5m vcm=0.75 thr={-4*lsb}
 vdd vdd 0 {vdd}
@@ -42,8 +23,18 @@ bin in 0 v = {vcm} - v(vd)/2
 rsp ip vinp 50
 rsn in vinn 50
 
-* the unit selected (en high, clk_g = clk_u), force level 0; the range finder with both edges used
-xu vinp vinn a28 b36 clk_u clk_u vdd 0 vbn vbf out vdd 0 cmp_unit
+* a driver with its group enabled (allon_s high) strobes unit 28 and seven more (loads, inputs at lcm)
+vlcm lcm 0 {vcm}
+xd 0 0 0 0 0 vdd 0 clk_u en hi clkg vdd 0 cc_driver
+xu vinp vinn a28 b36 clk_u clkg en hi vbn vbf out vdd 0 cmp_unit
+xl1 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o1 vdd 0 cmp_unit
+xl2 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o2 vdd 0 cmp_unit
+xl3 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o3 vdd 0 cmp_unit
+xl4 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o4 vdd 0 cmp_unit
+xl5 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o5 vdd 0 cmp_unit
+xl6 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o6 vdd 0 cmp_unit
+xl7 lcm lcm a28 b36 clk_u clkg en hi vbn vbf o7 vdd 0 cmp_unit
+* the range finder with both edges used
 xrf vinp vinn a28 b36 a44 b20 vdd vdd clk_rf win vbn vbf vdd 0 rf_window
 
 .control
@@ -51,19 +42,23 @@ set num_threads=1
 tran 10p 80n 0 0.1n
 let vpu = v(xu.p1p) - v(xu.p1n)
 let vpr = v(xrf.lop) - v(xrf.lon)
-* t_d over periods 2..8
+* t_d: clk_rf to the unit's strobe clk_g, over periods 2..8; t_dg: clk_u to clk_g
 let hv = v(vdd)[0]/2
 let tdsum = 0
+let tgsum = 0
 let n = 2
 while n < 9
   let t0 = 8n*n + 0.5n
   let t1 = t0 + 7.5n
   meas tran trf when v(clk_rf)=$&hv rise=1 from=$&t0 to=$&t1
   meas tran tu when v(clk_u)=$&hv rise=1 from=$&trf to=$&t1
-  let tdsum = tdsum + tu - trf
+  meas tran tg when v(clkg)=$&hv rise=1 from=$&tu to=$&t1
+  let tdsum = tdsum + tg - trf
+  let tgsum = tgsum + tg - tu
   let n = n + 1
 end
 let t_d = tdsum/7
+let t_dg = tgsum/7
 let gmax = -1
 let gmin = 1
 let pumax = 0
@@ -91,12 +86,14 @@ foreach k 0 1 2 4 6
   end
 end
 let t_d_ns = t_d*1e9
+let t_dg_ps = t_dg*1e12
 let gap_ns = max(abs(gmax), abs(gmin))*1e9
 let gap_max_ns = gmax*1e9
 let gap_min_ns = gmin*1e9
 let t_pre_unit_ns = pumax*1e9
 let t_pre_rf_ns = prmax*1e9
 echo "t_d_ns = $&t_d_ns"
+echo "t_dg_ps = $&t_dg_ps"
 echo "t_pre_unit_ns = $&t_pre_unit_ns"
 echo "t_pre_rf_ns = $&t_pre_rf_ns"
 echo "gap_ns = $&gap_ns"

@@ -1,19 +1,5 @@
-"""Monwin macro benches: stimulus, segmented ngspice runs and measurement on the circuit's own nodes.
-
-Used by the command benches (ramp, staircase, step, power, modes, overrange, aperture). Each bench
-writes its decks into $SIGNOFF_DIR (or build/bench/NAME when run by hand), loads the macro through
-macro.inc (written by procedure/ngspice_backend.tcl, the same loader the trim procedure uses), and
-runs up to four segments side by side, each with its own warm-up (DR-11). Every figure comes from
-the saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
-from the drivers' outputs, window edges from the range finders' outputs.
-
-Timing: clk rises at 1 ns + 8 ns * n. Conversion n samples at the n-th rise of clk_u; the encoder
-registers it at the next rise of clk_rf, and dout is read 3 ns after that. Conversions 0..2 of each
-segment are discarded (architecture, "Environment of every bench").
-"""
+"""Monwin macro benches: stimulus, segmented ngspice runs and measurement on the circuit's own nodes."""
 import atexit
-import fcntl
-import hashlib
 import os
 import re
 import resource
@@ -50,6 +36,7 @@ def _speed():
     """The bench's own cost (DR-11): wall minutes, and CPU seconds per simulated 8 ns period of the
     whole macro (every ngspice run of the bench, the trim procedure's sessions included)."""
     print(f"bench_minutes = {(time.monotonic() - SPEED['start']) / 60:.3g}")
+    print(f"cpu_minutes = {children_cpu() / 60:.3g}")
     if SPEED["periods"]:
         print(f"cpu_s_per_period = {children_cpu() / SPEED['periods']:.3g}")
         print(f"simulated_periods = {SPEED['periods']:.4g}")
@@ -98,59 +85,21 @@ def _backend_max_step():
 
 
 MAX_STEP = _backend_max_step()   # largest time step (procedure/ngspice_backend.tcl gives the reason)
-
-
-def _search_key(corner):
-    """What the search's result depends on: the macro and models at 1.2 V and 27 C of this corner's
-    process (comment lines left out, so the corners of one process and the benches share it), every file
-    they include, the encoder's image and the procedure itself."""
-    folder = corner.folder / "trim_key"
-    folder.mkdir(exist_ok=True)
-    text = Path(prelude(corner, 1.2, 27, folder)).read_text()
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        if line.startswith("*"):
-            continue
-        inc = re.match(r'\s*\.(?:include|lib)\s+"?([^"\s]+)"?(.*)', line, re.I)
-        if inc and Path(inc[1]).is_file():  # a file by its content (each bench has its own copy)
-            body = Path(inc[1]).read_text(errors="replace").splitlines()
-            digest.update("\n".join(l for l in body if not l.startswith("*")).encode() + inc[2].encode() + b"\n")
-        else:
-            digest.update(line.encode() + b"\n")
-    for path in sorted((ROOT / "procedure").glob("*.tcl")) + [ROOT / "build" / "encoder" / "encoder.vvp"]:
-        if not path.is_file():
-            fail(f"missing {path} (run make first)")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()[:20]
+AT_ONCE = int(os.environ.get("MONWIN_SEGMENTS", "4"))  # segments run side by side (sign-off: 4)
 
 
 def trim_words(corner):
-    """The words that the production procedure finds at 1.2 V and 27 C of this corner's process.
-    The search is run once for each process and netlist: benches that need the same words wait for
-    the first one's search and read its result from build/trim_words/ (a file named by the hash of
-    all that the search depends on, so a changed netlist or model never reuses old words)."""
-    cache = ROOT / "build" / "trim_words"
-    cache.mkdir(parents=True, exist_ok=True)
-    key = _search_key(corner)
-    done = cache / f"{key}.txt"
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if done.is_file():
-            out = done.read_text()
-            print(f"trim search: words read from build/trim_words/{key}.txt, found by an earlier bench on the same netlist and models")
-        else:
-            folder = corner.folder / "trim"
-            folder.mkdir(exist_ok=True)
-            out = tcl([ROOT / "procedure" / "trim.tcl", "--no-report"], folder)
-            print("trim search: run by this bench")
-        words = dict(line.split(" = ", 1) for line in out.splitlines() if " = " in line)
-        try:
-            lo, hi = int(words["trim_lo"]), int(words["trim_hi"])
-        except (KeyError, ValueError):
-            fail(f"the trim procedure printed no words: {out!r}")
-        if not done.is_file():
-            SPEED["periods"] += float(words.get("simulated_periods", 0))
-            done.write_text(out)
+    """The words that the production procedure finds at 1.2 V and 27 C of this corner's process, from a
+    search run by this bench in its own folder (benches share no results)."""
+    folder = corner.folder / "trim_search"
+    folder.mkdir(exist_ok=True)
+    out = tcl([ROOT / "procedure" / "trim.tcl", "--no-report"], folder)
+    words = dict(line.split(" = ", 1) for line in out.splitlines() if " = " in line)
+    try:
+        lo, hi = int(words["trim_lo"]), int(words["trim_hi"])
+        SPEED["periods"] += float(words["simulated_periods"])
+    except (KeyError, ValueError):
+        fail(f"the trim procedure printed no words: {out!r}")
     return lo, hi
 
 
@@ -209,11 +158,17 @@ def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="",
     return "\n".join(lines) + "\n"
 
 
-def run_segments(corner, decks):
-    """Runs each deck in its own folder, side by side (one thread each); returns their folders."""
-    folders, procs = [], []
+def run_segments(corner, decks, prefix="seg"):
+    """Runs each deck in its own folder, AT_ONCE side by side (one thread each); returns their folders."""
+    folders, procs, running = [], [], []
     for n, text in enumerate(decks):
-        folder = corner.folder / f"seg{n}"
+        while len(running) >= AT_ONCE:
+            done = next((p for p in running if p.poll() is not None), None)
+            if done is None:
+                time.sleep(1)
+            else:
+                running.remove(done)
+        folder = corner.folder / f"{prefix}{n}"
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text(text)
         for model in corner.folder.glob("*.vvp"):  # the encoder's image, named relative to the deck
@@ -221,7 +176,9 @@ def run_segments(corner, decks):
             (folder / model.name).symlink_to(model.resolve())
         log = open(folder / "run.log", "w")
         env = os.environ | {"SPICE_USERINIT_DIR": os.environ.get("SPICE_USERINIT_DIR", str(corner.folder))}
-        procs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT), log))
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+        procs.append((proc, log))
+        running.append(proc)
         folders.append(folder)
     for proc, log in procs:
         proc.wait()

@@ -1,16 +1,4 @@
-"""Offset bench (1.08 V slow, fixed-seed mismatch samples): untrimmed input-referred offset of the
-63 unit comparators, each at its own ladder position.
-
-The ladder and 63 units (the array's own devices and taps), each unit with its own ideal input pair
-at T_k + x_k (so every unit can be searched at once); clocks from ideal sources, all groups
-selected, bias from the bias mirror. One ngspice session: for ten steps, x_k is halved toward the
-unit's trip point by alterparam (successive approximation over +-16 mV, 31 uV resolution), each step
-a three-period run from reset whose third decision is read. The mismatch draw is kept across
-alterparam and reset, which the bench shows: after the search, two more runs from reset put each
-unit 0.3 mV above and below its trip point, and repeat_changes counts the decisions that differ
-from what that trip point predicts. Prints sigma_mv (the row), mean_mv and the
-largest |offset|.
-"""
+"""Offset bench: untrimmed input-referred offset of the 63 unit comparators at their ladder positions."""
 import os
 import subprocess
 import sys
@@ -21,7 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro as m
 
-STEPS, SPAN, P = 10, 16e-3, 8e-9
+STEPS, SPAN, P = 8, 16e-3, 8e-9  # 8 halvings of +-16 mV: 125 uV
+MAX_STEP = m.MAX_STEP / 2  # at the macro's bound itself, sample 1 at slow_hot stopped (timestep too small at ibias)
 corner = m.Corner("offset")
 folder = corner.folder
 if "SIGNOFF_HEADER" in os.environ:
@@ -78,7 +67,7 @@ tread = 1e-9 + 2 * P + 3e-9
 
 def decide(mid, step):
     """Each unit's decision (True: 1) at T_k + mid, from a three-period run after reset."""
-    cmds = [f"alterparam x{k}={mid[k - 1]:.7g}" for k in range(1, 64)] + ["reset", f"tran 20p {tread + 0.1e-9:g}"]
+    cmds = [f"alterparam x{k}={mid[k - 1]:.7g}" for k in range(1, 64)] + ["reset", f"tran {MAX_STEP:g} {tread + 0.1e-9:g} 0 {MAX_STEP:g}"]
     cmds += [f"meas tran m{k} find v(o{k}) at={tread:g}" for k in range(1, 64)]
     cmds += [f"echo @@ {k} $&m{k}" for k in range(1, 64)] + ["destroy all"]
     out = talk("\n".join(cmds))

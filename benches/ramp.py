@@ -1,10 +1,4 @@
-"""Ramp bench (tt): the production trim, then a 256-cycle full-scale ramp, four samples a code.
-
-Sample n (0..255) sees Vin = (n + 0.5)/4 - 32 LSB at its nominal sampling instant, 1/8 LSB off the
-nearest ideal transitions. The ramp runs in four segments of 64 samples, each preceded by three
-warm-up conversions on the same ramp. Codes are read from dout; DNL of codes 1..62 is their count
-over four, less one.
-"""
+"""Ramp bench: the production trim search, then a 256-cycle full-scale ramp, four samples a code."""
 import sys
 from pathlib import Path
 

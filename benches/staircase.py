@@ -1,11 +1,4 @@
-"""Staircase bench (every corner): trim held, then the 64 mid-code DC levels (c - 31.5) LSB.
-
-Each level is held one period: it changes 0.5 ns after the previous strobe, so the input has settled
-through 50 ohm (tau <= 1 ns) and the preamps have recovered from a 1 LSB move by the next strobe. Four segments of 16 levels run side by side, each with three
-warm-up conversions at its first level. The enabled span is read from the drivers' enables at the
-unit-latch instant of the judged conversion. The clock period may be set by STAIRCASE_PERIOD_NS
-(the stretch row's 150 MS/s run uses the same bench).
-"""
+"""Staircase bench: the production trim search, then the 64 mid-code DC levels, trim held."""
 import os
 import sys
 from pathlib import Path
@@ -19,9 +12,9 @@ period = float(os.environ.get("STAIRCASE_PERIOD_NS", "8")) * 1e-9
 corner = m.Corner("staircase")
 words = m.trim_words(corner)
 include = m.prelude(corner)
-decks = []
+decks, changes = [], []
 for s in range(SEGMENTS):
-    points = []
+    points, mine = [], []
     for i in range(PER_SEGMENT):
         c = s * PER_SEGMENT + i
         level = (c - 31.5) * m.LSB
@@ -31,10 +24,13 @@ for s in range(SEGMENTS):
             points.append((0, level))
         else:
             points += [(t_change, points[-1][1]), (t_change + 100e-12, level)]
+            mine.append(t_change)
     tstop = m.T0 + (m.WARMUP + HOLD * PER_SEGMENT + 1) * period + 4e-9
     points.append((tstop, points[-1][1]))
     decks.append(m.deck(corner, include, points, tstop, words, period=period))
+    changes.append(mine)
 wrong, spans, below_min, above_min, codes = 0, [], 63, 63, []
+after_strobe, before_strobe = [], []  # each level change against the segment's own clk_u
 for s, folder in enumerate(m.run_segments(corner, decks)):
     records = m.Wave(folder, corner.vdd).conversions()
     if len(records) < HOLD * PER_SEGMENT:
@@ -46,10 +42,18 @@ for s, folder in enumerate(m.run_segments(corner, decks)):
         wrong += r["code"] != c
         below, above = m.span(r, c)
         below_min, above_min = min(below_min, below), min(above_min, above)
+        if i:
+            after_strobe.append(changes[s][i - 1] - records[HOLD * i - 1]["ts"])
+            before_strobe.append(r["ts"] - changes[s][i - 1] - 100e-12)
+if min(after_strobe) <= 0 or min(before_strobe) <= 0:
+    m.fail(f"a level change lies {min(after_strobe) * 1e9:.3f} ns after the previous strobe and "
+           f"{min(before_strobe) * 1e9:.3f} ns before its own")
 m.show("trim_lo", words[0])
 m.show("trim_hi", words[1])
 m.show("wrong_codes", wrong)
 m.show("span_codes", min(below_min, above_min))
 m.show("span_below_codes", below_min)
 m.show("span_above_codes", above_min)
+m.show("change_after_strobe_ns", min(after_strobe) * 1e9)
+m.show("change_before_strobe_ns", min(before_strobe) * 1e9)
 (corner.folder / "codes.txt").write_text(" ".join(map(str, codes)) + "\n")

@@ -1,15 +1,4 @@
-"""Tone bench (tt and slow_hot, RV-3): a coherent full-scale tone near 10 MHz on the transistor macro.
-
-64 conversions at 125 MS/s of a tone of 5 cycles in 64 samples (9.766 MHz), amplitude full scale less
-half an LSB, differential through 50 ohm on each side, trim words 3 and 3 (the untrimmed centre; the
-row judges the dynamic error, feedthrough above all). Four segments of 16 conversions side by side,
-each with three warm-up conversions on the same tone: segment s carries the tone shifted by 16 s
-periods, so the four together hold 64 consecutive samples. The codes' spectrum (64-point FFT of
-code - 31.5, no window: the tone is coherent) gives
-  sndr_db           signal over everything else but DC
-  h2_dbc, h3_dbc    the second and third harmonics (their aliased bins)
-  sndr_ideal_db     an ideal 6-bit quantiser on the same sampling instants, for comparison
-"""
+"""Tone bench: SNDR of a coherent full-scale tone (5 cycles in 64 samples) on the transistor macro."""
 import math
 import sys
 from pathlib import Path
@@ -19,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro as m
 
-N, CYCLES, SEGMENTS = 64, 5, 4
+N, CYCLES, SEGMENTS = 64, 5, 1  # segments of 64 conversions or more (RV-16)
 PER_SEGMENT = N // SEGMENTS
 f = CYCLES / N / m.PERIOD
 amp = 0.4 - 0.5 * m.LSB
@@ -29,7 +18,7 @@ words = (3, 3)
 include = m.prelude(corner)
 decks = []
 for s in range(SEGMENTS):
-    shift = (s * PER_SEGMENT - m.WARMUP) * m.PERIOD  # this segment's conversion 0 is sample 16 s - 3
+    shift = (s * PER_SEGMENT - m.WARMUP) * m.PERIOD  # conversion 0 of segment s is sample PER_SEGMENT * s - 3
     tstop = m.T0 + (m.WARMUP + PER_SEGMENT + 1) * m.PERIOD + 4e-9
     # the sampling instant of conversion 0 is near T0 + APERTURE; sample n of the tone lies there
     tone = [(t, amp * math.sin(2 * math.pi * f * (t - m.T0 - m.APERTURE + shift)))

@@ -1,23 +1,6 @@
-# Monwin production trim procedure (specification: "The production procedure is a Tcl script").
-#
-# At 1.2 V and 27 C it applies DC levels at the two ideal end transitions and binary-searches each
-# 4-bit trim word, then reports offset and gain error before and after trim. Each end transition is
-# found by bisection of the input level. The words then stay fixed over supply and temperature.
-#
-#   T_k (ideal) = (k - 32) LSB, 1 LSB = 12.5 mV, Vin = v(vinp) - v(vinn).
-#   offset error = mean of the end-transition errors (T_1, T_63); gain error = (T_63 - T_1) - 62 LSB.
-#
-# The ladder (architecture, "Conventions"): trim_lo sets string B's top segment, so b_63 and with it
-# T_1 = a_1 - b_63; trim_hi sets string A's top segment and with it T_63 = a_63 - b_1. A larger word
-# puts more resistance in the top segment: T_1 moves up and T_63 moves down (inward), by ~0.1 LSB a
-# step; each word moves the far end about 64 times less (DR-1), so the two searches are independent.
-#
-# The procedure talks to the converter only through a back end, a command prefix that answers:
-#   BACKEND words LO HI      set the trim words (0..15)
-#   BACKEND codes {VIN ...}  apply each DC level VIN (volts, differential) in turn, return the output
-#                            codes 0..63 (a back end may measure independent levels side by side)
-# procedure/ngspice_backend.tcl drives the transistor netlist; a tester can take its place.
+# Monwin production trim procedure: the two 4-bit trim words at 1.2 V and 27 C, errors before and after.
 
+# Back end (procedure/ngspice_backend.tcl, or a tester): BACKEND words LO HI; BACKEND codes {VIN ...} -> codes.
 namespace eval ::monwin {
     variable lsb 0.0125
     variable nominal_words {3 3}
@@ -93,12 +76,12 @@ proc ::monwin::errors {backend} {
     return [list [expr {($e1 + $e63) / 2.0}] [expr {$e63 - $e1}] $e1 $e63]
 }
 
-# The procedure. Returns a dict: lo, hi (the words) and, with report, the errors before and after.
-proc ::monwin::trim {backend {report 1}} {
+# The procedure. Returns a dict: lo, hi (the words) and the errors before and after, each unless 0.
+proc ::monwin::trim {backend {before 1} {after 1}} {
     variable nominal_words
     lassign $nominal_words lo0 hi0
     set result [dict create]
-    if {$report} {
+    if {$before} {
         {*}$backend words $lo0 $hi0
         dict set result before [errors $backend]
     }
@@ -108,7 +91,7 @@ proc ::monwin::trim {backend {report 1}} {
     dict set result lo $lo
     dict set result hi $hi
     {*}$backend words $lo $hi
-    if {$report} {
+    if {$after} {
         dict set result after [errors $backend]
     }
     return $result
@@ -126,22 +109,23 @@ proc ::monwin::format_report {result} {
     return [join $lines \n]
 }
 
-# Command line: tclsh procedure/trim.tcl [--no-report] [--words LO HI] [--at VDD TEMP]
-# Runs the procedure on the transistor netlist at 1.2 V and 27 C through the ngspice back end (two
-# sessions side by side, one for each end)
-# (models from $SIGNOFF_HEADER if set, else the kit's typical corner), in the current folder.
-# --words skips the search and only reports the errors at the given words; --at measures them at
-# another supply and temperature (the words stay those found at 1.2 V and 27 C). Any failure exits
-# non-zero with its reason.
+# Command line: tclsh procedure/trim.tcl [--no-report | --no-before] [--words LO HI] [--at VDD TEMP]
+# On the transistor netlist through the ngspice back end (two sessions, one for each end; models from
+# $SIGNOFF_HEADER if set, else the kit's typical corner), in the current folder. --no-report: the
+# words only; --no-before: no errors before trim; --words: no search, the errors at these words;
+# --at: the errors after trim at this supply and temperature, on sessions opened there once the
+# search's have closed. Any failure exits non-zero with its reason.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     source [file join [file dirname [info script]] ngspice_backend.tcl]
-    set report 1
+    set before 1
+    set after 1
     set words {}
     set at {1.2 27}
     for {set i 0} {$i < [llength $::argv]} {incr i} {
         set a [lindex $::argv $i]
         switch -- $a {
-            --no-report { set report 0 }
+            --no-report { set before 0; set after 0 }
+            --no-before { set before 0 }
             --words {
                 set words [lrange $::argv [expr {$i + 1}] [expr {$i + 2}]]
                 incr i 2
@@ -156,20 +140,30 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {[llength $at] != 2 || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
                     puts stderr "trim: --at takes a supply (V) and a temperature (C)"; exit 2
                 }
-                if {![llength $words]} { puts stderr "trim: --at goes with --words (the search runs at 1.2 V and 27 C)"; exit 2 }
             }
-            default { puts stderr "trim: unknown argument '$a' (use --no-report, --words LO HI, --at VDD TEMP)"; exit 2 }
+            default { puts stderr "trim: unknown argument '$a' (use --no-report, --no-before, --words LO HI, --at VDD TEMP)"; exit 2 }
         }
     }
+    set home [expr {[lindex $at 0] == 1.2 && [lindex $at 1] == 27}]
+    if {!$after && !$home} { puts stderr "trim: --at measures the errors after trim (no --no-report)"; exit 2 }
     if {[catch {
-        set be [::monwin::ngspice::open_backend [pwd] {*}$at 2]
+        set periods 0.0
         if {[llength $words]} {
+            set be [::monwin::ngspice::open_backend [pwd] {*}$at 2]
             $be words {*}$words
             set r [dict create lo [lindex $words 0] hi [lindex $words 1] after [::monwin::errors $be]]
         } else {
-            set r [::monwin::trim $be $report]
+            set be [::monwin::ngspice::open_backend [pwd] 1.2 27 2]
+            set r [::monwin::trim $be $before [expr {$after && $home}]]
+            if {$after && !$home} {
+                set periods [$be periods]
+                $be close
+                set be [::monwin::ngspice::open_backend [pwd] {*}$at 2]
+                $be words [dict get $r lo] [dict get $r hi]
+                dict set r after [::monwin::errors $be]
+            }
         }
-        set periods [$be periods]
+        set periods [expr {$periods + [$be periods]}]
         $be close
         puts [::monwin::format_report $r]
         puts [format "simulated_periods = %.1f" $periods]
