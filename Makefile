@@ -37,13 +37,11 @@ $(LAYOUT_GDS): layout/cmp_array.tcl layout/extblock.py
 ramp: all
 	signoff sim signoff/monwin.toml ramp --corner tt
 
-# The tests: the full sign-off of the macro (its last line is the verdict) and of the drawn core
-# (signoff/cmp_array.toml: DRC, LVS, extraction and its row on the extracted units), then the closing
-# counts. Every locked row runs at every corner it names. SIGNOFF_JOBS bench runs at once; a macro
-# bench runs up to four ngspice segments side by side, one thread each. The drawn core's run (about
-# 10 minutes) goes beside the macro's, its output kept in build/cmp_array.log and printed after it;
-# either run's failure fails the tests.
-SIGNOFF_JOBS ?= 3
+# The tests: the macro's sign-off (SIGNOFF_JOBS bench runs at once, each with up to MONWIN_SEGMENTS
+# ngspice segments side by side) and, beside it, the drawn core's (signoff/cmp_array.toml, in
+# build/cmp_array.log); either's failure fails the tests.
+SIGNOFF_JOBS ?= 6
+export MONWIN_SEGMENTS ?= 4
 test: all
 	@signoff run -j 1 signoff/cmp_array.toml > build/cmp_array.log 2>&1 & core=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml; macro=$$?; \

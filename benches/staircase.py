@@ -18,8 +18,8 @@ for s in range(SEGMENTS):
     for i in range(PER_SEGMENT):
         c = s * PER_SEGMENT + i
         level = (c - 31.5) * m.LSB
-        # change 0.5 ns after the strobe before the level's conversion (100 ps edge)
-        t_change = m.T0 + m.APERTURE + (m.WARMUP + HOLD * i - 1) * period + 0.5e-9
+        # change 1.5 ns after the nominal strobe before the level's conversion (clk_u moves by 0.5 ns over a run's first 30 periods)
+        t_change = m.T0 + m.APERTURE + (m.WARMUP + HOLD * i - 1) * period + 1.5e-9
         if i == 0:
             points.append((0, level))
         else:

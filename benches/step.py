@@ -11,41 +11,53 @@ SEGMENTS, HOLD = 4, 2  # HOLD: periods a step, so two conversions follow it (the
 LOW_CODE, HIGH_CODE = 1, 62
 LOW, HIGH = (LOW_CODE - 31.5) * m.LSB, (HIGH_CODE - 31.5) * m.LSB
 NEAR, NEAR_STEP = 0.6e-9, 50e-12  # steps every 50 ps within 0.6 ns of the measured clk_u
+EXTRA = 2  # two more each side: clk_u still moves by up to 70 ps where the near steps fall
 
 corner = m.Corner("step")
 words = (3, 3)  # the step rows do not name the trim; the untrimmed centre words
 include = m.prelude(corner)
 
-# clk -> clk_u, measured on the whole macro at this corner (four strobes at the low level)
-pre = m.run_segments(corner, [m.deck(corner, include, [(0, LOW)], m.T0 + 3 * m.PERIOD + 4e-9, words)], "strobe")
-strobes = m.Wave(pre[0], corner.vdd).rises("xdut.clk_u")[2:]
-if len(strobes) < 2:
-    m.fail(f"{pre[0]}: {len(strobes)} clk_u rises after the second, expected at least 2")
-delay = float(np.mean((strobes - m.T0) % m.PERIOD))
 
-# each phase: the step's 50 % point after a clk rise
-phases = [(n / 16 * m.PERIOD, False) for n in range(16)]
-phases += [(delay + j * NEAR_STEP, True) for j in range(-round(NEAR / NEAR_STEP), round(NEAR / NEAR_STEP) + 1)]
-decks, steps = [], []
-for s in range(SEGMENTS):
-    points, level, mine = [(0, LOW)], LOW, []
-    for i, (phase, is_near) in enumerate(phases[s::SEGMENTS]):
+def segment(phases):
+    """A deck with a rising and a falling step at each (phase, near) in turn, and its steps."""
+    points, level, mine, slot, last = [(0, LOW)], LOW, [], m.WARMUP + 1, 0.0  # after the first judged conversion
+    for phase, is_near in phases:
+        slot += phase < last  # a period more where the phase goes back, so HOLD periods at least
+        last = phase
         for rising in (True, False):
-            e = 2 * i + (0 if rising else 1)
-            t = m.T0 + (m.WARMUP + 1 + HOLD * e) * m.PERIOD + phase - 50e-12  # after the first judged conversion
+            t = m.T0 + slot * m.PERIOD + phase - 50e-12
+            slot += HOLD
             new = HIGH if rising else LOW
             points += [(t, level), (t + 100e-12, new)]
             mine.append((t + 50e-12, HIGH_CODE if rising else LOW_CODE, is_near))
             level = new
     tstop = mine[-1][0] + HOLD * m.PERIOD + 4e-9
     points.append((tstop, level))
-    decks.append(m.deck(corner, include, points, tstop, words))
+    return m.deck(corner, include, points, tstop, words), mine
+
+
+# phases: the step's 50 % point after a clk rise. The first segment (four of the 16 phases) runs first
+# and gives clk -> clk_u at its end; clk_u's delay falls for about 30 periods from the start of a run,
+# so the other segments hold their clock phases first and the steps near clk_u after them.
+spread = [(n / 16 * m.PERIOD, False) for n in range(16)]
+first = spread[::4]
+deck0, mine0 = segment(first)
+pre = m.run_segments(corner, [deck0], "first")
+strobes = m.Wave(pre[0], corner.vdd).rises("xdut.clk_u")[-4:]
+delay = float(np.mean((strobes - m.T0) % m.PERIOD))
+reach = round(NEAR / NEAR_STEP) + EXTRA
+near = [(delay + j * NEAR_STEP, True) for j in range(-reach, reach + 1)]
+rest = [ph for ph in spread if ph not in first]
+decks, steps = [], []
+for s in range(SEGMENTS):
+    deck, mine = segment(rest[s::SEGMENTS] + near[s::SEGMENTS])
+    decks.append(deck)
     steps.append(mine)
 
 outside = late = deselected = changes = judged = 0
 tap_kick = input_kick = 0.0
 margins, tds, near_offsets = [], [], []
-for folder, mine in zip(m.run_segments(corner, decks), steps):
+for folder, mine in zip(pre + m.run_segments(corner, decks), [mine0] + steps):
     w = m.Wave(folder, corner.vdd)
     records = w.conversions()
     deselected += sum(m.deselected_errors(r) for r in records)
@@ -86,7 +98,7 @@ for folder, mine in zip(m.run_segments(corner, decks), steps):
                 margins.append(float(u - near_edges.max()))
 near_offsets = np.sort(near_offsets)
 if len(near_offsets) < 2 or near_offsets[0] > -NEAR + NEAR_STEP / 2 or near_offsets[-1] < NEAR - NEAR_STEP / 2:
-    m.fail(f"the steps near clk_u lie {near_offsets[0] * 1e9:.3f} to {near_offsets[-1] * 1e9:.3f} ns from it, not within +-0.6 ns")
+    m.fail(f"the steps near clk_u lie {near_offsets[0] * 1e9:.3f} to {near_offsets[-1] * 1e9:.3f} ns from it, do not span -0.575..+0.575 ns")
 m.show("outside_codes", outside)
 m.show("late_errors", late)
 m.show("judged_conversions", judged)
@@ -98,5 +110,7 @@ m.show("td_ns", float(np.mean(tds)) * 1e9)
 m.show("clk_u_delay_ns", delay * 1e9)
 m.show("near_first_ns", float(near_offsets[0]) * 1e9)
 m.show("near_last_ns", float(near_offsets[-1]) * 1e9)
-m.show("near_gap_ps", float(np.max(np.diff(near_offsets))) * 1e12)
+inside = near_offsets[np.abs(near_offsets) <= NEAR]
+m.show("near_gap_ps", float(np.max(np.diff(inside))) * 1e12 if len(inside) > 1 else 0.0)
+m.show("near_steps", len(inside))
 m.show("en_margin_ns", (min(margins) if margins else m.PERIOD / 2) * 1e9)

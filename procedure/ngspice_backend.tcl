@@ -1,12 +1,4 @@
-# ngspice back end of the Monwin trim procedure: interactive ngspice sessions (pipe mode) on the whole
-# macro (spice/monwin.spice), driven as a tester drives the part: one long transient a session that
-# stops every few periods, where the words and the DC level are changed (alter) before it resumes.
-# The first three conversions are discarded (architecture, "Environment of every bench"). A stop lies
-# 1 ns after a clk rise (after the encoder's register has moved dout, before the unit strobe): the
-# level applied there is sampled at a later strobe, which the encoder registers one clock later, and a
-# later stop reads it from dout (the waits are below). With several sessions, the procedure's
-# independent measurements (the two ends, DR-1) run side by side, one a session. Every failure (no
-# ngspice, a simulation error, no value) is an error.
+# ngspice back end of the Monwin trim procedure: interactive sessions on the whole macro, stopped and altered.
 
 namespace eval ::monwin::ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -142,8 +134,9 @@ proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
         set state($chan,vin) 0.0
         set state($chan,newwords) 0
         set state($chan,vdd) $vdd
-        run $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 $max_step"
+        send $chan "set num_threads=1\nstop when time > $state($chan,stop)\ntran 0.1n 1e-3 0 $max_step"
     }
+    foreach chan $state($cmd,chans) { collect $chan }  ;# the sessions' first periods side by side
     interp alias {} $cmd {} ::monwin::ngspice::dispatch $cmd
     return $cmd
 }
