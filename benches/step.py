@@ -31,7 +31,7 @@ def segment(phases):
             points += [(t, level), (t + 100e-12, new)]
             mine.append((t + 50e-12, HIGH_CODE if rising else LOW_CODE, is_near))
             level = new
-    tstop = mine[-1][0] + HOLD * m.PERIOD + 4e-9
+    tstop = m.T0 + (slot + 1) * m.PERIOD + 4e-9  # the last step's second conversion, read from dout
     points.append((tstop, level))
     return m.deck(corner, include, points, tstop, words), mine
 
