@@ -1,15 +1,4 @@
-"""Post script of benches/kick.sp: the tap kick and the input kick as benches/step.py defines them.
-
-Reads kick.txt (ngspice wrdata) from $SIGNOFF_DIR (or the folder given as the first argument) and
-prints "name = value". A missing or short file is an error (exit 1), never a figure.
-  tap_kick_lsb, input_kick_lsb   as in benches/step.py (median over the strobes after the warm-up;
-                                 input kick at strobes more than one period after an edge's start)
-  end_kick_lsb                   the same move as tap_kick for T_1, T_2, T_62, T_63 (a_k - b_(64-k))
-  end_errors                     strobes after the warm-up at which unit 1 reads 0 or unit 63 reads 1,
-                                 2 ns after the strobe: a code outside 1..62, the two levels' codes
-                                 (the block's form of step_between; units 2..62 need the encoder)
-  per step (printed lines)       each threshold's move at the first strobe after its edge
-"""
+"""kick post script: the tap kick and the input kick of benches/kick.sp, as benches/step.py defines them."""
 import os
 import sys
 from pathlib import Path

@@ -1,29 +1,4 @@
 kick: the comparator array's kick on the ladder taps and on the input during full-scale steps
-* Block bench for DR-10, RV-2 (rows tap_kick and input_kick, judged on the step bench) and RV-12 (row
-* kick_end_errors, judged here): the ladder and the 63 units of cmp_array with the bias mirror; ideal
-* clocks, enables, force levels and references stand in for the clock generator, range finders and
-* drivers (no range finder loads the edge taps here). Figures are those of benches/step.py, printed
-* by benches/kick.py (post script):
-*   tap_kick_lsb     largest move, at the clk_u rises after the warm-up, of (a28 - b36) and
-*                    (a36 - b28) from their median over the run
-*   input_kick_lsb   largest |(v(vinp) - v(vinn)) - (source)| at a clk_u rise more than one period
-*                    after the start of the last step's edge
-* and, for the cause, the same move of the end thresholds T_1 = a1 - b63, T_2, T_62, T_63 and the
-* per-strobe values of every step's first strobe.
-* Timing as in the macro at tt: clk rises at 1 ns + 8 ns n; clk_rf = clk (ideal, not drawn), clk_u
-* 2.65 ns later (t_d at tt, step bench), so clk_u rises at 3.65 ns + 8 ns n; clk_g = clk_u + 30 ps
-* in the groups enabled for that period. Enables and force levels are those of the window of the
-* level the range finders see at clk_rf, and move 0.6 ns after it (range finder and driver):
-*   level LOW  (middle of code 1, Vin = -381.25 mV): W_0, groups 0 and 1 enabled, no force level 1
-*   level HIGH (middle of code 62, Vin = +381.25 mV): W_7, groups 6 and 7 enabled, hi_0..hi_5 = 1
-* Steps (each side through 50 ohm, 100 ps edges; 3 periods after each), edge start against the
-* strobe of its period: 0.35 ns before (the nearest phase of the step bench at tt with t_d 2.65 ns;
-* the range finders judge the old level), 0.85 ns and 0.12 ns before (the nearest phase when t_d is
-* 2.48 ns), and 0.15 ns after (the first strobe that sees it is the next one, 7.85 ns later, with the
-* new window), each rising then falling:
-*   S1 27.30 R, S2 51.30 F, S3 74.80 R, S4 98.80 F, S5 123.53 R, S6 147.53 F, S7 171.80 R, S8 195.80 F
-* The first three strobes (3.65, 11.65, 19.65 ns) are warm-up. 214 ns, 0.1 ns step bound (as the
-* macro benches).
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -1,13 +1,4 @@
-"""Power bench (tt, 1.2 V, 27 C): macro power at 125 MS/s and the current ratio.
-
-Three runs side by side, each after three warm-up conversions:
-  mid-scale DC (middle of code 32, +6.25 mV), normal mode, averaged over 4 periods;
-  the same with allon high (all-on mode);
-  a coherent full-scale tone at 10 MHz (2 cycles in 25 samples), averaged over 25 periods.
-Power counts the supply, reference and bias pins (the bias source hangs from vdd); the input pins
-deliver only gate charge and are left out. The encoder runs in d_cosim and draws nothing here
-(architecture: about 0.1 mA, taken from gate level from issue 3 on).
-"""
+"""Power bench (tt): macro power at 125 MS/s and the normal over all-on current ratio."""
 import math
 import sys
 from pathlib import Path
