@@ -102,7 +102,7 @@ C {lab_pin.sym} 580 -650 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 620 -620 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 -650 0 0 {name=l56 lab=vss}
 T {LOWER EDGE STRONGARM on clk_rf. pl falls when Vin >= lower edge (pass), nl when below (fail); all nodes precharged high while clk_rf is low.} -1300 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M13 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -180 0 0 {name=l57 lab=lsx}
 C {lab_pin.sym} -820 -150 0 0 {name=l58 lab=clk_rf}
 C {lab_pin.sym} -780 -120 0 0 {name=l59 lab=vss}
@@ -158,10 +158,10 @@ C {lab_pin.sym} -420 -300 0 0 {name=l102 lab=clk_rf}
 C {lab_pin.sym} -380 -270 0 0 {name=l103 lab=lxn}
 C {lab_pin.sym} -380 -300 0 0 {name=l104 lab=vdd}
 T {M15,M16: latch input pair W/L 2u/0.2u: 8.7 mV pair sigma, /preamp gain 2.0 (slow_hot) = 4.4 mV input-referred with the preamp pairs (budget 5 mV); 1.5u was 5.1 mV} -1300 -535 0 0 0.18 0.18 {}
-T {M13: clock tail 1.5u/0.13u (0.55 ns to win at 4 LSB, slow corners); M17-M20 regenerative pair 0.6u/0.13u (small: the latch energy counts in the 50 uA); M21-M24 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
-T {No tail precharge: a PMOS that held lsx and hsx at vdd made 16 tails fall 0.9 V together at clk_rf, and the macro's runs stopped there ('timestep too small', design notes); without it the tails start near 0.7 V and the decision is no slower (rf_edges)} -1300 -495 0 0 0.18 0.18 {}
+T {M13: clock tail 0.75u/0.13u (0.57-0.58 ns to win at 4 LSB, slow corners; 1.5u gave 0.52-0.54 but its 16 tails fell 0.46 V in 33 ps together on a full-scale tone and stopped the macro's run, RV-16); M17-M20 regenerative pair 0.6u/0.13u (small: the latch energy counts in the 50 uA); M21-M24 reset 0.3u/0.13u (all four nodes reset, no memory between strobes)} -1300 -515 0 0 0.18 0.18 {}
+T {No tail precharge: a PMOS that held lsx and hsx at vdd made 16 tails fall 0.9 V together at clk_rf, and the macro's runs stopped there ('timestep too small', design notes); without it the tails start at 0.7-0.92 V (0.92 V with a preamp output at the rail, full scale) and the decision is no slower (rf_edges)} -1300 -495 0 0 0.18 0.18 {}
 T {UPPER EDGE STRONGARM: same sizes as the lower one (M25-M36). ph falls when Vin >= upper edge (fail), nh when below (pass).} 0 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M25 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l105 lab=hsx}
 C {lab_pin.sym} 480 -150 0 0 {name=l106 lab=clk_rf}
 C {lab_pin.sym} 520 -120 0 0 {name=l107 lab=vss}
