@@ -1,8 +1,7 @@
 Monwin: cases of the second review that held for the plan
 ==========================================================
 
-Cases found by reading the plan and the specification (issue "Cases from a second review of the
-plan"), each then run on the circuit. The runs, rows and figures are in the project's review table.
+Cases found by reading the plan and the specification at the second review of the plan, each then run on the circuit. The runs, rows and figures are in the project's review table.
 
 1. Input feedthrough onto the ladder
 ------------------------------------

@@ -122,7 +122,7 @@ CPU per simulated period of the whole macro against the first cut (RV-7): `pytho
 tools/speed_ratio.py 6853122 8`, run on this machine on 2026-12-23 from 17:11 to 17:14 UTC on a clean
 clone of commit 7164361 (both netlists simulated at once, one thread each, beside other work on the
 machine, the same 8-period mid-scale ramp at the kit's typical corner): 14.5 s a period here, 21.7 s
-for commit 6853122, a ratio of **0.668** (the issue's target is 0.5: not met, in `signoff/pending` as
+for commit 6853122, a ratio of **0.668** (the target of the architecture's cost budget is 0.5: not met, in `signoff/pending` as
 cost_ratio). It was 0.556 (11.8 against 21.2 s, 06:01 the same day) before the macro benches' step
 bound went from 0.5 to 0.1 ns, which ended the runs' 'timestep too small' stops (design notes). The
 unit's output stage (24 to 11 devices), the range finder's logic (94 to 56 devices a window), the
@@ -160,12 +160,12 @@ xschem, Magic (draws the core from `layout/cmp_array.tcl`), KLayout's Python mod
 klayout), Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which matches ngspice's
 d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Python 3 with NumPy.
 
-The whole-macro benches (ramp, staircase, step, trim, power, modes, overrange) each run up to four
-ngspice segments side by side, one thread each, and print `bench_minutes`, `cpu_s_per_period` and
-`simulated_periods`. The production trim search runs once for each process and netlist in a run
-(the corners of one process share the words found at 1.2 V and 27 C); the benches that need the
-words wait for it. `python3 tools/speed_ratio.py` sets the CPU a period of this tree beside that of
-commit 6853122 (the first cut), both simulated at once on one machine.
+The whole-macro benches (ramp, staircase, step, trim, tone, power, modes, overrange) each run up to
+`MONWIN_SEGMENTS` (4) ngspice segments side by side, one thread each, and print `bench_minutes`,
+`cpu_minutes`, `cpu_s_per_period` and `simulated_periods`; `make test` runs six benches at once.
+Benches share no results: ramp, staircase and trim each run the production trim search themselves at
+1.2 V and 27 C of their corner's process. `python3 tools/speed_ratio.py` sets the CPU a period of
+this tree beside that of commit 6853122 (the first cut), both simulated at once on one machine.
 
 ## Layout of the repository
 
@@ -179,7 +179,7 @@ commit 6853122 (the first cut), both simulated at once on one machine.
 | `layout/` | `cmp_array.tcl`, the drawn core in Magic Tcl with the kit's device generators (the unit comparator so far; `make layout` builds it into build/layout/), and `extblock.py`, which adds the EXTBlock that Magic leaves out of its GDS over the rppd resistors |
 | `procedure/` | the production trim procedure and its ngspice back end |
 | `benches/` | ngspice decks and the command benches of the sign-off |
-| `tests/faults/` | planted faults: patches of deliberate test bugs for DR-2, DR-3 and DR-5, applied by the sign-off's faults check |
+| `tests/faults/` | planted faults: patches of deliberate test bugs for DR-2, DR-3 and DR-5 (applied by the macro's faults check) and a layout slip in the unit (LAY-1, applied by the drawn core's) |
 | `signoff/` | `monwin.toml` (the configuration), `cmp_array.toml` (the drawn core: DRC, LVS, extraction and its feedthrough row on the extracted units; `signoff run signoff/cmp_array.toml`), the locked limits copy, `pending` |
 | `doc/` | `cmp_unit_layout.png` (the drawn unit comparator), `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
 | `tools/` | `results.py` (writes the results table above from a sign-off run), `summary.py` (CI's closing count), `speed_ratio.py` (CPU a period against the first cut) |

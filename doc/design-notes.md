@@ -65,7 +65,7 @@ NMOS capacitors shortened t_d" below.
 
 ## Unit comparator
 
-First cut (issue 2):
+First cut (commit 6853122):
 - With resistor loads alone the preamp gain was capped near 2.3 at slow_hot by the 0.95 V inputs
   at 1.08 V. Fix: a PMOS bleed from vbf carries half the load current, so the gain rises at the same
   drop (unit bench: 4.53 tt, 3.30 slow_hot).

@@ -1,7 +1,7 @@
 # Monwin review table
 
 One line for each finding of the design review of the plan (DR-1..DR-11) and for each case of the
-second review (issue "Cases from a second review of the plan"): the row, bench or run that covers
+second review of the plan: the row, bench or run that covers
 it, and its result now. "Now" is the sign-off run named in the README unless a line names another
 run. Rows named here are those of `signoff/monwin.toml` (the project's own) or of the locked limits.
 
