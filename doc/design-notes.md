@@ -143,6 +143,41 @@ Single-unit runs at tt (ideal taps, the array's input edge): without current, th
 of neutralization (pole 2.5-2.7 ns), or 20 fF with 2 kohm gate resistors (2.36 ns). The cell is
 unchanged; the third attempt is the nearest (signoff/pending, step_between).
 
+Third cut, before drawing (RV-12, RV-13; `signoff sim signoff/monwin.toml BENCH --corner C` on the
+schematic, 2026-12-24 01:33-02:31 UTC, commits 90721e1-89d8a75):
+- **Pairs 40u/1u and neutralisation, with the review's other sizes, gave a preamp pole of 2.75 /
+  2.96 / 2.61 / 2.56 ns** (tt / slow_cold / slow_hot / fast_hot; limit 2.0) with 18 fF of
+  neutralisation and 12 fF of wiring on p1. Cause: p1 carried about 128 fF (pair drains and Cgd
+  about 50, second-stage gates 33, neutralisation 19, wiring 12) against a pair gm of about
+  0.21 mS. Four-unit tails with the 70u loads took pair A out of saturation at slow_hot (VDS 15 mV,
+  gain 0.24). Fix: 20 uA tails for gm, 21 kohm loads (rppd 0.5u x 40u) for a lower output
+  resistance, the 12u/2u bleed taking 7.5 uA so that the load drop stays 0.23-0.30 V (pair A keeps
+  about 0.15 V of VDS at slow_hot): 1.68-1.83 ns with no wiring. Bleeds of 16-20u/2u added more
+  drain capacitance than they bought.
+- **Neutralisation by the kick bench's end errors** (p1 margin at slow_hot): 2.5u MIM (about 9.5 fF)
+  0 errors but 3.6 mV of margin; 3.2u (about 15 fF, kept) 10.2 mV; 3.5u (about 18 fF) 16 mV for about
+  0.05 ns more pole. With the new unit the kick bench gives end_errors 0 at every corner (the old
+  cell: 4 at tt), and a single-unit sweep of edges 0-0.6 ns before clk_u in 50 ps steps 0 of 26 wrong
+  at every corner (old cell 18 of 26 at tt, 26 of 26 at slow_hot). Row kick_end_errors.
+- **unit_second_gain at fast_hot (3.51)**: at 1.32 V the high p1 level pushes M21/M22 towards
+  triode, and their margin o2 - p1 + VT does not depend on their overdrive, so longer loads alone
+  lowered the gain (3.30 at 40 uA, 1.11 at 60 uA). Fix: 35 uA, 46u loads, 8u/0.4u devices: 4.05 at
+  fast_hot; decision time at most 0.61 ns (0.91 at slow_cold before).
+- **unit_latch_energy at fast_hot**: 102.6 fJ with 4u/0.4u StrongARM inputs; 3u/0.4u kept (95.2 fJ).
+- Offset (RV-13): unit_offset_sigma 1.40 and 1.51 mV at slow_cold, 1.55 and 1.75 mV at slow_hot
+  (limit 2.0; 2.02 and 2.08 mV before), offset_one_draw 0 (`signoff sim ... offset`, 01:43-01:56 and
+  02:18-02:31). The new bench unit_shares prints each stage's share of the input-referred variance
+  from the kit's mismatch cards: pairs 0.63, second stage 0.28, loads 0.04, latch 0.03, bleed 0.01;
+  estimate 1.56 mV at tt (it undershoots the array's figure: it takes comparator 63's operating
+  point and the StrongARM by its input pair alone).
+- Trades: a 40u load gives 2.007 ns at slow_cold with 12 fF of wiring on each p1 (1.978 ns with
+  10 fF), so the drawing may put about 11 fF on each; a 39u load would give about 1.98 ns but a
+  preamp gain of 3.09 and a second-stage gain of 4.03 at fast_hot. The tap kick grows with the new
+  pairs (kick bench at tt: 8.35 LSB against 5.05); CFA/CFB at 6.4u would bring it to 6.05 LSB but
+  raise feedthrough at slow_hot from 0.33 to 0.48 LSB, so they stay 7.2u. The always-on current
+  grows (a deselected unit 47.8 uA against 36.2 at tt, unit bench), so the macro's power rises by
+  about 0.17 mW and the current ratio to about 0.66 (est.; limits 7 mW and 0.75).
+
 ## Range finder
 
 - A copy of the unit's preamp in the range finder recovered too slowly after a 37 LSB jump
@@ -164,6 +199,24 @@ unchanged; the third attempt is the nearest (signoff/pending, step_between).
 - Still open: preamp gain 2.0-2.8 against 3 (PMOS bleed loads would fix it but do not fit the
   device count), 53.5 uA at fast_hot against 50 uA, and the operating point at slow_cold and
   fast_hot still takes ngspice's dynamic gmin stepping (signoff/pending).
+- **The whole macro stopped on a long full-scale tone (RV-16).** A scratch run of the macro at tt
+  (tone 10.7 MHz, words 3 and 3, segments of 37 periods shifted by 0, 37, 74 and 111 periods,
+  2026-12-24 01:20-01:50) stopped in the segment shifted by 74 periods: 'Timestep too small; time =
+  97.1615 ns, timestep = 1.25e-22: cause unrecorded'. In the last accepted step (33.6 ps) all 16
+  StrongARMs of the range finders fire together: their drains fall from 1.233 V (kicked above vdd by
+  the clock) to 0.72-0.76 V and their clock tails from 0.80-0.92 V to 0.37-0.46 V (13 V/ns); on a
+  full-scale input a preamp output sits at the rail and the tails rest at 0.92 V (about 0.7 V on the
+  ramp), the event of the earlier tail-precharge stop, smaller since then but not gone. The review's
+  r3_cmc warnings (V(i1,c) > vmax) need more than 9.9e9 V, the model's default, so they come from
+  runaway Newton iterates at the operating point, not from a real bias; the ladder was not changed.
+  Fix: the clock tails M13 and M25 at 0.75u/0.13u (1.5u before) halve the rate at which the 16 tails
+  fall. The failing segment, shifts of 18 and 55 periods at tt and the failing segment at slow_hot
+  then ran through 297 ns, and the failing deck with print steps of 0.05 and 0.2 ns through 129 ns
+  (2026-12-24 02:56-03:27). A clk_rf driver of half the strength (clock generator) also ran through
+  and was not kept (its effect on t_d not measured). Cost: t_win 0.57-0.58 ns at the slow corners
+  (0.52-0.54 before; limit 0.6), 0.36 at tt, 0.27 at fast_hot; rf_edges rows otherwise unchanged
+  (`signoff sim signoff/monwin.toml rf_edges --corner C`, 02:54-03:09). The element on which ngspice
+  fails is not identified (pending: rv16_long_tone).
 
 ## Encoder and d_cosim
 
@@ -353,6 +406,71 @@ vrb, the direction that the 78 fF MIM cancellers do not cancel. Fix: a vss track
 (0.31 and 0.39 fF left); 0.462 LSB at slow_cold and 0.513 at slow_hot (`signoff sim
 signoff/cmp_array.toml feedthrough`).
 
+### The unit redrawn compact (RV-10, RV-11)
+
+The first drawing (78.8 x 91.8 um) gave each finger its own diffusion and ring and put 71.9 fF of
+wiring on p1n and 63.8 fF on p1p (15.4 fF between them), which would have doubled the preamp pole.
+The second (layout/cmp_array.tcl, 2026-12-24): 34.28 x 91.4 um (3137 um2 against 7234; a row of 32
+units 1.10 mm). Pairs A and B ABBA in 8 fingers of 10u/1u each on shared diffusion with one ring;
+tails interleaved ABBAABBA; bleeds two 6u/2u fingers a device on a shared drain; second stage
+M22 M21 M21 M22 in 8 fingers of 2u/0.4u with the clamps in the same ring; shorted dummies at both
+ends of each matched group (LVS drops them); p1p and p1n meet in one channel between pair B (drawn
+upside down) and pair A, both pairs with p1n on their outer drains; the loads lie along the row as
+turned rppd strips with a dummy strip at each end; the neutralisation MIMs over their output's lane.
+Wiring from the extraction (`signoff run signoff/cmp_array.toml --only drc,lvs,pex`, sum of each
+net's C lines in its extracted netlist): p1p 13.73 fF, p1n 14.48 fF (0.75 fF apart; limit 15 fF a
+node, 2 fF apart); ta 33.0, t2 29.5, tb 23.7, ap 22.6, out 21.4, an 20.2, o2n 19.8, o2p 19.4, qb
+17.6, x2 16.5, x1 16.3 fF. The pitch is 34.28 um, not 30: the bleeds with their dummies and their
+own n-well ring take 16.4 um of pair B's row (without the bleed dummies about 29.8 um; one 12 um
+finger a bleed would shorten the row but add about 3 fF of drain to each p1, est.).
+Failures met on the way, each fixed: TopMetal2 ports open (via5/via6 painted at cut size, so Magic
+wrote no cut: painted at 0.62 and 1.9 um); p1p shorted to p1n (two drain stubs overlapping in the
+shared channel: a stub-clash check stops the build, and p1n went to the outer drains); notches on
+Metal3/4 (0.21 um pads on 0.2 um tracks: tracks 0.21 um); minimum area on Metal2-5 (lone via pads:
+0.6 um minimum on tracks and lanes); SalBlock space (a resistor head 0.75 um from a longer strip:
+1.2 um apart); a rail tie outside the cell; vertical load strips reaching the pMOS channel (the loads
+now lie in their own band); dummies with separate vias 0.2 um apart (terminals meet on Metal2 first).
+Steps of p1p / p1n wiring: lanes side by side 64.7 / 59.3 fF; one output channel 37.4 / 35.4;
+sources routed away, partial contact coverage (pairs' contacts on the middle 25 % of each finger,
+under 30 ohm a finger against 21 kohm loads, est.) 18.3 / 17.5; caps over their own lane 17.4 / 16.8;
+load ends straight down 16.3 / 16.5; final 13.73 / 14.48.
+Row lines (RV-11), by calculation (extraction gives capacitance only): vinp, vinn, clk_u, clk_g, en,
+hi, vbn and vbf on full-width TopMetal2 lines 2 um wide, vdd and vss 3 um (TopMetal2 0.011 ohm/sq,
+the kit's typical figure): 189 mohm a pitch on a 2 um line (6.0 ohm along 32 units), 126 mohm on
+the supplies. Fed from a row's centre (16 units each side, the far unit's lag R C N^2 / 2 less the
+nearest's R C N / 2): vinp and vinn with 285-287 fF a unit (265 fF of gate, 20 fF of line) 6.5 ps of
+skew (27.5 ps fed from an end: the row must be fed from its centre; limit 25 ps); vbn 6.3 ps and vbf
+9.7 ps (loads estimated from gate area); clocks and group lines under 1 ps. Supply drop at about
+80 uA a unit (est.): 1.3 mV at the far unit from the centre, 5.1 mV from an end.
+Planted layout fault (tests/faults/lay1_pair_a_gate_on_tap.patch, [[fault]] in
+signoff/cmp_array.toml): the gate of pair A's last finger on the tap vra instead of vinp, a slip in
+the row's gate list; the layout builds and passes DRC, and LVS fails (`signoff run
+signoff/cmp_array.toml --only faults`: caught by lvs:cmp_unit). A first try, a pair A drain on p1p,
+was stopped by the script's own stub check, which is a crash and not a catch.
+Feedthrough on the new extracted unit (`signoff run -j 2 signoff/cmp_array.toml`, 2026-12-24
+01:59-02:09, with the unit's sizes of 90721e1): 0.169 LSB at tt, 0.474 at slow_cold, 0.390 at slow_hot,
+0.150 at fast_hot (limit 0.55).
+
+### The drawn unit on its extraction: the latch rows (open)
+
+With the unit's layout key in the models configuration (so every bench simulates the extracted
+unit), the unit bench at slow_cold (2026-12-24 02:50 UTC, layout of commit 0abc180) gave preamp
+pole 2.148 ns (schematic 1.833), no output crossing, unit_wrong 4, unit_forced 2 and 116 fJ.
+Causes (hand runs of the unit deck on both netlists at slow_cold, 02:54-02:56): the wiring tilted
+the StrongARM towards 1 (o2p - o2n read -17 mV just before clk_g and +16 mV 20 ps after it: the clk_g
+track lay beside o2p's, 1.58 fF against 0.13 fF to o2n, and the latch's lanes coupled ap-an 7.7 fF,
+ap-x2 4.3 fF); the output latch's preload (0.15-0.3 um devices) could not move out's 21 fF (0.51 V
+1 ns after clk_u); and the StrongARM regenerated slowly on about 13-22 fF a node. A trial on a branch
+(layout: the latch channels' tracks ordered symmetrically, o2p and o2n shielded from clk_g, lanes
+1 um apart in a balanced order; schematic: StrongARM cross pair 2u, output latch doubled) removed the
+wrong and forced periods on the extraction at every corner (03:18-03:21), but left unit_decision at
+1.35 ns (slow_cold) and 1.44 ns (slow_hot), the pole at 2.15 ns (slow_cold) and the decision energy
+at 175-297 fJ (limits 1.0 ns, 2.0 ns, 100 fJ); on the schematic the doubled latch gave 3 wrong periods
+and 109 fJ at fast_hot (`signoff sim ... unit`, 03:28). Not merged: the unit keeps the schematic's
+sizes, and the macro benches keep simulating the schematic unit until the StrongARM and the output
+latch are drawn compact (shared diffusion, a few fF a node) and p1 loses about 10 fF a side
+(pending: drawn_unit_in_macro).
+
 ## Benches
 
 **The kick bench (benches/kick.sp) stands for the step bench's kick figures at block level.** The
@@ -437,3 +555,138 @@ reports lacks the drivers' 0.1-0.2 ns; and with about 1.0 ns of real margin at t
 t_d could come down by up to about 0.8 ns and keep 0.2 ns, which would ease the aperture gap and
 narrow the window in which a step lands between clk_rf and clk_u (with t_d at 1.2-1.6 ns
 step_between read 0 at tt and slow_cold, signoff/pending).
+
+### CI's time and the benches that judge (RV-14, RV-15, RV-16), 2026-12-24
+
+Runs are `signoff sim signoff/monwin.toml BENCH --corner C` on the cells of 4fce2a7 (old unit),
+with other simulations on the machine.
+- **Offset bench at the macro's step bound stopped** (sample 1 at slow_hot: 'Timestep too small at
+  1.494 ns, trouble with node ibias', in the repeat check where all 63 units sit 0.3 mV above their
+  trip points and regenerate together; reproducible; a 20 ps print step and 1 pF on ibias did not
+  help). The bench runs at half the bound (50 ps): 2.0239 / 2.0845 mV as before (2.0231 / 2.0806 with
+  `tran 20p`), 9.9 s a period against 18.8, 4.2 minutes a sample against 9.5; eight search steps
+  resolve 125 uV. Cause not found (ibias carries the bias mirror's rppd and MIM: maybe the r3_cmc
+  trouble of RV-16).
+- **Sign-off lets no bench print another bench's figures**: a bench `combo` printing
+  `ramp.missing_codes = 0` was ignored ('there is no [[bench]] named ramp yet'), and so was a bench
+  `ramp` printing `staircase.wrong_codes` (scratch configurations). The locked rows name their
+  figures ramp.*, staircase.*, trim.*, so ramp, staircase and trim each run the production search
+  themselves (no cache in build/), the trim bench once in all: at tt before, search and after in one
+  procedure run, at the other corners the search and the errors at the corner (no "before", which no
+  row needs). The search now runs three times at tt and twice at each other corner (pending:
+  trim_search_shared).
+- **clk_u's delay drifts through a macro run**: clk to clk_u at tt 3.11 ns at the start, 2.88 at
+  period 8, 2.68 at period 20, 2.62 at period 45 (clk_rf steady at 0.131 ns), so the first conversions
+  see a t_d about 0.4 ns longer than the settled one, and macro.APERTURE (2.75 ns) matches neither.
+  Probable cause the bias start (vbnc, a 1.35 pF MIM fed by a small current); not checked (pending:
+  clk_u_drift). Bench fixes: the staircase's levels change 1.5 ns after the nominal strobe (checked
+  against each segment's own clk_u: at least 1.10 ns after it at slow_cold), and the step bench takes
+  clk_u's delay from the end of a first 22-period segment, placing its steps from that.
+- **The step bench (RV-15)**: the own strobe is the first clk_g rise after clk_u in a group enabled at
+  clk_u: en_margin 1.524 ns at tt (was 1.64 with the old test). Steps every 50 ps within 0.6 ns of
+  the measured clk_u beside the 16 phases: at tt 44 steps from -0.78 to +0.76 ns about clk_u (largest
+  gap 52.7 ps), 212 periods, 44.3 CPU minutes (+53 % on the old bench). With the old unit it found
+  16 codes outside 1..62 (the old bench: 2), all from steps that land -0.33 to +0.05 ns around clk_u.
+  Failures on the way: steps placed from a short pre-run landed -0.26 to +1.02 ns from the real
+  strobes (the drift); a phase going back left one conversion between two steps (a period more
+  there); the segments ended before the last step's second conversion.
+- **The aperture bench strobes its unit through a cc_driver's clk_g** (with seven more units on the
+  driver): gap 1.747 ns at tt, 1.924 at slow_cold, 1.923 at slow_hot, 1.558 at fast_hot (1.645 at tt
+  with the old clk_u strobe); clk_u to clk_g 92 / 138 / 140 / 68 ps.
+- **Tone in one segment of 64 conversions** (69 periods): ran through at tt (SNDR 35.86 dB, h3
+  -47.5 dBc; 34.40 dB from four segments before) and at slow_hot (35.68 dB), 19-21 minutes a run.
+- **Schedule**: sign-off runs benches in the order of the first row that names them (the locked
+  file's rows first), then corners, then samples; `-j` fills its slots in that order. A
+  processor-sharing model of 8 cores with each bench's measured periods and CPU a period gives 102
+  minutes and 599 CPU minutes for the old arrangement (measured: 99.6 and 574 for e6caa08), and 85
+  minutes at `-j 6` with four segments a bench for this one (641 CPU minutes: step 193, staircase
+  101, trim 71, ramp 65, tone 47, modes 39, overrange 22, offset 17, the rest about 85); `make test`
+  runs six benches at once.
+
+## What each bench runs
+
+The benches open with one line; what they run is here (as of 2026-12-24).
+
+**Macro benches (benches/macro.py).** Used by the command benches ramp, staircase, step, trim, tone,
+power, modes and overrange. Each writes its decks into $SIGNOFF_DIR, loads the macro through the
+loader of procedure/ngspice_backend.tcl (the one the trim procedure uses), and runs up to
+MONWIN_SEGMENTS (4) segments side by side, each with its own warm-up (DR-11). Every figure comes
+from saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
+from the drivers' outputs, window edges from the range finders' outputs. clk rises at 1 ns + 8 ns n;
+conversion n samples at the n-th rise of clk_u, the encoder registers it at the next rise of clk_rf,
+and dout is read 3 ns later; conversions 0..2 of each segment are discarded. A bench that needs the
+production words runs procedure/trim.tcl's search itself, in its own folder.
+
+**Ramp (tt).** The production trim, then a 256-cycle full-scale ramp, four samples a code: sample n
+sees Vin = (n + 0.5)/4 - 32 LSB at its nominal sampling instant, 1/8 LSB off the nearest ideal
+transitions; four segments of 64 samples, each after three warm-up conversions on the same ramp;
+DNL of codes 1..62 is their count over four, less one.
+
+**Staircase (every corner).** Trim held, then the 64 mid-code DC levels (c - 31.5) LSB, one a
+period, each changing 1.5 ns after the previous nominal strobe (checked against the segment's own
+clk_u: the bench fails if a change lands before it); four segments of 16 levels. The enabled span is
+read from the drivers' enables at the unit-latch instant. STAIRCASE_PERIOD_NS sets the period (the
+stretch row's 150 MS/s run).
+
+**Step (every corner).** Full-scale steps between the middles of codes 1 and 62 through 50 ohm with
+100 ps edges, rising and falling, at 16 phases of the clock and every 50 ps within 0.6 ns of clk_u,
+whose delay is measured at the end of a first 22-period segment. Judged on the circuit's own nodes:
+outside_codes (conversions after a step outside the two levels' codes 1 and 62), late_errors
+(conversions after the first one whose strobe follows the step's 50 % point, more than 1 LSB from the
+new code), deselected_decisions (invariant 1), window_changes (invariant 2), tap_kick_lsb (largest
+move at the strobe of (a28 - b36) and (a36 - b28) from their median), input_kick_lsb (largest
+|(vinp - vinn) - source| at a strobe more than one period after the last step), en_margin_ns (least
+signed time from the last edge of a group's en or hi, or a clk_g rise other than the group's own
+strobe, the first clk_g rise after clk_u in a group enabled at clk_u), td_ns.
+
+**Trim (every corner).** The production procedure once: at tt the errors before trim (words 3 and
+3), the search and the errors after it; at the other corners the search at 1.2 V and 27 C of the
+corner's process and the end errors at the corner's own supply and temperature with the words held
+(rows trim_offset, trim_gain).
+
+**Tone (tt, slow_hot; RV-3, RV-16).** 64 conversions of a coherent tone of 5 cycles in 64 samples
+(9.766 MHz), amplitude full scale less half an LSB, words 3 and 3, in one segment of 64 conversions
+after three warm-up ones. From the 64-point FFT of code - 31.5: sndr_db, h2_dbc, h3_dbc and
+sndr_ideal_db (an ideal 6-bit quantiser on the same sampling instants).
+
+**Power (tt).** Three runs side by side after three warm-up conversions: mid-scale DC (middle of
+code 32, +6.25 mV) in normal mode over 4 periods, the same with allon high, and a coherent full-scale
+tone (2 cycles in 25 samples) over 25 periods. Power counts the supply, reference and bias pins; the
+input pins deliver only gate charge. The encoder runs in d_cosim and draws nothing here (about 0.1
+mA at gate level, pending: encoder_power).
+
+**Offset (1.08 V slow corners, fixed-seed mismatch samples).** The ladder and 63 units, each unit
+with its own ideal input pair at T_k + x_k so that every unit is searched at once; ideal clocks, all
+groups selected, bias from the bias mirror. One ngspice session: for eight steps x_k is halved toward
+the unit's trip point by alterparam (successive approximation, 125 uV resolution), each step a
+three-period run from reset whose third decision is read, at half the macro benches' step bound. The
+mismatch draw is kept across alterparam and reset: two more runs put each unit 0.3 mV above and
+below its trip point, and repeat_changes counts decisions that differ from it. Prints sigma_mv (the
+row), mean_mv and the largest |offset|.
+
+**Unit (one cmp_unit).** 8 ns periods; clk_u rises 1.5 ns into a period, high 4 ns; clk_g is clk_u
++ 30 ps in selected periods and low in deselected ones; en and hi move 0.6 ns into a period.
+Comparator 63 (pair A at 0.95 V, pair B at 0.55 V common mode, the least headroom); Vin = T + 1/8
+LSB in even periods and T - 1/8 LSB in odd ones, hi = 1 in odd periods, so a preloaded hi is always
+the wrong answer. Periods 0-2 warm-up; 3-6 selected (decision time, wrong decisions, current,
+energy); 7-10 deselected (out must be hi); 11-13 selected again (en rises 0.9 ns before the strobe).
+An AC run at t = 0 with vinp and vinn in antiphase gives the preamp gain and pole, the second-stage
+gain and the input capacitance (with its Miller part). The energy is period 4's, whose preload is
+the wrong answer.
+
+**Unit shares (one cmp_unit, DR-6).** The unit bench's circuit and AC run; each device's mismatch
+sigma from the kit's cards (A_VT 3.9 mV um NMOS, 2.2 mV um PMOS, current factor and rppd terms) with
+its own size, referred to Vin through the pairs' transconductance and the stage gains; printed as
+each stage's share of the input-referred variance and the estimated sigma. The devices are found in
+the simulated netlist by their nets, so it runs on the schematic or an extraction alike.
+
+**Kick (block, DR-10, RV-2, RV-12).** The ladder and 63 units with the bias mirror; ideal clocks,
+enables and force levels as the windows of the old and new level would set them (tt timing: clk_u
+2.65 ns after clk); full-scale steps 0.35, 0.85 and 0.12 ns before and 0.15 ns after clk_u, rising
+and falling, three periods each. Prints tap_kick_lsb and input_kick_lsb as the step bench defines
+them, end_kick_lsb for T_1, T_2, T_62, T_63, and end_errors (strobes at which unit 1 reads 0 or unit
+63 reads 1, row kick_end_errors).
+
+**Aperture.** clkgen, a cc_driver with eight units (one judged, seven loading clk_g, en and hi), one
+range finder: t_d from clk_rf to the group's clk_g, the range finder's and the unit's preamp delays on
+the same input step; gap = t_d + RF delay - unit delay (row aperture_gap); t_dg_ps is clk_u to clk_g.
