@@ -46,3 +46,18 @@ README unless the line names another run.
 | RV-7 | CI ran the macro benches at tt only | every locked row at every corner in `make test`; fewer devices in unit and range finder; the trim search once a process; `tools/speed_ratio.py` against 6853122 | every locked row runs at every corner it names in `make test`; CPU a period 0.556 of 6853122's (cost_ratio, pending: target 0.5); the CI run's time in the README |
 | RV-8 | pending lines not true, runs named after people | every pending line names its run (command, corner, commit, date) and cause, rewritten from the closing CI run | the pending list of the closing run |
 | RV-9 | no operating point at slow_cold | every node of the unit, ladder and range finder given a defined DC state; every macro bench and the offset bench at slow_cold in CI | every macro bench and the offset bench start at slow_cold (the runs of 2026-12-23); the ladder, range-finder and late-enable benches' operating points still take gmin stepping (direct_op, pending) |
+
+## Review of the drawn unit and the corners (RV-10..RV-16)
+
+The review of commit e6caa08. "Result now" is the CI run named in the README unless the line names
+another run.
+
+| id | finding (short) | covered by | result now |
+|---|---|---|---|
+| RV-10 | the drawn unit doubles the preamp-output load (p1 about 70 fF of wiring), 78.8 x 91.8 um | the unit redrawn compact (shared diffusion, one ring a matched group, end dummies, p1 in one local channel); p1 wiring read from the extraction; rows unit_preamp_pole, unit_decision, unit_recovery, unit_offset_sigma on the extracted unit once its layout key is in | drawn: 34.28 x 91.4 um, p1p 13.73 fF and p1n 14.48 fF (limit 15, 0.75 fF apart), DRC/LVS/extraction pass (design notes). Not met on its extraction: the StrongARM and output latch wiring (pole 2.148 ns, wrong decisions at slow_cold), so the macro still simulates the schematic unit (pending: drawn_unit_in_macro, unit_pitch) |
+| RV-11 | the inputs cannot run on the unit's 0.2 um Metal3 tracks | full-width TopMetal2 lines (2 um; supplies 3 um) through the unit; resistance and row delay computed in the design notes | 189 mohm a pitch; vinp/vinn skew 6.5 ps fed from a row's centre (27.5 ps from an end; limit 25 ps): met by calculation for a centre feed; the extracted array is not built (drawn_core) |
+| RV-12 | step_between's cause is the pairs' feedforward (L = 2 um) | pairs 40u/1u with 15 fF neutralisation onto the opposite preamp output; kick bench row kick_end_errors at every corner; the step bench's phases every 50 ps within 0.6 ns of the measured clk_u | kick_end_errors 0 at every corner (`signoff sim ... kick`, 2026-12-24 01:35-02:03); step_between: see README |
+| RV-13 | unit_offset_sigma misses at slow_hot (2.08 mV), the comparator's own | bleed 12u/2u, second stage 8u/0.4u, StrongARM inputs 3u/0.4u; bench unit_shares prints each stage's share; row unit_offset_sigma at both slow corners | see README (1.55 and 1.75 mV at slow_hot, 1.40 and 1.51 at slow_cold in `signoff sim ... offset`, 2026-12-24 01:43-02:31, schematic unit); shares at tt: pairs 0.63, second stage 0.28 |
+| RV-14 | CI would pass 120 minutes once the array is extracted | offset bench at half the step bound and 8 steps; benches share no results (no build/trim_words; each bench that needs the words runs the search); six bench runs at once; `.ci/run`'s time in the README | see README (CI minutes and the cost table); sign-off lets no bench give another's figures (pending: trim_search_shared, a 'tool:' row) |
+| RV-15 | enable_margin and the aperture bench misjudge; project files cite issues | own strobe = first clk_g rise after clk_u in a group enabled at clk_u; aperture bench strobes through a cc_driver's clk_g; project files in the project's terms | rows enable_margin and aperture_gap: see README (aperture gap 1.92 ns at the slow corners by `signoff sim ... aperture`, 2026-12-24) |
+| RV-16 | the macro stops on a long full-scale tone | the range finders' clock tails at 0.75u (the 16 StrongARMs' tails fell together at 13 V/ns); the tone bench in one segment of 64 conversions at tt and slow_hot | the review's failing segment and three more long-tone runs ran through (design notes); row tone_sndr: see README; pending: rv16_long_tone |
