@@ -690,3 +690,23 @@ them, end_kick_lsb for T_1, T_2, T_62, T_63, and end_errors (strobes at which un
 **Aperture.** clkgen, a cc_driver with eight units (one judged, seven loading clk_g, en and hi), one
 range finder: t_d from clk_rf to the group's clk_g, the range finder's and the unit's preamp delays on
 the same input step; gap = t_d + RF delay - unit delay (row aperture_gap); t_dg_ps is clk_u to clk_g.
+
+## The third-cut unit in the whole macro (clean-clone CI run of commit b5d7e38, 2026-12-24 03:27-04:59)
+
+With the new unit on the schematic (pairs 40u/1u, 15 fF neutralisation, RV-12, RV-13) and the range
+finders' 0.75u clock tails (RV-16): step_between 0 at every corner (2 before; 16 with the old unit
+and the phases near clk_u), unit_offset_sigma 1.40 / 1.51 mV at slow_cold and 1.55 / 1.75 mV at
+slow_hot (2.08 before), enable_margin 0.90 ns at slow_cold (the bench's own-strobe test mended),
+tone_sndr met at tt and slow_hot in one 69-period segment each, ramp with no missing code, the
+staircase right at every corner, faults 3 of 3 caught. Two rows that the old unit met now miss:
+- **current_ratio 0.761 (limit 0.75; 0.578 before).** 4.70 mA normal against 6.18 mA all-on at tt.
+  Cause: the new unit keeps more current on whether selected or not (20 uA preamp tails a pair
+  against 15; a deselected unit 47.8 uA against 36.2 in the unit bench), so normal mode saves less.
+  The unit bench's estimate (about 0.66) counted the units alone. Not mended yet (pending).
+- **aperture_gap 2.23 / 2.35 ns at the slow corners (limit 2.0; 1.92 with the old unit on the same
+  bench).** The gap's unit-delay term changes with the new preamp on the bench's input step; not
+  analysed yet. The step bench's real enable margin (0.90 / 1.07 ns at the slow corners) leaves room
+  for about 0.5 ns less t_d (pending).
+The whole `.ci/run` took 92.1 minutes on 8 cores with nothing else running (target 90): six benches
+at once with four segments each kept the machine loaded until the tone's single segment and the
+faults check at the end.
