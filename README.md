@@ -26,7 +26,7 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit b5d7e38, `make test`: every locked row at every corner it names, the three planted faults of the macro and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction of the unit passed and its layout fault caught) of 2026-12-24, 03:27 to 04:59 UTC: 92.1 minutes on 8 cores with nothing else running (the target of 90 not met, signoff/pending ci_minutes). Sign-off printed FAIL only through its pending list: two rows missed that the list did not name (current_ratio 0.761 at tt, aperture_gap 2.35 ns at slow_hot) and one met that it still named (step_between, 0 at every corner); the list was corrected after the run (text only), with no source changed. Verdict: FAIL. Rows as sign-off printed them (spec/table.md);
+Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit b5d7e38, `make test`: every locked row at every corner it names, the three planted faults of the macro and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction of the unit passed and its layout fault caught) of 2026-12-24, 03:27 to 04:59 UTC: 92.1 minutes on 8 cores with nothing else running (the target of 90 not met, signoff/pending ci_minutes). Sign-off printed FAIL only through its pending list: two rows missed that the list did not name (current_ratio 0.761 at tt, aperture_gap 2.35 ns at slow_hot) and one met that it still named (step_between, 0 at every corner); the list was corrected after the run (text only). The one source change after it is an input check in benches/macro.py (MONWIN_SEGMENTS must be a whole number of at least 1), after which the overrange bench at tt gave the same figure (`signoff sim signoff/monwin.toml overrange --corner tt`, 2026-12-24 05:03). Verdict: FAIL. Rows as sign-off printed them (spec/table.md);
 'on the schematic' means the drawn core is not in yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
