@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cmp_unit: unit comparator of Monwin, 37 MOS. Differential-difference preamp (always on, 40 uA),
-second stage (35 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
+second stage (45 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
 hi at clk_u and overwritten by the StrongARM's decision. Trips at v(vinp)-v(vinn) = v(vra)-v(vrb); out = 1
 when Vin >= threshold. Bias: vbn = one 5 uA NMOS unit (W2u/L1u), vbf = one 5 uA PMOS unit (W4u/L1u).
 Polarity: p1p-p1n and o2p-o2n follow Vin; ap falls on a 1. With both clocks low every node has a DC path:
@@ -124,21 +124,22 @@ C {lab_pin.sym} 1270 -730 0 0 {name=lMC2d lab=vdd}
 C {lab_pin.sym} 1230 -700 0 0 {name=lMC2g lab=p1p}
 C {lab_pin.sym} 1270 -670 0 0 {name=lMC2s lab=p1n}
 C {lab_pin.sym} 1270 -700 0 0 {name=lMC2b lab=vss}
-T {SECOND STAGE. M21,M22: W/L 8u/0.4u (3.2 um^2), 17.5 uA each when selected. Their offset is divided by the
-preamp gain; their gate capacitance is a large part of the preamp's load. Less current and a lower
-VDSsat than 5.5u/0.5u at 30 uA: more gain at the same drop (4.05 at fast_hot, was 3.51).} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {SECOND STAGE. M21,M22: W/L 10u/0.3u (3.0 um^2), 22.5 uA each when selected. Their offset is divided by the
+preamp gain; their gate and Miller capacitance load the preamp (pole 1.92 ns at slow_cold; 11u gives 2.0).
+W/L 33 keeps them near moderate inversion at 22.5 uA, so gain holds at the same drop (4.01 at fast_hot).
+45 uA selected against 5 uA of floor keeps normal over all-on current under 0.75 (row current_ratio).} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lM21d lab=o2n}
 C {lab_pin.sym} -20 -400 0 0 {name=lM21g lab=p1p}
 C {lab_pin.sym} 20 -370 0 0 {name=lM21s lab=t2}
 C {lab_pin.sym} 20 -400 0 0 {name=lM21b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -400 0 0 {name=M22 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -400 0 0 {name=M22 l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -430 0 0 {name=lM22d lab=o2p}
 C {lab_pin.sym} 230 -400 0 0 {name=lM22g lab=p1n}
 C {lab_pin.sym} 270 -370 0 0 {name=lM22s lab=t2}
 C {lab_pin.sym} 270 -400 0 0 {name=lM22b lab=vss}
 T {MT2F: floor tail, 1 unit (5 uA),
-always on. MT2S: 6 units (30 uA),
+always on. MT2S: 8 units (40 uA),
 switched in series by MSW (W4u/L0.13u)
 from en.} 500 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=MT2F l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -151,19 +152,19 @@ C {lab_pin.sym} 770 -430 0 0 {name=lMSWd lab=t2}
 C {lab_pin.sym} 730 -400 0 0 {name=lMSWg lab=en}
 C {lab_pin.sym} 770 -370 0 0 {name=lMSWs lab=t2s}
 C {lab_pin.sym} 770 -400 0 0 {name=lMSWb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MT2S l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MT2S l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=lMT2Sd lab=t2s}
 C {lab_pin.sym} 980 -400 0 0 {name=lMT2Sg lab=vbn}
 C {lab_pin.sym} 1020 -370 0 0 {name=lMT2Ss lab=vss}
 C {lab_pin.sym} 1020 -400 0 0 {name=lMT2Sb lab=vss}
-T {R21,R22: rppd 0.5u x 46u (about
-24 kOhm): 17.5 uA gives about 0.42 V
-drop, gain 4.1-5.8; o2 common mode suits
+T {R21,R22: rppd 0.5u x 37u (about
+19 kOhm): 22.5 uA gives about 0.43 V
+drop, gain 4.0-5.9; o2 common mode suits
 the StrongARM's NMOS inputs.} 1250 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1250 -400 0 0 {name=R21 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 -400 0 0 {name=R21 w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -430 0 0 {name=lR21p lab=vdd}
 C {lab_pin.sym} 1250 -370 0 0 {name=lR21m lab=o2p}
-C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=lR22p lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=lR22m lab=o2n}
 T {STRONGARM on clk_g (clk_g low: reset, ap = an = x1 = x2 = vdd). MLT: clocked tail W2u/L0.13u. ML1,ML2: inputs
