@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Monwin clock generator: clk_rf = clk buffered; clk_u = clk_rf delayed by t_d (1.37 ns at tt).
+T {Monwin clock generator: clk_rf = clk buffered; clk_u = clk_rf delayed by t_d (1.87 ns at tt).
 t_d must exceed RF decision (0.6 ns) + enable settling + 0.2 ns, and with the preamp delay difference stay
 <= 2.0 ns (aperture gap, DR-9). The delay comes from two current-starved stages whose sink current is set
 by vbn (a bias current, so t_d ~ C * Vdd/2 / I tracks neither the process's speed nor its threshold).} -1000 -700 0 0 0 0.3 0.3 {}
@@ -31,14 +31,14 @@ C {lab_pin.sym} -580 -230 0 0 {name=l14 lab=clk_rf}
 C {lab_pin.sym} -580 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -580 -200 0 0 {name=l16 lab=vss}
 T {S1: starved inverter on clk_rf; its pull-down runs through NS1 (vbn, 4 unit devices, 20 uA), so d1
-falls slowly on clk_rf's rise; NC4, an NMOS capacitor of two W=2.2u L=1u fingers (about 55 fF from
+falls slowly on clk_rf's rise; NC4, an NMOS capacitor of two W=1.75u L=1u fingers (about 44 fF from
 0.5 to 1.1 V, where the timed edge runs, plus ~10 fF of gates) sets the slope: t_d must cover the range
 finder's decision after a full-scale step plus the drivers' settling plus 0.2 ns at slow_cold
 (enable_margin), while t_d plus the preamp delay difference stays under 2.0 ns (aperture_gap). It was a 4x4 um MIM, whose model puts 55 mohm
 in series with the plate: with its ~1 fs pole on a node that slews every period, the macro's runs
-stopped with 'timestep too small' as d1 or d2 crossed mid-rail (design notes). t_d 2.54 ns at tt,
-2.74-2.78 ns at the slow corners, 2.32 ns at fast_hot (clkgen bench); 1.37-1.60 ns with one
-2u finger left enable_margin at -0.86 ns at slow_cold. Its pull-up is fast.} -400 -520 0 0 0 0.25 0.25 {}
+stopped with 'timestep too small' as d1 or d2 crossed mid-rail (design notes). t_d 1.87 ns at tt,
+2.19-2.20 ns at the slow corners, 2.03 ns at fast_hot (aperture bench); 2.2u fingers gave 2.28-2.64 ns
+and an aperture gap of 2.32 ns at slow_hot, 1.5u fingers 1.63-1.96 ns. Its pull-up is fast.} -400 -520 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=PS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l17 lab=clk_rf}
 C {lab_pin.sym} -280 -330 0 0 {name=l18 lab=vdd}
@@ -54,7 +54,7 @@ C {lab_pin.sym} -320 -100 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} -280 -130 0 0 {name=l26 lab=s1}
 C {lab_pin.sym} -280 -70 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -280 -100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=NC4 l=1u w=2.2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=NC4 l=1u w=1.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -100 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} -180 -130 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -180 -70 0 0 {name=l30b lab=vss}
@@ -76,7 +76,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 20 -130 0 0 {name=l40 lab=s2}
 C {lab_pin.sym} 20 -70 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=NC5 l=1u w=2.2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=NC5 l=1u w=1.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -100 0 0 {name=l43 lab=d2}
 C {lab_pin.sym} 120 -130 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 120 -70 0 0 {name=l44b lab=vss}
