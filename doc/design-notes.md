@@ -710,3 +710,38 @@ staircase right at every corner, faults 3 of 3 caught. Two rows that the old uni
 The whole `.ci/run` took 92.1 minutes on 8 cores with nothing else running (target 90): six benches
 at once with four segments each kept the machine loaded until the tone's single segment and the
 faults check at the end.
+
+### current_ratio and aperture_gap mended (2026-12-24, after the CI run of b5d7e38)
+
+**current_ratio 0.761: the second stage switched too little current.** Normal mode (four groups, 32
+units, enabled at mid-scale) drew 4.70 mA against 6.18 mA all-on: each unit that a window enables
+adds about 48 uA, while 3.2 mA stays on whatever the input (preamps 40 uA a unit, floors, range
+finders, bias). The ratio falls only if the switched part grows or the fixed part shrinks. The
+preamp current is held by its gain (3.14 at slow_hot and fast_hot against 3) and the offset row, so
+the switched tail went up: MT2S 6 to 8 units (45 uA selected with the floor, the architecture plans
+60). Attempts, each the unit bench at four corners (`signoff sim signoff/monwin.toml unit --corner C`,
+2026-12-24 06:52-07:20 UTC):
+- MT2S 8 units with the loads kept at 46u: 0.54 V of drop took M21/M22 out of saturation at
+  fast_hot (second gain 1.97) and slowed the StrongARM on the lower o2 at the slow corners (decision
+  1.82 ns at slow_cold). Loads 36u, 40u, 43u: fast_hot's gain 3.91, 3.68, 2.98 (limit 4), since at
+  22.5 uA the 8u/0.4u pair runs in strong inversion and loses saturation as the drop grows.
+- The pair at the same inversion level for the larger current: 9u/0.3u (3.92 at fast_hot), 10u/0.35u
+  (3.98), 11u/0.3u and 12u/0.3u (4.03 at fast_hot, but preamp pole 2.0 ns or more at slow_cold: the
+  wider pair's gate and Miller capacitance load p1); MT2S 9 units with 10u/0.3u: 3.95.
+- Kept: MT2S 8 units, M21/M22 10u/0.3u, loads 37u: decision 0.37/0.78/0.75/0.25 ns, pole
+  1.74/1.92/1.77/1.57 ns, second gain 5.02/5.93/4.61/4.01, energy 65/48/50/94 fJ at tt/slow_cold/
+  slow_hot/fast_hot, no wrong or forced period. The power bench (`signoff sim signoff/monwin.toml
+  power --corner tt`, 07:01-07:09): i_ratio 0.648, 4.94 mA normal against 7.62 mA all-on, power
+  6.57 mW (the tone case; limit 7.0; 6.04 before).
+The trade: the second stage's gain at fast_hot against the preamp pole at slow_cold, both within
+0.02 and 0.08 of their limits; the offset estimate (unit_shares bench, 07:12) 1.58 / 1.50 / 1.71 mV
+at tt / slow_cold / slow_hot, against the design target of 1.7 mV (DR-6) and the row's 2.0.
+
+**aperture_gap 2.2-2.35 ns at the slow corners: t_d was longer than the enables need.** With the
+shorter-channel pairs the unit's preamp answers the bench's step sooner, so the gap (t_d plus the
+range finder's preamp delay less the unit's) grew by 0.3-0.4 ns; the step bench measured 0.90 ns of
+enable margin at slow_cold, so t_d had room. Fix: the clock generator's starving capacitors NC4 and
+NC5 from 2.2u to 1.75u fingers (both, so clk_u keeps its duty): t_d 1.87 / 2.19 / 2.20 / 2.03 ns and
+gap 1.68 / 1.79 / 1.90 / 1.56 ns at tt / slow_cold / slow_hot / fast_hot (`signoff sim
+signoff/monwin.toml aperture --corner C`, 07:29); 1.5u fingers gave t_d 1.63-1.96 ns and gap
+1.33-1.65 ns, but would leave about 0.2 ns of enable margin at slow_cold.
