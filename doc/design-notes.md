@@ -745,3 +745,8 @@ NC5 from 2.2u to 1.75u fingers (both, so clk_u keeps its duty): t_d 1.87 / 2.19 
 gap 1.68 / 1.79 / 1.90 / 1.56 ns at tt / slow_cold / slow_hot / fast_hot (`signoff sim
 signoff/monwin.toml aperture --corner C`, 07:29); 1.5u fingers gave t_d 1.63-1.96 ns and gap
 1.33-1.65 ns, but would leave about 0.2 ns of enable margin at slow_cold.
+The step bench on both changes at slow_cold (`signoff sim signoff/monwin.toml step --corner
+slow_cold`, 2026-12-24 07:13-07:30 UTC, the circuit of commit aaed05d): enable margin 0.576 ns
+(limit 0.2; 0.90 before), step_between and step_settled 0, no deselected decision, no window change,
+t_d 2.25 ns in the macro; tap_kick 7.27 LSB (6.76 before: the larger second-stage current swings the
+tails harder) and input_kick 0.49 LSB, both still missed.
