@@ -16,7 +16,7 @@ for s in range(SEGMENTS):
     first = s * PER_SEGMENT - m.WARMUP  # sample index of the segment's conversion 0
     ts0 = m.T0 + m.APERTURE             # nominal sampling instant of conversion 0
     level = lambda t: ((first + 0.5) / 4 - 32) * m.LSB + slope * (t - ts0)
-    tstop = m.T0 + (m.WARMUP + PER_SEGMENT + 1) * m.PERIOD + 4e-9
+    tstop = m.T0 + (m.WARMUP + PER_SEGMENT) * m.PERIOD + 4e-9  # the last conversion's dout, read 3 ns after clk_rf
     decks.append(m.deck(corner, include, [(0, level(0)), (tstop, level(tstop))], tstop, words))
 codes = []
 for folder in m.run_segments(corner, decks):

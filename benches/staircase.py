@@ -25,7 +25,7 @@ for s in range(SEGMENTS):
         else:
             points += [(t_change, points[-1][1]), (t_change + 100e-12, level)]
             mine.append(t_change)
-    tstop = m.T0 + (m.WARMUP + HOLD * PER_SEGMENT + 1) * period + 4e-9
+    tstop = m.T0 + (m.WARMUP + HOLD * PER_SEGMENT) * period + 4e-9  # the last conversion's dout, read 3 ns after clk_rf
     points.append((tstop, points[-1][1]))
     decks.append(m.deck(corner, include, points, tstop, words, period=period))
     changes.append(mine)

@@ -7,11 +7,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro as m
 
-SEGMENTS, HOLD = 4, 2  # HOLD: periods a step, so two conversions follow it (the first, and one judged)
+SEGMENTS, HOLD = 3, 2  # HOLD: periods a step, so two conversions follow it (the first, and one judged)
 LOW_CODE, HIGH_CODE = 1, 62
 LOW, HIGH = (LOW_CODE - 31.5) * m.LSB, (HIGH_CODE - 31.5) * m.LSB
 NEAR, NEAR_STEP = 0.6e-9, 50e-12  # steps every 50 ps within 0.6 ns of the measured clk_u
-EXTRA = 2  # two more each side: clk_u still moves by up to 70 ps where the near steps fall
+EXTRA = 1  # one more each side: 0.65 ns placed (with two, the CI run of b5d7e38 reached 0.71 ns or more; 0.575 needed)
 
 corner = m.Corner("step")
 words = (3, 3)  # the step rows do not name the trim; the untrimmed centre words

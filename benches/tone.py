@@ -19,7 +19,7 @@ include = m.prelude(corner)
 decks = []
 for s in range(SEGMENTS):
     shift = (s * PER_SEGMENT - m.WARMUP) * m.PERIOD  # conversion 0 of segment s is sample PER_SEGMENT * s - 3
-    tstop = m.T0 + (m.WARMUP + PER_SEGMENT + 1) * m.PERIOD + 4e-9
+    tstop = m.T0 + (m.WARMUP + PER_SEGMENT) * m.PERIOD + 4e-9  # the last conversion's dout, read 3 ns after clk_rf
     # the sampling instant of conversion 0 is near T0 + APERTURE; sample n of the tone lies there
     tone = [(t, amp * math.sin(2 * math.pi * f * (t - m.T0 - m.APERTURE + shift)))
             for t in np.arange(0, tstop + 0.25e-9, 0.25e-9)]
