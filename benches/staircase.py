@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro as m
 
-SEGMENTS, PER_SEGMENT, HOLD = 4, 16, 1
+SEGMENTS, PER_SEGMENT, HOLD = 2, 32, 1  # two warm-ups a corner, not four
 period = float(os.environ.get("STAIRCASE_PERIOD_NS", "8")) * 1e-9
 
 corner = m.Corner("staircase")
