@@ -40,7 +40,8 @@ ramp: all
 # The tests: the macro's sign-off (SIGNOFF_JOBS bench runs at once, each with up to MONWIN_SEGMENTS
 # ngspice segments side by side) and, beside it, the drawn core's (signoff/cmp_array.toml, in
 # build/cmp_array.log); either's failure fails the tests.
-SIGNOFF_JOBS ?= 6
+# Eight bench runs at once: six gave 92.1 minutes in the CI run of b5d7e38; a schedule model of that run gives 5 less at eight.
+SIGNOFF_JOBS ?= 8
 export MONWIN_SEGMENTS ?= 4
 test: all
 	@signoff run -j 1 signoff/cmp_array.toml > build/cmp_array.log 2>&1 & core=$$!; \
