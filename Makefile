@@ -40,9 +40,10 @@ ramp: all
 # The tests: the macro's sign-off (SIGNOFF_JOBS bench runs at once, each with up to MONWIN_SEGMENTS
 # ngspice segments side by side) and, beside it, the drawn core's (signoff/cmp_array.toml, in
 # build/cmp_array.log); either's failure fails the tests.
-# Eight bench runs at once: six gave 92.1 minutes in the CI run of b5d7e38; a schedule model of that run gives 5 less at eight.
+# Eight bench runs of up to two segments each: a schedule model of the CI run of b5d7e38 (six of four, 92.1
+# minutes) gives about as many simulations at a time on average (13 against 12) and 5 minutes less.
 SIGNOFF_JOBS ?= 8
-export MONWIN_SEGMENTS ?= 4
+export MONWIN_SEGMENTS ?= 2
 test: all
 	@signoff run -j 1 signoff/cmp_array.toml > build/cmp_array.log 2>&1 & core=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/monwin.toml; macro=$$?; \

@@ -85,7 +85,7 @@ def _backend_max_step():
 
 
 MAX_STEP = _backend_max_step()   # largest time step (procedure/ngspice_backend.tcl gives the reason)
-AT_ONCE = os.environ.get("MONWIN_SEGMENTS", "4")  # segments run side by side (sign-off: 4)
+AT_ONCE = os.environ.get("MONWIN_SEGMENTS", "4")  # segments run side by side (make test: 2)
 if not AT_ONCE.isdigit() or int(AT_ONCE) < 1:
     fail(f"MONWIN_SEGMENTS must be a whole number of at least 1, not {AT_ONCE!r}")
 AT_ONCE = int(AT_ONCE)
