@@ -432,12 +432,12 @@ proc cmp_unit {} {
     # ---- sizes (the schematic's); a size change is a one-line edit here
     set w_in 40;   set l_in 1     ;# MA1 MA2 MB1 MB2, each 4 fingers in an ABBA row of 8
     set w_bl 12;   set l_bl 2     ;# MBP MBN, each 2 fingers on its own drain
-    set w_2 8;     set l_2 0.4    ;# M21 M22, each 4 fingers in an ABBA row of 8
-    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 4, MT2F 1, MT2S 6
+    set w_2 10;    set l_2 0.3    ;# M21 M22, each 4 fingers in an ABBA row of 8
+    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 4, MT2F 1, MT2S 8
     set w_cf 7.2                  ;# CFA CFB (square)
     set w_cn 3.2;  set cn_out_top 0  ;# CNA CNB (square); 1: the output on the top plate
     set l_rl 40;   set n_rl 2     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
-    set l_r2 46;   set n_r2 2     ;# R21 R22
+    set l_r2 37;   set n_r2 2     ;# R21 R22
 
     set nm sg13_lv_nmos
     set pm sg13_lv_pmos
@@ -462,7 +462,7 @@ proc cmp_unit {} {
     mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
-    mkdev n_t7  $nm [dict merge $mt [list w $w_t l $l_t nf 7]]
+    mkdev n_t9  $nm [dict merge $mt [list w $w_t l $l_t nf 9]]
     mkdev n_sw  $nm [dict merge $mt {w 4 l 0.13 nf 1}]      ;# MSW
     # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
     # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
@@ -496,7 +496,7 @@ proc cmp_unit {} {
     lappend rows [list g [list [list vss 0 {vbn} [list \
         {TD0 n_td {vss vss} {vss} up} \
         {MTAB n_t8 {ta vss tb vss ta vss tb vss ta} {vbn vbn vbn vbn vbn vbn vbn vbn}} \
-        {MT2 n_t7 {t2 vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn}} \
+        {MT2 n_t9 {t2 vss t2s vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
         {TD1 n_td {vss vss} {vss} up}]] \
         [list vss 0 {en} {{MSW n_sw {t2 t2s} {en}}}]] t0 t1]
     # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; the bleeds MBN MBN
