@@ -114,10 +114,20 @@ proc stub {x y ch net} {
     foreach s $::STUBS {
         lassign $s sx sa sb sn
         if {$sn ne $net && abs($sx - $x) < 0.41 && $a < $sb + 0.35 && $sa < $b + 0.35} {
-            error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)"
+            if {[info exists ::env(L2DBG)]} { puts "CLASH $net $x $y $ty $sn $sx" } else { error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)" }
         }
     }
-    lappend ::STUBS [list $x $a $b $net]
+    # a stub of the same net landing beside another on its track shares that one's Via2
+    foreach s $::STUBS {
+        lassign $s sx sa sb sn st
+        if {$sn eq $net && $st == $ty && abs($sx - $x) > 0.001 && abs($sx - $x) < 0.45} {
+            lappend ::STUBS [list $x $a $b $net $ty]
+            m2v $x $y $ty
+            rect metal2 [expr {min($x, $sx) - 0.1}] [expr {$ty - 0.145}] [expr {max($x, $sx) + 0.1}] [expr {$ty + 0.145}]
+            return
+        }
+    }
+    lappend ::STUBS [list $x $a $b $net $ty]
     m2v $x $y $ty
     v2 $x $ty
     reach $ch $net $x
@@ -175,13 +185,16 @@ proc row {cellname y0 x0 gap devs gch gnets sdch bulknet {well 0}} {
     return [list $gtop [expr {$x - $gap}]]
 }
 
-# channel: its nets in track order, from y0 up ("-" leaves a track free); returns the channel's top
+# channel: its nets in track order, from y0 up ("-" leaves a track free, a|b puts nets whose tracks
+# do not meet on one line); returns the channel's top
 proc channel {ch y0 nets} {
     set ::CHNETS($ch) $nets
     set ::CHY0($ch) $y0
     set i 0
-    foreach n $nets {
-        if {$n ne "-"} { set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]] }
+    foreach slot $nets {
+        foreach n [split $slot |] {
+            if {$n ne "-"} { set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]] }
+        }
         incr i
     }
     return [snap [expr {$y0 + 0.7 + 0.5 * max($i - 1, 0) + 0.7}]]
@@ -212,6 +225,14 @@ proc ring {well x1 y1 x2 y2} {
 # terminal whose net is in the group's list up reaches the channel above (chup), any other the channel
 # below (chdn); a dummy's dir (up, dn) sends all its terminals one way; the ring's rail is tied to the bulk's track below at the ring's left end. Returns the row's
 # top and right end.
+# does a terminal go to the channel above? A group's up list names nets, or is *sd (contacts up,
+# gates down) or *g (gates up, contacts down); a dummy's dir overrides both
+proc goesup {up n gate dir} {
+    if {$dir ne ""} { return [expr {$dir eq "up"}] }
+    if {$up eq "*sd"} { return [expr {!$gate}] }
+    if {$up eq "*g"} { return $gate }
+    return [expr {[lsearch $up $n] >= 0}]
+}
 proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set d 0.45   ;# ring to the devices' outline (the deck's pSD space at the gate ends)
     set rw 0.3
@@ -250,11 +271,16 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
             foreach n $cn {
                 set tx [expr {$cx + [lindex $c0 0] + $k * $p}]
                 set ty [expr {$cy + [lindex $c0 1]}]
-                set goup [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0)}]
+                set goup [goesup $up $n 0 $dir]
                 # a contact without the kit's Via1 gets one at its end toward its channel
                 if {[info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0} {
                     set ty [expr {$ty + ($goup ? 1 : -1) * ($::CL($c) / 2.0 - 0.105)}]
                     v1 $tx $ty
+                }
+                # a narrow contact's Metal1 to its minimum area, toward its channel
+                if {[info exists ::M1EXT($c)]} {
+                    set e [expr {$goup ? 1 : -1}]
+                    rect metal1 [expr {$tx - 0.08}] [expr {$ty - 0.1 * $e}] [expr {$tx + 0.08}] [expr {$ty + 0.5 * $e}]
                 }
                 lappend terms [list $tx $ty [expr {$goup ? $chup : $chdn}] $n]
                 incr k
@@ -266,7 +292,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
             while {$k < [llength $gn]} {
                 set n [lindex $gn $k]
                 set e $k
-                if {[info exists ::NOGV($c)]} {
+                if {[info exists ::NOGV($c)] && ![info exists ::NOJOIN($c)]} {
                     while {$e + 1 < [llength $gn] && [lindex $gn [expr {$e + 1}]] eq $n} { incr e }
                 }
                 set xa [expr {$cx + [lindex $g0 0] + $k * $p}]
@@ -276,7 +302,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
                     rect metal1 [expr {$xa - 0.15}] [expr {$ty - 0.16}] [expr {$xb + 0.15}] [expr {$ty + 0.16}]
                     v1 $tx $ty
                 }
-                lappend terms [list $tx $ty [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
+                lappend terms [list $tx $ty [expr {[goesup $up $n 1 $dir] ? $chup : $chdn}] $n]
                 set k [expr {$e + 1}]
             }
             # a dummy's terminals (one net, one way) meet on Metal2 at its contacts' end toward the
@@ -304,6 +330,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
 }
 # the stubs of a group row and its rings' ties, once both its channels stand
 proc growwire {y0 y1 terms rings chdn {tieup ""}} {
+    if {[info exists ::env(L2DBG)]} { foreach t $terms { puts "TERM $t" } }
     foreach t $terms { stub {*}$t }
     foreach r $rings {
         lassign $r bulk well a b
@@ -349,6 +376,10 @@ proc finish {cellname xleft xright ports} {
     foreach key [array names ::TRK] {
         lassign [split $key ,] ch net
         if {![info exists ::TX($key)]} { error "track $net in $ch reaches nothing" }
+        foreach k2 [array names ::TRK $ch,*] {
+            if {$k2 ne $key && $::TRK($k2) == $::TRK($key) && [lindex $::TX($k2) 0] < [lindex $::TX($key) 1] + 0.5
+                && [lindex $::TX($key) 0] < [lindex $::TX($k2) 1] + 0.5} { error "tracks $key and $k2 meet" }
+        }
         lassign $::TX($key) a b
         set ty $::TRK($key)
         if {$b - $a < 0.6} { set b [expr {$a + 0.6}] }
@@ -464,18 +495,21 @@ proc cmp_unit {} {
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
     mkdev n_t9  $nm [dict merge $mt [list w $w_t l $l_t nf 9]]
     mkdev n_sw  $nm [dict merge $mt {w 4 l 0.13 nf 1}]      ;# MSW
-    # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
-    # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
-    set mos {guard 1 topc 1 botc 0 nf 1 set_y_to_guard 0.40 gate_to_polycont 0.40}
-    mkdev n_lt   $nm [dict merge $mos {w 2 l 0.13}]    ;# MLT
-    mkdev n_l12  $nm [dict merge $mos {w 1.5 l 0.4}]   ;# ML1 ML2: 3u/0.4u in 2 fingers
-    mkdev n_l34  $nm [dict merge $mos {w 1 l 0.13}]    ;# ML3 ML4
-    mkdev n_015  $nm [dict merge $mos {w 0.15 l 0.13}] ;# NA NB NX1 NX2
-    mkdev n_03   $nm [dict merge $mos {w 0.3 l 0.13}]  ;# NP NS NG
-    mkdev p_1    $pm [dict merge $mos {w 1 l 0.13}]    ;# ML5 ML6 MWP MWN
-    mkdev p_05   $pm [dict merge $mos {w 0.5 l 0.13}]  ;# MR1..MR4
-    mkdev p_a    $pm [dict merge $mos {w 0.15 l 0.2}]  ;# PA
-    mkdev p_pb   $pm [dict merge $mos {w 0.15 l 0.5}]  ;# PB
+    # the latch: one ring a well, devices of one size on shared diffusion; nMOS gates down, pMOS gates
+    # up, both rows' sources and drains in the channel between them
+    set nlat {guard 0 topc 0 botc 1 gate_to_polycont 0.40 viagate 0}
+    set plat {guard 0 topc 1 botc 0 gate_to_polycont 0.40 viagate 0}
+    mkdev n_l12 $nm [dict merge $nlat {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
+    mkdev n_l1  $nm [dict merge $nlat {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
+    mkdev n_xa  $nm [dict merge $nlat {w 0.15 l 0.13 nf 2}] ;# NX1 NA, NB NX2
+    mkdev n_03  $nm [dict merge $nlat {w 0.3 l 0.13 nf 1}]  ;# NP
+    mkdev n_sg  $nm [dict merge $nlat {w 0.3 l 0.13 nf 2}]  ;# NS NG
+    mkdev p_w5  $pm [dict merge $plat {w 1 l 0.13 nf 2}]    ;# MWP ML5, ML6 MWN
+    mkdev p_r   $pm [dict merge $plat {w 0.5 l 0.13 nf 2}]  ;# MR1 MR3, MR4 MR2
+    mkdev p_a   $pm [dict merge $plat {w 0.15 l 0.2 nf 1}]  ;# PA
+    mkdev p_pb  $pm [dict merge $plat {w 0.15 l 0.5 nf 1}]  ;# PB
+    foreach c {n_l12 n_xa n_sg p_w5 p_r} { set ::NOJOIN($c) 1 }
+    foreach c {n_xa n_03 n_sg p_a p_pb} { set ::M1EXT($c) 1 }  ;# single-cut contacts
     mkdev r_l    rppd [list w 0.5 l [expr {$l_rl / double($n_rl)}] guard 0 bar 0]
     mkdev r_2    rppd [list w 0.5 l [expr {$l_r2 / double($n_r2)}] guard 0 bar 0]
     mkdev c_f    cap_cmim [list w $w_cf l $w_cf]
@@ -515,51 +549,40 @@ proc cmp_unit {} {
         [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
             {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
             {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
-    # StrongARM inputs ABBA, tail and cross-coupled pair
-    lappend rows [list r 0 "" {
-        {MLT n_lt lt clk_g vss}
-        {ML1a n_l12 x1 o2p lt} {ML2a n_l12 x2 o2n lt} {ML2b n_l12 x2 o2n lt} {ML1b n_l12 x1 o2p lt}
-        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2}}]
-    # output latch and its window gating
-    lappend rows [list r 0 "" {
-        {NA n_015 out qb vss} {NB n_015 qb out vss} {NX1 n_015 out x1 pm} {NX2 n_015 qb x2 qs}
-        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss}}]
-    # pMOS: latch loads and resets, output pull-ups
-    lappend rows [list r 1 "vdd" {
-        {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
-        {MR1 p_05 ap clk_g vdd} {MR2 p_05 an clk_g vdd} {MR3 p_05 x1 clk_g vdd} {MR4 p_05 x2 clk_g vdd}
-        {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
+    set XL 6.4
+    set XP 6.6
+    set LATCHLANES {ap an 1.75 out qb 2.75 x1 x2 3.75}  ;# left net, right net, distance from the axis
+    # StrongARM and output latch, mirror images about the StrongARM's axis (the output latch's out
+    # side left, qb side right). nMOS: NP, NX1 NA, ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4, NB NX2, NS NG
+    lappend rows [list g [list [list vss 0 *sd {
+        {NP n_03 {hi pm} {clk_u}} {NXA n_xa {pm out vss} {x1 qb}} {ML3 n_l1 {ap x1} {an}}
+        {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}} {MLTb n_l1 {lt vss} {clk_g}}
+        {ML4 n_l1 {x2 an} {ap}} {NXB n_xa {vss qb qs} {out x2}} {NSG n_sg {qs qt vss} {clk_u hi}}}]] \
+        lg lm $XL up]
+    # pMOS: PA, MWP ML5, MR1 MR3, MR4 MR2, ML6 MWN, PB
+    lappend rows [list g [list [list vdd 1 *g {
+        {PA p_a {vdd out} {qb}} {WL5 p_w5 {out vdd ap} {ap an}} {MR13 p_r {ap vdd x1} {clk_g clk_g}}
+        {MR42 p_r {x2 vdd an} {clk_g clk_g}} {WL6 p_w5 {an vdd qb} {ap an}} {PB p_pb {qb vdd} {out}}}]] \
+        lm lp $XP]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd}}
-    proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
+                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - - out ap clk_g an qb - x1|x2 clk_u hi}
+                  lm {lt pm|qs|qt hi vss x1|x2 ap|an out|qb vdd} lp {qb ap clk_g an out}}
+    proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
-        if {[lindex $rw 0] eq "g"} {
+        if {1} {
             lassign $rw kind groups dn upch xoff tieup
             foreach grp $groups {
                 lassign $grp bulk well up devs
                 foreach d $devs {
                     set dir [lindex $d 4]
-                    foreach n [concat [lindex $d 2] [lindex $d 3]] {
-                        addnet CH([expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $upch : $dn}]) $n
-                    }
+                    foreach n [lindex $d 2] { addnet CH([expr {[goesup $up $n 0 $dir] ? $upch : $dn}]) $n }
+                    foreach n [lindex $d 3] { addnet CH([expr {[goesup $up $n 1 $dir] ? $upch : $dn}]) $n }
                 }
                 addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk
             }
-        } else {
-            lassign $rw kind well extra devs
-            set CH(sd$r) {}
-            set CH(g$r) {}
-            foreach d $devs {
-                lassign $d inst c nd ng ns
-                addnet CH(sd$r) $nd
-                addnet CH(sd$r) $ns
-                addnet CH(g$r) $ng
-            }
-            addnet CH(sd$r) [expr {$well ? "vdd" : "vss"}]
-            foreach n $extra { addnet CH(g$r) $n }
         }
         incr r
     }
@@ -578,9 +601,9 @@ proc cmp_unit {} {
         set xtop 19.0
     }
     set count [dict create]
-    foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
+    foreach {c nets} [array get CH] { foreach n [split [join $nets |] |] { dict incr count $n } }
     set lx 12.5
-    foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
+    foreach n {ta tb t2 t2s o2p o2n} {
         if {[dict exists $count $n] && [dict get $count $n] > 1} {
             if {$lx == $::LANE(vra)} { set lx [expr {$lx + 0.5}] }
             set ::LANE($n) $lx
@@ -597,7 +620,7 @@ proc cmp_unit {} {
     set r 0
     set made {}
     foreach rw $rows {
-        if {[lindex $rw 0] eq "g"} {
+        if {1} {
             lassign $rw kind groups dn upch xoff tieup align
             if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
             set y0 $y
@@ -606,13 +629,6 @@ proc cmp_unit {} {
             set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
             lappend made $upch
             growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : ""}]
-        } else {
-            lassign $rw kind well extra devs
-            set devs [string map {"\n" " "} $devs]
-            set y [channel sd$r $y $CH(sd$r)]
-            # a single-finger row's rail tie stands 0.8 um left of it
-            set xs [expr {$x0 + 0.8}]
-            lassign [row cmp_unit $y $xs 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
         }
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
@@ -621,6 +637,16 @@ proc cmp_unit {} {
     }
     set ytop $y
     load cmp_unit -silent
+
+    # the latch's lanes, mirror images about the StrongARM's axis (the middle of lt's contacts)
+    set xs {}
+    foreach st $::STUBS { if {[lindex $st 3] eq "lt"} { lappend xs [lindex $st 0] } }
+    set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    puts "latch axis: $xc (o2p, o2n lanes $::LANE(o2p), $::LANE(o2n))"
+    foreach {l r d} $LATCHLANES {
+        set ::LANE($l) [snap [expr {$xc - $d}]]
+        set ::LANE($r) [snap [expr {$xc + $d}]]
+    }
 
     set xright [snap [expr {$xr + 0.3}]]
     puts "cmp_unit pitch: $xright um"
