@@ -242,6 +242,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set top $yb
     set terms {}
     set rings {}
+    set straps {}
     # devices stand on the row's bottom line, or hang from its top line (align top)
     set hmax 0
     foreach g $groups { foreach dv [lindex $g 3] { lassign $::BBOX([lindex $dv 1]) bx1 by1 bx2 by2; set hmax [expr {max($hmax, $by2 - $by1)}] } }
@@ -272,6 +273,12 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
                 set tx [expr {$cx + [lindex $c0 0] + $k * $p}]
                 set ty [expr {$cy + [lindex $c0 1]}]
                 set goup [goesup $up $n 0 $dir]
+                # in a latch row (*sd, *g) a contact on the bulk's net is strapped on Metal1 to the ring
+                if {[string index $up 0] eq "*" && $n eq $bulk} {
+                    lappend straps [list $tx $ty $goup]
+                    incr k
+                    continue
+                }
                 # a contact without the kit's Via1 gets one at its end toward its channel
                 if {[info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0} {
                     set ty [expr {$ty + ($goup ? 1 : -1) * ($::CL($c) / 2.0 - 0.105)}]
@@ -325,6 +332,11 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
         lappend rings [list $bulk $well $gx0 $x]
     }
     set ytop [snap [expr {$top + $d + $rw}]]
+    foreach st $straps {
+        lassign $st sx sy sup
+        rect metal1 [expr {$sx - 0.08}] $sy [expr {$sx + 0.08}] [expr {$sup ? $ytop - 0.15 : $y0 + 0.15}]
+        rect metal2 [expr {$sx - 0.12}] [expr {$sy + ($sup ? -0.145 : 0.145)}] [expr {$sx + 0.12}] [expr {$sup ? $ytop - 0.45 : $y0 + 0.45}]
+    }
     lappend ::ROWBAND [list $y0 $ytop $x]
     return [list $ytop $x $terms $rings]
 }
@@ -336,7 +348,18 @@ proc growwire {y0 y1 terms rings chdn {tieup ""}} {
         lassign $r bulk well a b
         ring $well $a $y0 $b $y1
         set tx [expr {$a + 0.15}]
-        if {$tieup ne ""} {
+        if {$tieup eq "lane"} {
+            # by the ring's right side and a Metal3 jog to the bulk's lane
+            set sx [expr {$b - 0.15}]
+            set sy [snap [expr {($y0 + $y1) / 2.0}]]
+            rect metal2 [expr {$sx - 0.2}] [expr {$sy - 0.2}] [expr {$sx + 0.2}] [expr {$sy + 0.2}]
+            v1 $sx $sy
+            v2 $sx $sy
+            set lx $::LANE($bulk)
+            rect metal3 [expr {min($sx, $lx) - 0.145}] [expr {$sy - 0.105}] [expr {max($sx, $lx) + 0.145}] [expr {$sy + 0.105}]
+            v3 $lx $sy
+            lappend ::SPY($bulk) $sy
+        } elseif {$tieup ne ""} {
             v1 $tx [expr {$y1 - 0.15}]
             stub $tx [expr {$y1 - 0.15}] $tieup $bulk
         } else {
@@ -558,17 +581,17 @@ proc cmp_unit {} {
         {NP n_03 {hi pm} {clk_u}} {NXA n_xa {pm out vss} {x1 qb}} {ML3 n_l1 {ap x1} {an}}
         {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}} {MLTb n_l1 {lt vss} {clk_g}}
         {ML4 n_l1 {x2 an} {ap}} {NXB n_xa {vss qb qs} {out x2}} {NSG n_sg {qs qt vss} {clk_u hi}}}]] \
-        lg lm $XL up]
+        lg lm $XL lane]
     # pMOS: PA, MWP ML5, MR1 MR3, MR4 MR2, ML6 MWN, PB
     lappend rows [list g [list [list vdd 1 *g {
         {PA p_a {vdd out} {qb}} {WL5 p_w5 {out vdd ap} {ap an}} {MR13 p_r {ap vdd x1} {clk_g clk_g}}
         {MR42 p_r {x2 vdd an} {clk_g clk_g}} {WL6 p_w5 {an vdd qb} {ap an}} {PB p_pb {qb vdd} {out}}}]] \
-        lm lp $XP]
+        lm lp $XP lane]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - - out ap clk_g an qb - x1|x2 clk_u hi}
-                  lm {lt pm|qs|qt hi vss x1|x2 ap|an out|qb vdd} lp {qb ap clk_g an out}}
+                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - out ap clk_g an qb clk_u x1|x2 hi}
+                  lm {lt pm|qs|qt hi x1|x2 ap|an out|qb} lp {qb ap clk_g an out}}
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
@@ -581,7 +604,7 @@ proc cmp_unit {} {
                     foreach n [lindex $d 2] { addnet CH([expr {[goesup $up $n 0 $dir] ? $upch : $dn}]) $n }
                     foreach n [lindex $d 3] { addnet CH([expr {[goesup $up $n 1 $dir] ? $upch : $dn}]) $n }
                 }
-                addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk
+                if {$tieup ne "lane"} { addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk }
             }
         }
         incr r
@@ -628,7 +651,7 @@ proc cmp_unit {} {
                          [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
             set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
             lappend made $upch
-            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : ""}]
+            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : $tieup eq "lane" ? "lane" : ""}]
         }
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
