@@ -358,6 +358,7 @@ proc growwire {y0 y1 terms rings chdn {tieup ""}} {
             set lx $::LANE($bulk)
             rect metal3 [expr {min($sx, $lx) - 0.145}] [expr {$sy - 0.105}] [expr {max($sx, $lx) + 0.145}] [expr {$sy + 0.105}]
             v3 $lx $sy
+            pads $lx $sy
             lappend ::SPY($bulk) $sy
         } elseif {$tieup ne ""} {
             v1 $tx [expr {$y1 - 0.15}]
@@ -400,8 +401,11 @@ proc finish {cellname xleft xright ports} {
         lassign [split $key ,] ch net
         if {![info exists ::TX($key)]} { error "track $net in $ch reaches nothing" }
         foreach k2 [array names ::TRK $ch,*] {
-            if {$k2 ne $key && $::TRK($k2) == $::TRK($key) && [lindex $::TX($k2) 0] < [lindex $::TX($key) 1] + 0.5
-                && [lindex $::TX($key) 0] < [lindex $::TX($k2) 1] + 0.5} { error "tracks $key and $k2 meet" }
+            lassign $::TX($key) a1 b1
+            lassign $::TX($k2) a2 b2
+            set b1 [expr {max($b1, $a1 + 0.6)}]
+            set b2 [expr {max($b2, $a2 + 0.6)}]
+            if {$k2 ne $key && $::TRK($k2) == $::TRK($key) && $a2 < $b1 + 0.5 && $a1 < $b2 + 0.5} { error "tracks $key and $k2 meet" }
         }
         lassign $::TX($key) a b
         set ty $::TRK($key)
@@ -518,20 +522,23 @@ proc cmp_unit {} {
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
     mkdev n_t9  $nm [dict merge $mt [list w $w_t l $l_t nf 9]]
     mkdev n_sw  $nm [dict merge $mt {w 4 l 0.13 nf 1}]      ;# MSW
-    # the latch: one ring a well, devices of one size on shared diffusion; nMOS gates down, pMOS gates
-    # up, both rows' sources and drains in the channel between them
-    set nlat {guard 0 topc 0 botc 1 gate_to_polycont 0.40 viagate 0}
-    set plat {guard 0 topc 1 botc 0 gate_to_polycont 0.40 viagate 0}
-    mkdev n_l12 $nm [dict merge $nlat {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
-    mkdev n_l1  $nm [dict merge $nlat {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
-    mkdev n_xa  $nm [dict merge $nlat {w 0.15 l 0.13 nf 2}] ;# NX1 NA, NB NX2
-    mkdev n_03  $nm [dict merge $nlat {w 0.3 l 0.13 nf 1}]  ;# NP
-    mkdev n_sg  $nm [dict merge $nlat {w 0.3 l 0.13 nf 2}]  ;# NS NG
-    mkdev p_w5  $pm [dict merge $plat {w 1 l 0.13 nf 2}]    ;# MWP ML5, ML6 MWN
-    mkdev p_r   $pm [dict merge $plat {w 0.5 l 0.13 nf 2}]  ;# MR1 MR3, MR4 MR2
-    mkdev p_a   $pm [dict merge $plat {w 0.15 l 0.2 nf 1}]  ;# PA
-    mkdev p_pb  $pm [dict merge $plat {w 0.15 l 0.5 nf 1}]  ;# PB
-    foreach c {n_l12 n_xa n_sg p_w5 p_r} { set ::NOJOIN($c) 1 }
+    # the latch: four rows, one ring each, devices of one size on shared diffusion. StrongARM: nMOS
+    # gates down, pMOS gates up, their sources and drains in the channel between; output latch above
+    # it: pMOS gates down (into the StrongARM pMOS gates' channel), nMOS gates up, their sources and
+    # drains in the channel between
+    set gdn {guard 0 topc 0 botc 1 gate_to_polycont 0.40 viagate 0}
+    set gup {guard 0 topc 1 botc 0 gate_to_polycont 0.40 viagate 0}
+    mkdev n_l12 $nm [dict merge $gdn {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
+    mkdev n_l1  $nm [dict merge $gdn {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
+    mkdev p_l56 $pm [dict merge $gup {w 1 l 0.13 nf 2}]    ;# ML5 ML6 on vdd
+    mkdev p_r   $pm [dict merge $gup {w 0.5 l 0.13 nf 2}]  ;# MR3 MR1, MR2 MR4
+    mkdev p_w   $pm [dict merge $gdn {w 1 l 0.13 nf 2}]    ;# MWP MWN on vdd
+    mkdev p_a   $pm [dict merge $gdn {w 0.15 l 0.2 nf 1}]  ;# PA
+    mkdev p_pb  $pm [dict merge $gdn {w 0.15 l 0.5 nf 1}]  ;# PB
+    mkdev n_xa  $nm [dict merge $gup {w 0.15 l 0.13 nf 2}] ;# NX1 NA, NB NX2
+    mkdev n_03  $nm [dict merge $gup {w 0.3 l 0.13 nf 1}]  ;# NP
+    mkdev n_sg  $nm [dict merge $gup {w 0.3 l 0.13 nf 2}]  ;# NS NG
+    foreach c {n_l12 p_l56 p_r p_w n_xa n_sg} { set ::NOJOIN($c) 1 }
     foreach c {n_xa n_03 n_sg p_a p_pb} { set ::M1EXT($c) 1 }  ;# single-cut contacts
     mkdev r_l    rppd [list w 0.5 l [expr {$l_rl / double($n_rl)}] guard 0 bar 0]
     mkdev r_2    rppd [list w 0.5 l [expr {$l_r2 / double($n_r2)}] guard 0 bar 0]
@@ -572,26 +579,33 @@ proc cmp_unit {} {
         [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
             {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
             {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
-    set XL 6.4
-    set XP 6.6
-    set LATCHLANES {ap an 1.75 out qb 2.75 x1 x2 3.75}  ;# left net, right net, distance from the axis
-    # StrongARM and output latch, mirror images about the StrongARM's axis (the output latch's out
-    # side left, qb side right). nMOS: NP, NX1 NA, ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4, NB NX2, NS NG
+    set XL 9.25
+    set XP 10.28
+    set XW 10.36
+    set XN 9.97
+    set LATCHLANES {ap an 1.8 qb out 0.8 x1 x2 0.3}  ;# left net, right net, distance from the axis
+    # StrongARM and output latch, mirror images about the StrongARM's axis (x1, ap, out left).
+    # StrongARM nMOS: ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4
     lappend rows [list g [list [list vss 0 *sd {
-        {NP n_03 {hi pm} {clk_u}} {NXA n_xa {pm out vss} {x1 qb}} {ML3 n_l1 {ap x1} {an}}
-        {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}} {MLTb n_l1 {lt vss} {clk_g}}
-        {ML4 n_l1 {x2 an} {ap}} {NXB n_xa {vss qb qs} {out x2}} {NSG n_sg {qs qt vss} {clk_u hi}}}]] \
-        lg lm $XL lane]
-    # pMOS: PA, MWP ML5, MR1 MR3, MR4 MR2, ML6 MWN, PB
+        {ML3 n_l1 {ap x1} {an}} {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}}
+        {MLTb n_l1 {lt vss} {clk_g}} {ML4 n_l1 {x2 an} {ap}}}]] lg lm $XL lane]
+    # StrongARM pMOS: MR3 MR1, ML5 ML6, MR2 MR4
     lappend rows [list g [list [list vdd 1 *g {
-        {PA p_a {vdd out} {qb}} {WL5 p_w5 {out vdd ap} {ap an}} {MR13 p_r {ap vdd x1} {clk_g clk_g}}
-        {MR42 p_r {x2 vdd an} {clk_g clk_g}} {WL6 p_w5 {an vdd qb} {ap an}} {PB p_pb {qb vdd} {out}}}]] \
+        {MR31 p_r {x1 vdd ap} {clk_g clk_g}} {ML56 p_l56 {ap vdd an} {an ap}} {MR24 p_r {an vdd x2} {clk_g clk_g}}}]] \
         lm lp $XP lane]
+    # output latch (its qb side left, its out side right, so that each write's gate stands over the
+    # StrongARM gate of its net) pMOS: PB, MWN MWP, PA
+    lappend rows [list g [list [list vdd 1 *sd {
+        {PB p_pb {vdd qb} {out}} {MWNP p_w {qb vdd out} {an ap}} {PA p_a {out vdd} {qb}}}]] lp lq $XW lane]
+    # output latch nMOS: NG NS, NX2 NB, NA NX1, NP
+    lappend rows [list g [list [list vss 0 *g {
+        {NGS n_sg {vss qt qs} {hi clk_u}} {NXB n_xa {qs qb vss} {x2 out}} {NXA n_xa {vss out pm} {qb x1}}
+        {NP n_03 {pm hi} {clk_u}}}]] lq lr $XN lane]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - out ap clk_g an qb clk_u x1|x2 hi}
-                  lm {lt pm|qs|qt hi x1|x2 ap|an out|qb} lp {qb ap clk_g an out}}
+                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - clk_g ap an}
+                  lm {lt x1|x2 ap|an} lp {clk_g ap an qb out} lq {out|qb hi|qt pm|qs} lr {clk_u x1 x2 qb out hi}}
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
