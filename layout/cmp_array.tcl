@@ -275,7 +275,8 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
                 set goup [goesup $up $n 0 $dir]
                 # in a latch row (*sd, *g) a contact on the bulk's net is strapped on Metal1 to the ring
                 if {[string index $up 0] eq "*" && $n eq $bulk} {
-                    lappend straps [list $tx $ty $goup]
+                    set kv [expr {!([info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0)}]
+                    lappend straps [list $tx $ty $goup $kv]
                     incr k
                     continue
                 }
@@ -333,9 +334,10 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     }
     set ytop [snap [expr {$top + $d + $rw}]]
     foreach st $straps {
-        lassign $st sx sy sup
+        lassign $st sx sy sup kv
         rect metal1 [expr {$sx - 0.08}] $sy [expr {$sx + 0.08}] [expr {$sup ? $ytop - 0.15 : $y0 + 0.15}]
-        rect metal2 [expr {$sx - 0.12}] [expr {$sy + ($sup ? -0.145 : 0.145)}] [expr {$sx + 0.12}] [expr {$sup ? $ytop - 0.45 : $y0 + 0.45}]
+        # (the kit's Metal2 on the contact, to its minimum area)
+        if {$kv} { rect metal2 [expr {$sx - 0.12}] [expr {$sy + ($sup ? -0.145 : 0.145)}] [expr {$sx + 0.12}] [expr {$sup ? $ytop - 0.45 : $y0 + 0.45}] }
     }
     lappend ::ROWBAND [list $y0 $ytop $x]
     return [list $ytop $x $terms $rings]
@@ -528,11 +530,12 @@ proc cmp_unit {} {
     # drains in the channel between
     set gdn {guard 0 topc 0 botc 1 gate_to_polycont 0.40 viagate 0}
     set gup {guard 0 topc 1 botc 0 gate_to_polycont 0.40 viagate 0}
-    mkdev n_l12 $nm [dict merge $gdn {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
-    mkdev n_l1  $nm [dict merge $gdn {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
-    mkdev p_l56 $pm [dict merge $gup {w 1 l 0.13 nf 2}]    ;# ML5 ML6 on vdd
-    mkdev p_r   $pm [dict merge $gup {w 0.5 l 0.13 nf 2}]  ;# MR3 MR1, MR2 MR4
-    mkdev p_w   $pm [dict merge $gdn {w 1 l 0.13 nf 2}]    ;# MWP MWN on vdd
+    set sv {viasrc 0 viadrn 0 diffcov 50}  ;# contacts: Metal1 on half the finger, one Via1 at their end
+    mkdev n_l12 $nm [dict merge $gdn $sv {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
+    mkdev n_l1  $nm [dict merge $gdn $sv {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
+    mkdev p_l56 $pm [dict merge $gup $sv {w 1 l 0.13 nf 2}]    ;# ML5 ML6 on vdd
+    mkdev p_r   $pm [dict merge $gup $sv {w 0.5 l 0.13 nf 2 diffcov 100}]  ;# MR3 MR1, MR2 MR4
+    mkdev p_w   $pm [dict merge $gdn $sv {w 1 l 0.13 nf 2}]    ;# MWP MWN on vdd
     mkdev p_a   $pm [dict merge $gdn {w 0.15 l 0.2 nf 1}]  ;# PA
     mkdev p_pb  $pm [dict merge $gdn {w 0.15 l 0.5 nf 1}]  ;# PB
     mkdev n_xa  $nm [dict merge $gup {w 0.15 l 0.13 nf 2}] ;# NX1 NA, NB NX2
