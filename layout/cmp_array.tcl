@@ -694,8 +694,8 @@ proc cmp_unit {} {
     # ---- TopMetal2 lines of the ports shared along a row of units, {y width}; vinp and vinn over
     # the neutralisation caps, between the preamp outputs' channel and the loads
     array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0}
-                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {65.0 2.0} clk_g {69.0 2.0}
-                         clk_u {73.0 2.0}}
+                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {63.0 2.0} clk_u {77.0 2.0}
+                         clk_g {81.0 2.0}}
 
     # ---- MIMs under the input lines. Neutralisation CNA (vinp onto p1p) and CNB (vinn onto p1n), by
     # the schematic's plate order: with the output on the top plate (cn_out_top 1) its TopMetal1
