@@ -7,10 +7,12 @@
 #
 # Drawing scheme of a cell: the matched groups (input pairs, tails, bleeds, second stage and
 # clamps) are multi-finger devices on shared diffusion, one guard ring around each group, a shorted
-# dummy (gate, source and drain on one net) at each end of a group; the small latch devices stand
-# one finger each in their own ring. Rows stand between channels of Metal3 tracks, in an order
-# written out per channel; a terminal reaches its net's track by one straight Metal2 stub, and a
-# net's tracks in several channels are joined by its Metal4 lane at an x written out per net.
+# dummy (gate, source and drain on one net) at each end of a group; the latch stands in four small
+# rings (StrongARM nMOS and pMOS, output latch pMOS and nMOS), mirror images about the StrongARM's
+# axis, its supply contacts strapped to their rings. Rows stand between channels of Metal3 tracks,
+# in an order written out per channel (nets whose tracks do not meet may share one line); a
+# terminal reaches its net's track by one straight Metal2 stub, and a net's tracks in several
+# channels are joined by its Metal4 lane at an x written out per net.
 # The preamp outputs have one channel (P) between the two input pairs, and their lanes run only
 # from there to their loads and neutralisation caps. The ports shared along a row of units run on
 # full-width TopMetal2 lines, each reached by one stack on its lane; the taps (vra, vrb) and out
@@ -114,7 +116,7 @@ proc stub {x y ch net} {
     foreach s $::STUBS {
         lassign $s sx sa sb sn
         if {$sn ne $net && abs($sx - $x) < 0.41 && $a < $sb + 0.35 && $sa < $b + 0.35} {
-            if {[info exists ::env(L2DBG)]} { puts "CLASH $net $x $y $ty $sn $sx" } else { error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)" }
+            error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)"
         }
     }
     # a stub of the same net landing beside another on its track shares that one's Via2
@@ -131,58 +133,6 @@ proc stub {x y ch net} {
     m2v $x $y $ty
     v2 $x $ty
     reach $ch $net $x
-}
-
-# ---- placement of a row of fingers: each entry {inst cell D G S}; returns the row's top
-# Devices stand on the rail (guard rings' bottom edge on one line), left to right from x0.
-proc row {cellname y0 x0 gap devs gch gnets sdch bulknet {well 0}} {
-    # the rail's height above the row bottom: the largest ring-bottom offset of the row's cells
-    set off 0
-    foreach d $devs {
-        set c [lindex $d 1]
-        set off [expr {max($off, [lindex $::PIN($c,B) 1] - [lindex $::BBOX($c) 1])}]
-    }
-    set yrail [snap [expr {$y0 + $off}]]
-    set x $x0
-    set top $y0
-    set terms {}
-    load $cellname -silent
-    foreach d $devs {
-        lassign $d inst c nd ng ns
-        lassign $::BBOX($c) bx1 by1 bx2 by2
-        set cx [snap [expr {$x - $bx1}]]
-        set cy [snap [expr {$yrail - [lindex $::PIN($c,B) 1]}]]
-        getcell $c child 0 0 parent $cx $cy
-        load $cellname -silent
-        set top [expr {max($top, $cy + $by2)}]
-        foreach {p n ch} [list D $nd $sdch S $ns $sdch G $ng $gch] {
-            lassign $::PIN($c,$p) px py
-            lappend terms [list [expr {$cx + $px}] [expr {$cy + $py}] $ch $n]
-        }
-        # a narrow finger's source and drain contacts are single cuts whose Metal1 is under the
-        # minimum area (0.09 um2): widen each outward, away from the gate
-        if {[lindex $::PIN($c,S) 0] - [lindex $::PIN($c,D) 0] > 0 && $by2 - $by1 < 3.0} {
-            foreach p {D S} dir {-1 1} {
-                lassign $::PIN($c,$p) px py
-                set ax [expr {$cx + $px}]
-                set ay [expr {$cy + $py}]
-                rect metal1 [expr {$ax - 0.13 * $dir}] [expr {$ay - 0.15}] [expr {$ax + 0.25 * $dir}] [expr {$ay + 0.15}]
-            }
-        }
-        set x [expr {$cx + $bx2 + $gap}]
-    }
-    lappend ::ROWBAND [list $y0 $top [expr {$x - $gap}]]
-    set gtop [channel $gch [expr {$top + 0.3}] $gnets]
-    foreach t $terms { stub {*}$t }
-    # the rail on the rings' bottom edges, and its tie to the bulk net's track below, left of the row
-    set xl [expr {$x0 - 0.8}]
-    rect metal1 [expr {$xl - 0.145}] [expr {$yrail - 0.08}] [expr {$x - $gap}] [expr {$yrail + 0.08}]
-    v1 $xl $yrail
-    stub $xl $yrail $sdch $bulknet
-    if {$well} {
-        rect nwell $x0 $y0 [expr {$x - $gap}] $top
-    }
-    return [list $gtop [expr {$x - $gap}]]
 }
 
 # channel: its nets in track order, from y0 up ("-" leaves a track free, a|b puts nets whose tracks
@@ -344,7 +294,6 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
 }
 # the stubs of a group row and its rings' ties, once both its channels stand
 proc growwire {y0 y1 terms rings chdn {tieup ""}} {
-    if {[info exists ::env(L2DBG)]} { foreach t $terms { puts "TERM $t" } }
     foreach t $terms { stub {*}$t }
     foreach r $rings {
         lassign $r bulk well a b
@@ -549,10 +498,9 @@ proc cmp_unit {} {
     mkdev c_n    cap_cmim [list w $w_cn l $w_cn]
 
     # ---- rows, bottom to top. A group row: {g {groups} channel-below channel-above x-offset tie align},
-    # a group {bulk well {nets that go up} devs}, a device {inst cell {contact nets} {gate nets}
-    # ?dir?}; tie up: the rings' rails go to the channel above; align top: the devices hang from the
-    # row's top (pair B's row, so that the small ones stand at P). A single-finger row:
-    # {r well extra devs}, with channels sd$r below and g$r above.
+    # a group {bulk well {nets that go up, or *sd, *g} devs}, a device {inst cell {contact nets}
+    # {gate nets} ?dir?}; tie up: the rings' rails go to the channel above, lane: to the bulk's lane;
+    # align top: the devices hang from the row's top (pair B's row, so that the small ones stand at P).
     # The preamp outputs meet in one channel, P, between pair B (drawn upside down: its drains up)
     # with the bleeds, and pair A (drains down) with the second stage's gates and the clamps. Both
     # pairs put p1n on their outer drains and p1p on their inner ones, so that a drain of one faces
@@ -612,17 +560,15 @@ proc cmp_unit {} {
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
-        if {1} {
-            lassign $rw kind groups dn upch xoff tieup
-            foreach grp $groups {
-                lassign $grp bulk well up devs
-                foreach d $devs {
-                    set dir [lindex $d 4]
-                    foreach n [lindex $d 2] { addnet CH([expr {[goesup $up $n 0 $dir] ? $upch : $dn}]) $n }
-                    foreach n [lindex $d 3] { addnet CH([expr {[goesup $up $n 1 $dir] ? $upch : $dn}]) $n }
-                }
-                if {$tieup ne "lane"} { addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk }
+        lassign $rw kind groups dn upch xoff tieup
+        foreach grp $groups {
+            lassign $grp bulk well up devs
+            foreach d $devs {
+                set dir [lindex $d 4]
+                foreach n [lindex $d 2] { addnet CH([expr {[goesup $up $n 0 $dir] ? $upch : $dn}]) $n }
+                foreach n [lindex $d 3] { addnet CH([expr {[goesup $up $n 1 $dir] ? $upch : $dn}]) $n }
             }
+            if {$tieup ne "lane"} { addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk }
         }
         incr r
     }
@@ -660,16 +606,14 @@ proc cmp_unit {} {
     set r 0
     set made {}
     foreach rw $rows {
-        if {1} {
-            lassign $rw kind groups dn upch xoff tieup align
-            if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
-            set y0 $y
-            lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch \
-                         [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
-            set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
-            lappend made $upch
-            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : $tieup eq "lane" ? "lane" : ""}]
-        }
+        lassign $rw kind groups dn upch xoff tieup align
+        if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
+        set y0 $y
+        lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch \
+                     [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
+        set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
+        lappend made $upch
+        growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : $tieup eq "lane" ? "lane" : ""}]
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
         if {$r == 2} { set y [loads $y $n_rl $n_r2] }
