@@ -586,17 +586,10 @@ proc cmp_unit {} {
         array set ::LANE {p1p 2.55 p1n 5.55 vrb 12.0 vra 15.0}
         set xtop 19.0
     }
-    set count [dict create]
-    foreach {c nets} [array get CH] { foreach n [split [join $nets |] |] { dict incr count $n } }
-    set lx 12.5
-    foreach n {ta tb t2 t2s o2p o2n} {
-        if {[dict exists $count $n] && [dict get $count $n] > 1} {
-            if {$lx == $::LANE(vra)} { set lx [expr {$lx + 0.5}] }
-            set ::LANE($n) $lx
-            set lx [expr {$lx + 0.5}]
-        }
-    }
-    set lx [expr {max($lx, $xtop)}]
+    # the tails' and the second stage's lanes apart from the taps' and each other (under the latch's axis:
+    # o2p, o2n)
+    array set ::LANE {ta 13.25 o2p 14.0 o2n 14.5 tb 16.25 t2 17.75}
+    set lx $xtop
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
     set x0 0.3
