@@ -309,7 +309,7 @@ proc growwire {y0 y1 terms rings chdn {tieup ""}} {
             set lx $::LANE($bulk)
             rect metal3 [expr {min($sx, $lx) - 0.145}] [expr {$sy - 0.105}] [expr {max($sx, $lx) + 0.145}] [expr {$sy + 0.105}]
             v3 $lx $sy
-            pads $lx $sy
+            rect metal3 [expr {$lx - 0.2}] [expr {$sy - 0.2}] [expr {$lx + 0.2}] [expr {$sy + 0.2}]
             lappend ::SPY($bulk) $sy
         } elseif {$tieup ne ""} {
             v1 $tx [expr {$y1 - 0.15}]
@@ -535,7 +535,8 @@ proc cmp_unit {} {
     set XW 10.36
     set XN 9.97
     set LATCHLANES {ap an 1.8 qb out 0.8 x1 x2 3.3}  ;# left net, right net, distance from the axis
-    # StrongARM and output latch, mirror images about the StrongARM's axis (x1, ap, out left).
+    # StrongARM and output latch, mirror images about the StrongARM's axis (x1, ap left; the output
+    # latch's qb side left).
     # StrongARM nMOS: ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4
     lappend rows [list g [list [list vss 0 *sd {
         {ML3 n_l1 {ap x1} {an}} {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}}
@@ -577,7 +578,7 @@ proc cmp_unit {} {
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
-    set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
+    set tops {clk_u vss vbn vinn vinp vdd vbf en hi}  ;# (clk_g's: on the latch's axis, below)
     # (lanes as the neutralisation caps' plate order needs: see the MIMs below)
     if {$cn_out_top} {
         array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
@@ -620,6 +621,7 @@ proc cmp_unit {} {
     foreach st $::STUBS { if {[lindex $st 3] eq "lt"} { lappend xs [lindex $st 0] } }
     set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     puts "latch axis: $xc (o2p, o2n lanes $::LANE(o2p), $::LANE(o2n))"
+    set ::LANE(clk_g) [snap $xc]
     foreach {l r d} $LATCHLANES {
         set ::LANE($l) [snap [expr {$xc - $d}]]
         set ::LANE($r) [snap [expr {$xc + $d}]]
