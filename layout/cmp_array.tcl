@@ -578,7 +578,7 @@ proc cmp_unit {} {
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
-    set tops {clk_u vss vbn vinn vinp vdd vbf en hi}  ;# (clk_g's: on the latch's axis, below)
+    set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
     # (lanes as the neutralisation caps' plate order needs: see the MIMs below)
     if {$cn_out_top} {
         array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
@@ -621,7 +621,6 @@ proc cmp_unit {} {
     foreach st $::STUBS { if {[lindex $st 3] eq "lt"} { lappend xs [lindex $st 0] } }
     set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     puts "latch axis: $xc (o2p, o2n lanes $::LANE(o2p), $::LANE(o2n))"
-    set ::LANE(clk_g) [snap $xc]
     foreach {l r d} $LATCHLANES {
         set ::LANE($l) [snap [expr {$xc - $d}]]
         set ::LANE($r) [snap [expr {$xc + $d}]]
