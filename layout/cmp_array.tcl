@@ -534,7 +534,7 @@ proc cmp_unit {} {
     set XP 10.28
     set XW 10.36
     set XN 9.97
-    set LATCHLANES {ap an 1.8 qb out 0.8 x1 x2 3.3}  ;# left net, right net, distance from the axis
+    set LATCHLANES {ap an 1.8 qb out 0.8 x1 x2 2.8}  ;# left net, right net, distance from the axis
     # StrongARM and output latch, mirror images about the StrongARM's axis (x1, ap left; the output
     # latch's qb side left).
     # StrongARM nMOS: ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4
@@ -557,7 +557,7 @@ proc cmp_unit {} {
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
                   a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - ap clk_g an}
-                  lm {lt x1|x2 ap|an} lp {ap clk_g an qb out} lq {out|qb hi|qt pm|qs} lr {clk_u x1 x2 qb out hi}}
+                  lm {lt x1|x2 ap|an} lp {ap clk_g an - qb out} lq {out|qb hi|qt pm|qs} lr {hi x1 qb clk_u out x2}}
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
