@@ -578,7 +578,7 @@ proc cmp_unit {} {
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
-    set tops {vss vbn vinn vinp hi vdd vbf clk_g en clk_u}  ;# (the clocks' lanes where no lane runs beside them)
+    set tops {vss vbn vinn vinp vdd vbf clk_u clk_g en hi}  ;# (the clocks' and hi's lanes with no long lane beside them)
     # (lanes as the neutralisation caps' plate order needs: see the MIMs below)
     if {$cn_out_top} {
         array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
