@@ -455,16 +455,16 @@ proc cmp_unit {} {
     # 0.2 um Via1 of the script's own there (viagate 0) instead of the kit's wider one. The preamp
     # outputs' contacts carry Metal1 only, with one Via1 at their end (viasrc 0 on the pairs' odd
     # contacts, viadrn 0 on the bleeds' even ones); the contacts on the pairs, bleeds and second
-    # stage cover the middle 25, 25 and 50 % of the finger: less Metal1 beside the gates.
+    # stage cover the middle 12, 12 and 50 % of the finger: less Metal1 beside the gates.
     set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
-    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair A, gates up
-    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair B, gates down
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 12}]  ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 12}]  ;# pair B, gates down
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
     # bleeds: a dummy, MBP's two fingers, MBN's two, a dummy on one diffusion
-    mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 25]]
+    mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 12]]
     set s2 [list w [expr {$w_2 / 4.0}] l $l_2]
     mkdev n_2   $nm [dict merge $mb $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates down
     mkdev n_2d  $nm [dict merge $mt $s2 {nf 1 viagate 0}]              ;# its dummies, all up
