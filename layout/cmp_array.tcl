@@ -556,7 +556,7 @@ proc cmp_unit {} {
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd} lg {o2p|o2n - ap clk_g an}
+                  a1 {vinp vss vra ta - o2n t2 o2p - vdd} lg {o2p|o2n - ap clk_g an}
                   lm {lt x1|x2 ap|an} lp {ap clk_g an - qb out} lq {out|qb hi|qt pm|qs} lr {hi x1 qb clk_u out x2}}
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
