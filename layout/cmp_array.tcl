@@ -530,6 +530,7 @@ proc cmp_unit {} {
         [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
             {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
             {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
+    # the latch rows' x offsets (each row's mirror axis over the o2p, o2n lanes' middle) and lanes
     set XL 9.25
     set XP 10.28
     set XW 10.36
