@@ -7,10 +7,12 @@
 #
 # Drawing scheme of a cell: the matched groups (input pairs, tails, bleeds, second stage and
 # clamps) are multi-finger devices on shared diffusion, one guard ring around each group, a shorted
-# dummy (gate, source and drain on one net) at each end of a group; the small latch devices stand
-# one finger each in their own ring. Rows stand between channels of Metal3 tracks, in an order
-# written out per channel; a terminal reaches its net's track by one straight Metal2 stub, and a
-# net's tracks in several channels are joined by its Metal4 lane at an x written out per net.
+# dummy (gate, source and drain on one net) at each end of a group; the latch stands in four small
+# rings (StrongARM nMOS and pMOS, output latch pMOS and nMOS), mirror images about the StrongARM's
+# axis, its supply contacts strapped to their rings. Rows stand between channels of Metal3 tracks,
+# in an order written out per channel (nets whose tracks do not meet may share one line); a
+# terminal reaches its net's track by one straight Metal2 stub, and a net's tracks in several
+# channels are joined by its Metal4 lane at an x written out per net.
 # The preamp outputs have one channel (P) between the two input pairs, and their lanes run only
 # from there to their loads and neutralisation caps. The ports shared along a row of units run on
 # full-width TopMetal2 lines, each reached by one stack on its lane; the taps (vra, vrb) and out
@@ -117,71 +119,32 @@ proc stub {x y ch net} {
             error "stub of $net at ($x, $y) to $ty meets the stub of $sn at $sx ($sa .. $sb)"
         }
     }
-    lappend ::STUBS [list $x $a $b $net]
+    # a stub of the same net landing beside another on its track shares that one's Via2
+    foreach s $::STUBS {
+        lassign $s sx sa sb sn st
+        if {$sn eq $net && $st == $ty && abs($sx - $x) > 0.001 && abs($sx - $x) < 0.45} {
+            lappend ::STUBS [list $x $a $b $net $ty]
+            m2v $x $y $ty
+            rect metal2 [expr {min($x, $sx) - 0.1}] [expr {$ty - 0.145}] [expr {max($x, $sx) + 0.1}] [expr {$ty + 0.145}]
+            return
+        }
+    }
+    lappend ::STUBS [list $x $a $b $net $ty]
     m2v $x $y $ty
     v2 $x $ty
     reach $ch $net $x
 }
 
-# ---- placement of a row of fingers: each entry {inst cell D G S}; returns the row's top
-# Devices stand on the rail (guard rings' bottom edge on one line), left to right from x0.
-proc row {cellname y0 x0 gap devs gch gnets sdch bulknet {well 0}} {
-    # the rail's height above the row bottom: the largest ring-bottom offset of the row's cells
-    set off 0
-    foreach d $devs {
-        set c [lindex $d 1]
-        set off [expr {max($off, [lindex $::PIN($c,B) 1] - [lindex $::BBOX($c) 1])}]
-    }
-    set yrail [snap [expr {$y0 + $off}]]
-    set x $x0
-    set top $y0
-    set terms {}
-    load $cellname -silent
-    foreach d $devs {
-        lassign $d inst c nd ng ns
-        lassign $::BBOX($c) bx1 by1 bx2 by2
-        set cx [snap [expr {$x - $bx1}]]
-        set cy [snap [expr {$yrail - [lindex $::PIN($c,B) 1]}]]
-        getcell $c child 0 0 parent $cx $cy
-        load $cellname -silent
-        set top [expr {max($top, $cy + $by2)}]
-        foreach {p n ch} [list D $nd $sdch S $ns $sdch G $ng $gch] {
-            lassign $::PIN($c,$p) px py
-            lappend terms [list [expr {$cx + $px}] [expr {$cy + $py}] $ch $n]
-        }
-        # a narrow finger's source and drain contacts are single cuts whose Metal1 is under the
-        # minimum area (0.09 um2): widen each outward, away from the gate
-        if {[lindex $::PIN($c,S) 0] - [lindex $::PIN($c,D) 0] > 0 && $by2 - $by1 < 3.0} {
-            foreach p {D S} dir {-1 1} {
-                lassign $::PIN($c,$p) px py
-                set ax [expr {$cx + $px}]
-                set ay [expr {$cy + $py}]
-                rect metal1 [expr {$ax - 0.13 * $dir}] [expr {$ay - 0.15}] [expr {$ax + 0.25 * $dir}] [expr {$ay + 0.15}]
-            }
-        }
-        set x [expr {$cx + $bx2 + $gap}]
-    }
-    lappend ::ROWBAND [list $y0 $top [expr {$x - $gap}]]
-    set gtop [channel $gch [expr {$top + 0.3}] $gnets]
-    foreach t $terms { stub {*}$t }
-    # the rail on the rings' bottom edges, and its tie to the bulk net's track below, left of the row
-    set xl [expr {$x0 - 0.8}]
-    rect metal1 [expr {$xl - 0.145}] [expr {$yrail - 0.08}] [expr {$x - $gap}] [expr {$yrail + 0.08}]
-    v1 $xl $yrail
-    stub $xl $yrail $sdch $bulknet
-    if {$well} {
-        rect nwell $x0 $y0 [expr {$x - $gap}] $top
-    }
-    return [list $gtop [expr {$x - $gap}]]
-}
-
-# channel: its nets in track order, from y0 up ("-" leaves a track free); returns the channel's top
+# channel: its nets in track order, from y0 up ("-" leaves a track free, a|b puts nets whose tracks
+# do not meet on one line); returns the channel's top
 proc channel {ch y0 nets} {
     set ::CHNETS($ch) $nets
     set ::CHY0($ch) $y0
     set i 0
-    foreach n $nets {
-        if {$n ne "-"} { set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]] }
+    foreach slot $nets {
+        foreach n [split $slot |] {
+            if {$n ne "-"} { set ::TRK($ch,$n) [snap [expr {$y0 + 0.7 + 0.5 * $i}]] }
+        }
         incr i
     }
     return [snap [expr {$y0 + 0.7 + 0.5 * max($i - 1, 0) + 0.7}]]
@@ -212,6 +175,14 @@ proc ring {well x1 y1 x2 y2} {
 # terminal whose net is in the group's list up reaches the channel above (chup), any other the channel
 # below (chdn); a dummy's dir (up, dn) sends all its terminals one way; the ring's rail is tied to the bulk's track below at the ring's left end. Returns the row's
 # top and right end.
+# does a terminal go to the channel above? A group's up list names nets, or is *sd (contacts up,
+# gates down) or *g (gates up, contacts down); a dummy's dir overrides both
+proc goesup {up n gate dir} {
+    if {$dir ne ""} { return [expr {$dir eq "up"}] }
+    if {$up eq "*sd"} { return [expr {!$gate}] }
+    if {$up eq "*g"} { return $gate }
+    return [expr {[lsearch $up $n] >= 0}]
+}
 proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set d 0.45   ;# ring to the devices' outline (the deck's pSD space at the gate ends)
     set rw 0.3
@@ -221,6 +192,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
     set top $yb
     set terms {}
     set rings {}
+    set straps {}
     # devices stand on the row's bottom line, or hang from its top line (align top)
     set hmax 0
     foreach g $groups { foreach dv [lindex $g 3] { lassign $::BBOX([lindex $dv 1]) bx1 by1 bx2 by2; set hmax [expr {max($hmax, $by2 - $by1)}] } }
@@ -250,11 +222,23 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
             foreach n $cn {
                 set tx [expr {$cx + [lindex $c0 0] + $k * $p}]
                 set ty [expr {$cy + [lindex $c0 1]}]
-                set goup [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0)}]
+                set goup [goesup $up $n 0 $dir]
+                # in a latch row (*sd, *g) a contact on the bulk's net is strapped on Metal1 to the ring
+                if {[string index $up 0] eq "*" && $n eq $bulk} {
+                    set kv [expr {!([info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0)}]
+                    lappend straps [list $tx $ty $goup $kv]
+                    incr k
+                    continue
+                }
                 # a contact without the kit's Via1 gets one at its end toward its channel
                 if {[info exists ::NOV($c)] && [lsearch $::NOV($c) [expr {$k % 2}]] >= 0} {
                     set ty [expr {$ty + ($goup ? 1 : -1) * ($::CL($c) / 2.0 - 0.105)}]
                     v1 $tx $ty
+                }
+                # a narrow contact's Metal1 to its minimum area, toward its channel
+                if {[info exists ::M1EXT($c)]} {
+                    set e [expr {$goup ? 1 : -1}]
+                    rect metal1 [expr {$tx - 0.08}] [expr {$ty - 0.1 * $e}] [expr {$tx + 0.08}] [expr {$ty + 0.5 * $e}]
                 }
                 lappend terms [list $tx $ty [expr {$goup ? $chup : $chdn}] $n]
                 incr k
@@ -266,7 +250,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
             while {$k < [llength $gn]} {
                 set n [lindex $gn $k]
                 set e $k
-                if {[info exists ::NOGV($c)]} {
+                if {[info exists ::NOGV($c)] && ![info exists ::NOJOIN($c)]} {
                     while {$e + 1 < [llength $gn] && [lindex $gn [expr {$e + 1}]] eq $n} { incr e }
                 }
                 set xa [expr {$cx + [lindex $g0 0] + $k * $p}]
@@ -276,7 +260,7 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
                     rect metal1 [expr {$xa - 0.15}] [expr {$ty - 0.16}] [expr {$xb + 0.15}] [expr {$ty + 0.16}]
                     v1 $tx $ty
                 }
-                lappend terms [list $tx $ty [expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $chup : $chdn}] $n]
+                lappend terms [list $tx $ty [expr {[goesup $up $n 1 $dir] ? $chup : $chdn}] $n]
                 set k [expr {$e + 1}]
             }
             # a dummy's terminals (one net, one way) meet on Metal2 at its contacts' end toward the
@@ -299,6 +283,12 @@ proc grow {cellname y0 x0 groups chdn chup {align bottom}} {
         lappend rings [list $bulk $well $gx0 $x]
     }
     set ytop [snap [expr {$top + $d + $rw}]]
+    foreach st $straps {
+        lassign $st sx sy sup kv
+        rect metal1 [expr {$sx - 0.08}] $sy [expr {$sx + 0.08}] [expr {$sup ? $ytop - 0.15 : $y0 + 0.15}]
+        # (the kit's Metal2 on the contact, to its minimum area)
+        if {$kv} { rect metal2 [expr {$sx - 0.12}] [expr {$sy + ($sup ? -0.145 : 0.145)}] [expr {$sx + 0.12}] [expr {$sup ? $ytop - 0.45 : $y0 + 0.45}] }
+    }
     lappend ::ROWBAND [list $y0 $ytop $x]
     return [list $ytop $x $terms $rings]
 }
@@ -309,7 +299,19 @@ proc growwire {y0 y1 terms rings chdn {tieup ""}} {
         lassign $r bulk well a b
         ring $well $a $y0 $b $y1
         set tx [expr {$a + 0.15}]
-        if {$tieup ne ""} {
+        if {$tieup eq "lane"} {
+            # by the ring's right side and a Metal3 jog to the bulk's lane
+            set sx [expr {$b - 0.15}]
+            set sy [snap [expr {($y0 + $y1) / 2.0}]]
+            rect metal2 [expr {$sx - 0.2}] [expr {$sy - 0.2}] [expr {$sx + 0.2}] [expr {$sy + 0.2}]
+            v1 $sx $sy
+            v2 $sx $sy
+            set lx $::LANE($bulk)
+            rect metal3 [expr {min($sx, $lx) - 0.145}] [expr {$sy - 0.105}] [expr {max($sx, $lx) + 0.145}] [expr {$sy + 0.105}]
+            v3 $lx $sy
+            rect metal3 [expr {$lx - 0.2}] [expr {$sy - 0.2}] [expr {$lx + 0.2}] [expr {$sy + 0.2}]
+            lappend ::SPY($bulk) $sy
+        } elseif {$tieup ne ""} {
             v1 $tx [expr {$y1 - 0.15}]
             stub $tx [expr {$y1 - 0.15}] $tieup $bulk
         } else {
@@ -349,6 +351,13 @@ proc finish {cellname xleft xright ports} {
     foreach key [array names ::TRK] {
         lassign [split $key ,] ch net
         if {![info exists ::TX($key)]} { error "track $net in $ch reaches nothing" }
+        foreach k2 [array names ::TRK $ch,*] {
+            lassign $::TX($key) a1 b1
+            lassign $::TX($k2) a2 b2
+            set b1 [expr {max($b1, $a1 + 0.6)}]
+            set b2 [expr {max($b2, $a2 + 0.6)}]
+            if {$k2 ne $key && $::TRK($k2) == $::TRK($key) && $a2 < $b1 + 0.5 && $a1 < $b2 + 0.5} { error "tracks $key and $k2 meet" }
+        }
         lassign $::TX($key) a b
         set ty $::TRK($key)
         if {$b - $a < 0.6} { set b [expr {$a + 0.6}] }
@@ -432,12 +441,12 @@ proc cmp_unit {} {
     # ---- sizes (the schematic's); a size change is a one-line edit here
     set w_in 40;   set l_in 1     ;# MA1 MA2 MB1 MB2, each 4 fingers in an ABBA row of 8
     set w_bl 12;   set l_bl 2     ;# MBP MBN, each 2 fingers on its own drain
-    set w_2 8;     set l_2 0.4    ;# M21 M22, each 4 fingers in an ABBA row of 8
-    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 4, MT2F 1, MT2S 6
+    set w_2 10;    set l_2 0.3    ;# M21 M22, each 4 fingers in an ABBA row of 8
+    set w_t 2;     set l_t 1      ;# tail unit: MTA MTB 4, MT2F 1, MT2S 8
     set w_cf 7.2                  ;# CFA CFB (square)
     set w_cn 3.2;  set cn_out_top 0  ;# CNA CNB (square); 1: the output on the top plate
     set l_rl 40;   set n_rl 2     ;# RL1 RL2 in n_rl straight segments in series (n_rl, n_r2 even)
-    set l_r2 46;   set n_r2 2     ;# R21 R22
+    set l_r2 37;   set n_r2 2     ;# R21 R22
 
     set nm sg13_lv_nmos
     set pm sg13_lv_pmos
@@ -446,46 +455,52 @@ proc cmp_unit {} {
     # 0.2 um Via1 of the script's own there (viagate 0) instead of the kit's wider one. The preamp
     # outputs' contacts carry Metal1 only, with one Via1 at their end (viasrc 0 on the pairs' odd
     # contacts, viadrn 0 on the bleeds' even ones); the contacts on the pairs, bleeds and second
-    # stage cover the middle 25, 25 and 50 % of the finger: less Metal1 beside the gates.
+    # stage cover the middle 12, 12 and 50 % of the finger: less Metal1 beside the gates.
     set mt {guard 0 topc 1 botc 0 gate_to_polycont 0.40}
     set mb {guard 0 topc 0 botc 1 gate_to_polycont 0.40}
     set q [list w [expr {$w_in / 4.0}] l $l_in]
-    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair A, gates up
-    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 25}]  ;# pair B, gates down
+    mkdev n_qa  $nm [dict merge $mt $q {nf 8 viasrc 0 viagate 0 diffcov 12}]  ;# pair A, gates up
+    mkdev n_qb  $nm [dict merge $mb $q {nf 8 viasrc 0 viagate 0 diffcov 12}]  ;# pair B, gates down
     mkdev n_qd  $nm [dict merge $mb $q {nf 1 viagate 0}]   ;# their dummies (B: all down)
     mkdev n_qdt $nm [dict merge $mt $q {nf 1 viagate 0}]   ;# (A: all up)
     # bleeds: a dummy, MBP's two fingers, MBN's two, a dummy on one diffusion
-    mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 25]]
+    mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 12]]
     set s2 [list w [expr {$w_2 / 4.0}] l $l_2]
     mkdev n_2   $nm [dict merge $mb $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates down
     mkdev n_2d  $nm [dict merge $mt $s2 {nf 1 viagate 0}]              ;# its dummies, all up
     mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
-    mkdev n_t7  $nm [dict merge $mt [list w $w_t l $l_t nf 7]]
+    mkdev n_t9  $nm [dict merge $mt [list w $w_t l $l_t nf 9]]
     mkdev n_sw  $nm [dict merge $mt {w 4 l 0.13 nf 1}]      ;# MSW
-    # the latch's single fingers, each in its own ring 0.4 um from the gate's ends (the kit's deck
-    # wants 0.3 um of pSD space or enclosure at the gate, which the generator's default ring misses)
-    set mos {guard 1 topc 1 botc 0 nf 1 set_y_to_guard 0.40 gate_to_polycont 0.40}
-    mkdev n_lt   $nm [dict merge $mos {w 2 l 0.13}]    ;# MLT
-    mkdev n_l12  $nm [dict merge $mos {w 1.5 l 0.4}]   ;# ML1 ML2: 3u/0.4u in 2 fingers
-    mkdev n_l34  $nm [dict merge $mos {w 1 l 0.13}]    ;# ML3 ML4
-    mkdev n_015  $nm [dict merge $mos {w 0.15 l 0.13}] ;# NA NB NX1 NX2
-    mkdev n_03   $nm [dict merge $mos {w 0.3 l 0.13}]  ;# NP NS NG
-    mkdev p_1    $pm [dict merge $mos {w 1 l 0.13}]    ;# ML5 ML6 MWP MWN
-    mkdev p_05   $pm [dict merge $mos {w 0.5 l 0.13}]  ;# MR1..MR4
-    mkdev p_a    $pm [dict merge $mos {w 0.15 l 0.2}]  ;# PA
-    mkdev p_pb   $pm [dict merge $mos {w 0.15 l 0.5}]  ;# PB
+    # the latch: four rows, one ring each, devices of one size on shared diffusion. StrongARM: nMOS
+    # gates down, pMOS gates up, their sources and drains in the channel between; output latch above
+    # it: pMOS gates down (into the StrongARM pMOS gates' channel), nMOS gates up, their sources and
+    # drains in the channel between
+    set gdn {guard 0 topc 0 botc 1 gate_to_polycont 0.40 viagate 0}
+    set gup {guard 0 topc 1 botc 0 gate_to_polycont 0.40 viagate 0}
+    set sv {viasrc 0 viadrn 0 diffcov 50}  ;# contacts: Metal1 on half the finger, one Via1 at their end
+    mkdev n_l12 $nm [dict merge $gdn $sv {w 1.5 l 0.4 nf 4}]   ;# ML1 ML1 ML2 ML2 on lt
+    mkdev n_l1  $nm [dict merge $gdn $sv {w 1 l 0.13 nf 1}]    ;# ML3, ML4, MLT (two 1u fingers)
+    mkdev p_l56 $pm [dict merge $gup $sv {w 1 l 0.13 nf 2}]    ;# ML5 ML6 on vdd
+    mkdev p_r   $pm [dict merge $gup $sv {w 0.5 l 0.13 nf 2 diffcov 100}]  ;# MR3 MR1, MR2 MR4
+    mkdev p_w   $pm [dict merge $gdn $sv {w 1 l 0.13 nf 2}]    ;# MWP MWN on vdd
+    mkdev p_a   $pm [dict merge $gdn {w 0.15 l 0.2 nf 1}]  ;# PA
+    mkdev p_pb  $pm [dict merge $gdn {w 0.15 l 0.5 nf 1}]  ;# PB
+    mkdev n_xa  $nm [dict merge $gup {w 0.15 l 0.13 nf 2}] ;# NX1 NA, NB NX2
+    mkdev n_03  $nm [dict merge $gup {w 0.3 l 0.13 nf 1}]  ;# NP
+    mkdev n_sg  $nm [dict merge $gup {w 0.3 l 0.13 nf 2}]  ;# NS NG
+    foreach c {n_l12 p_l56 p_r p_w n_xa n_sg} { set ::NOJOIN($c) 1 }
+    foreach c {n_xa n_03 n_sg p_a p_pb} { set ::M1EXT($c) 1 }  ;# single-cut contacts
     mkdev r_l    rppd [list w 0.5 l [expr {$l_rl / double($n_rl)}] guard 0 bar 0]
     mkdev r_2    rppd [list w 0.5 l [expr {$l_r2 / double($n_r2)}] guard 0 bar 0]
     mkdev c_f    cap_cmim [list w $w_cf l $w_cf]
     mkdev c_n    cap_cmim [list w $w_cn l $w_cn]
 
     # ---- rows, bottom to top. A group row: {g {groups} channel-below channel-above x-offset tie align},
-    # a group {bulk well {nets that go up} devs}, a device {inst cell {contact nets} {gate nets}
-    # ?dir?}; tie up: the rings' rails go to the channel above; align top: the devices hang from the
-    # row's top (pair B's row, so that the small ones stand at P). A single-finger row:
-    # {r well extra devs}, with channels sd$r below and g$r above.
+    # a group {bulk well {nets that go up, or *sd, *g} devs}, a device {inst cell {contact nets}
+    # {gate nets} ?dir?}; tie up: the rings' rails go to the channel above, lane: to the bulk's lane;
+    # align top: the devices hang from the row's top (pair B's row, so that the small ones stand at P).
     # The preamp outputs meet in one channel, P, between pair B (drawn upside down: its drains up)
     # with the bleeds, and pair A (drains down) with the second stage's gates and the clamps. Both
     # pairs put p1n on their outer drains and p1p on their inner ones, so that a drain of one faces
@@ -496,7 +511,7 @@ proc cmp_unit {} {
     lappend rows [list g [list [list vss 0 {vbn} [list \
         {TD0 n_td {vss vss} {vss} up} \
         {MTAB n_t8 {ta vss tb vss ta vss tb vss ta} {vbn vbn vbn vbn vbn vbn vbn vbn}} \
-        {MT2 n_t7 {t2 vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn}} \
+        {MT2 n_t9 {t2 vss t2s vss t2s vss t2s vss t2s vss} {vbn vbn vbn vbn vbn vbn vbn vbn vbn}} \
         {TD1 n_td {vss vss} {vss} up}]] \
         [list vss 0 {en} {{MSW n_sw {t2 t2s} {en}}}]] t0 t1]
     # pair B (vinn against tap b_(64-k)): MB2 MB1 MB1 MB2, two fingers a drain; the bleeds MBN MBN
@@ -515,51 +530,47 @@ proc cmp_unit {} {
         [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
             {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
             {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
-    # StrongARM inputs ABBA, tail and cross-coupled pair
-    lappend rows [list r 0 "" {
-        {MLT n_lt lt clk_g vss}
-        {ML1a n_l12 x1 o2p lt} {ML2a n_l12 x2 o2n lt} {ML2b n_l12 x2 o2n lt} {ML1b n_l12 x1 o2p lt}
-        {ML3 n_l34 ap an x1} {ML4 n_l34 an ap x2}}]
-    # output latch and its window gating
-    lappend rows [list r 0 "" {
-        {NA n_015 out qb vss} {NB n_015 qb out vss} {NX1 n_015 out x1 pm} {NX2 n_015 qb x2 qs}
-        {NP n_03 pm clk_u hi} {NS n_03 qs clk_u qt} {NG n_03 qt hi vss}}]
-    # pMOS: latch loads and resets, output pull-ups
-    lappend rows [list r 1 "vdd" {
-        {ML5 p_1 ap an vdd} {ML6 p_1 an ap vdd}
-        {MR1 p_05 ap clk_g vdd} {MR2 p_05 an clk_g vdd} {MR3 p_05 x1 clk_g vdd} {MR4 p_05 x2 clk_g vdd}
-        {MWP p_1 out ap vdd} {MWN p_1 qb an vdd} {PA p_a out qb vdd} {PB p_pb qb out vdd}}]
+    # the latch rows' x offsets (each row's mirror axis over the o2p, o2n lanes' middle) and lanes
+    set XL 9.25
+    set XP 10.28
+    set XW 10.36
+    set XN 9.97
+    set LATCHLANES {ap an 1.8 qb out 0.8 x1 x2 2.8}  ;# left net, right net, distance from the axis
+    # StrongARM and output latch, mirror images about the StrongARM's axis (x1, ap left; the output
+    # latch's qb side left).
+    # StrongARM nMOS: ML3, MLT, ML1 ML1 ML2 ML2, MLT, ML4
+    lappend rows [list g [list [list vss 0 *sd {
+        {ML3 n_l1 {ap x1} {an}} {MLTa n_l1 {vss lt} {clk_g}} {ML12 n_l12 {lt x1 lt x2 lt} {o2p o2p o2n o2n}}
+        {MLTb n_l1 {lt vss} {clk_g}} {ML4 n_l1 {x2 an} {ap}}}]] lg lm $XL lane]
+    # StrongARM pMOS: MR3 MR1, ML5 ML6, MR2 MR4
+    lappend rows [list g [list [list vdd 1 *g {
+        {MR31 p_r {x1 vdd ap} {clk_g clk_g}} {ML56 p_l56 {ap vdd an} {an ap}} {MR24 p_r {an vdd x2} {clk_g clk_g}}}]] \
+        lm lp $XP lane]
+    # output latch (its qb side left, its out side right, so that each write's gate stands over the
+    # StrongARM gate of its net) pMOS: PB, MWN MWP, PA
+    lappend rows [list g [list [list vdd 1 *sd {
+        {PB p_pb {vdd qb} {out}} {MWNP p_w {qb vdd out} {an ap}} {PA p_a {out vdd} {qb}}}]] lp lq $XW lane]
+    # output latch nMOS: NG NS, NX2 NB, NA NX1, NP
+    lappend rows [list g [list [list vss 0 *g {
+        {NGS n_sg {vss qt qs} {hi clk_u}} {NXB n_xa {qs qb vss} {x2 out}} {NXA n_xa {vss out pm} {qb x1}}
+        {NP n_03 {pm hi} {clk_u}}}]] lq lr $XN lane]
 
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
-                  a1 {vinp vss vra ta t2 o2n o2p vdd}}
-    proc addnet {var n} { upvar $var l; if {[lsearch $l $n] < 0} { lappend l $n } }
+                  a1 {vinp vss vra ta - o2n t2 o2p - vdd} lg {o2p|o2n - ap clk_g an}
+                  lm {lt x1|x2 ap|an} lp {ap clk_g an - qb out} lq {out|qb hi|qt pm|qs} lr {hi x1 qb clk_u out x2}}
+    proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
-        if {[lindex $rw 0] eq "g"} {
-            lassign $rw kind groups dn upch xoff tieup
-            foreach grp $groups {
-                lassign $grp bulk well up devs
-                foreach d $devs {
-                    set dir [lindex $d 4]
-                    foreach n [concat [lindex $d 2] [lindex $d 3]] {
-                        addnet CH([expr {$dir eq "up" || ($dir eq "" && [lsearch $up $n] >= 0) ? $upch : $dn}]) $n
-                    }
-                }
-                addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk
-            }
-        } else {
-            lassign $rw kind well extra devs
-            set CH(sd$r) {}
-            set CH(g$r) {}
+        lassign $rw kind groups dn upch xoff tieup
+        foreach grp $groups {
+            lassign $grp bulk well up devs
             foreach d $devs {
-                lassign $d inst c nd ng ns
-                addnet CH(sd$r) $nd
-                addnet CH(sd$r) $ns
-                addnet CH(g$r) $ng
+                set dir [lindex $d 4]
+                foreach n [lindex $d 2] { addnet CH([expr {[goesup $up $n 0 $dir] ? $upch : $dn}]) $n }
+                foreach n [lindex $d 3] { addnet CH([expr {[goesup $up $n 1 $dir] ? $upch : $dn}]) $n }
             }
-            addnet CH(sd$r) [expr {$well ? "vdd" : "vss"}]
-            foreach n $extra { addnet CH(g$r) $n }
+            if {$tieup ne "lane"} { addnet CH([expr {$tieup eq "up" ? $upch : $dn}]) $bulk }
         }
         incr r
     }
@@ -568,7 +579,7 @@ proc cmp_unit {} {
     # lanes (Metal4 spines) over the rows: a net in more than one channel, every TopMetal2 port and
     # every cap plate's net. The preamp outputs' and the taps' lanes stand under their cap plates,
     # the TopMetal2 ports' right of the caps' TopMetal1.
-    set tops {vss vbn vinn vinp vdd vbf clk_g en hi clk_u}
+    set tops {vss vbn vinn vinp vdd vbf clk_u clk_g en hi}  ;# (the clocks' and hi's lanes with no long lane beside them)
     # (lanes as the neutralisation caps' plate order needs: see the MIMs below)
     if {$cn_out_top} {
         array set ::LANE {p1p 1.8 p1n 7.8 vrb 12.0 vra 21.0}
@@ -577,17 +588,10 @@ proc cmp_unit {} {
         array set ::LANE {p1p 2.55 p1n 5.55 vrb 12.0 vra 15.0}
         set xtop 19.0
     }
-    set count [dict create]
-    foreach {c nets} [array get CH] { foreach n $nets { dict incr count $n } }
-    set lx 12.5
-    foreach n {ta tb t2 t2s o2p o2n lt x1 x2 ap an out qb pm qs} {
-        if {[dict exists $count $n] && [dict get $count $n] > 1} {
-            if {$lx == $::LANE(vra)} { set lx [expr {$lx + 0.5}] }
-            set ::LANE($n) $lx
-            set lx [expr {$lx + 0.5}]
-        }
-    }
-    set lx [expr {max($lx, $xtop)}]
+    # the tails' and the second stage's lanes apart from the taps' and each other (under the latch's axis:
+    # o2p, o2n)
+    array set ::LANE {ta 13.25 o2p 14.0 o2n 14.5 tb 16.25 t2 17.75}
+    set lx $xtop
     foreach n $tops { set ::LANE($n) $lx; set lx [expr {$lx + 0.5}] }
 
     set x0 0.3
@@ -597,23 +601,14 @@ proc cmp_unit {} {
     set r 0
     set made {}
     foreach rw $rows {
-        if {[lindex $rw 0] eq "g"} {
-            lassign $rw kind groups dn upch xoff tieup align
-            if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
-            set y0 $y
-            lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch \
-                         [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
-            set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
-            lappend made $upch
-            growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : ""}]
-        } else {
-            lassign $rw kind well extra devs
-            set devs [string map {"\n" " "} $devs]
-            set y [channel sd$r $y $CH(sd$r)]
-            # a single-finger row's rail tie stands 0.8 um left of it
-            set xs [expr {$x0 + 0.8}]
-            lassign [row cmp_unit $y $xs 0.3 $devs g$r $CH(g$r) sd$r [expr {$well ? "vdd" : "vss"}] $well] y right
-        }
+        lassign $rw kind groups dn upch xoff tieup align
+        if {[lsearch $made $dn] < 0} { set y [channel $dn $y $CH($dn)]; lappend made $dn }
+        set y0 $y
+        lassign [grow cmp_unit $y [expr {$x0 + ($xoff eq "" ? 0 : $xoff)}] $groups $dn $upch \
+                     [expr {$align eq "" ? "bottom" : $align}]] y right terms rings
+        set y [channel $upch [expr {$y + 0.3}] $CH($upch)]
+        lappend made $upch
+        growwire $y0 [lindex $::ROWBAND end 1] $terms $rings $dn [expr {$tieup eq "up" ? $upch : $tieup eq "lane" ? "lane" : ""}]
         set xr [expr {max($xr, $right)}]
         puts "row $r: to $y, right $right"
         if {$r == 2} { set y [loads $y $n_rl $n_r2] }
@@ -622,13 +617,24 @@ proc cmp_unit {} {
     set ytop $y
     load cmp_unit -silent
 
+    # the latch's lanes, mirror images about the StrongARM's axis (the middle of lt's contacts)
+    set xs {}
+    foreach st $::STUBS { if {[lindex $st 3] eq "lt"} { lappend xs [lindex $st 0] } }
+    set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    puts "latch axis: $xc (o2p, o2n lanes $::LANE(o2p), $::LANE(o2n))"
+    foreach {l r d} $LATCHLANES {
+        set ::LANE($l) [snap [expr {$xc - $d}]]
+        set ::LANE($r) [snap [expr {$xc + $d}]]
+    }
+
     set xright [snap [expr {$xr + 0.3}]]
     puts "cmp_unit pitch: $xright um"
 
     # ---- TopMetal2 lines of the ports shared along a row of units, {y width}; vinp and vinn over
     # the neutralisation caps, between the preamp outputs' channel and the loads
-    array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0} clk_g {27.0 2.0}
-                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {65.0 2.0} clk_u {73.0 2.0}}
+    array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0}
+                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {63.0 2.0} clk_u {77.0 2.0}
+                         clk_g {81.0 2.0}}
 
     # ---- MIMs under the input lines. Neutralisation CNA (vinp onto p1p) and CNB (vinn onto p1n), by
     # the schematic's plate order: with the output on the top plate (cn_out_top 1) its TopMetal1
