@@ -16,7 +16,7 @@
 # The preamp outputs have one channel (P) between the two input pairs, and their lanes run only
 # from there to their loads and neutralisation caps. The ports shared along a row of units run on
 # full-width TopMetal2 lines, each reached by one stack on its lane; the taps (vra, vrb) and out
-# are labelled on their Metal3 tracks.
+# are labelled on their Metal3 tracks, and so is every inner net that has a track.
 
 set G 0.005 ;# manufacturing grid, um
 
@@ -379,6 +379,16 @@ proc finish {cellname xleft xright ports} {
             label $p FreeSans 0.2 0 0 0 c metal3
         }
         port make [incr i]
+    }
+    # inner nets named as in the schematic (the benches probe p1p, o2p, ta ...), labels only
+    foreach key [lsort [array names ::TRK]] {
+        lassign [split $key ,] ch net
+        if {$net in $ports || [info exists done($net)]} { continue }
+        set done($net) 1
+        lassign $::TX($key) a b
+        set ty $::TRK($key)
+        bx [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
+        label $net FreeSans 0.2 0 0 0 c metal3
     }
 }
 
