@@ -471,6 +471,66 @@ sizes, and the macro benches keep simulating the schematic unit until the Strong
 latch are drawn compact (shared diffusion, a few fF a node) and p1 loses about 10 fF a side
 (pending: drawn_unit_in_macro).
 
+### The latch drawn compact, and the drawn unit on its extraction again (2026-12-24, 06:57-09:40 UTC)
+
+The second stage was redrawn for its new sizes (M21/M22 10u/0.3u in four fingers ABBA, MT2S 8 units
+beside MT2F, R21/R22 37u), the StrongARM and the output latch in four small rings, mirror images
+about the StrongARM's axis (ML1/ML2 on a shared lt, ML5/ML6 on a shared vdd, each write's gate above
+the StrongARM gate of its net), clk_g's and clk_u's TopMetal2 lines beside the latch. Wiring from the
+extraction (fF, before -> now): ap 22.6 -> 7.56, an 20.2 -> 7.39, x1 16.3 -> 6.64, x2 16.5 -> 6.71, out
+21.4 -> 5.52, qb 17.6 -> 5.23, lt 8.4 -> 2.93; o2p 19.4 -> 16.06, o2n 19.8 -> 16.00; p1p 13.73 -> 13.20,
+p1n 14.48 -> 13.85; ta 33.0 -> 27.0, tb 23.7 -> 22.0. 34.28 x 88.1 um (pitch unchanged: pair B's row
+with the bleeds, 33.98 um, sets it). DRC, LVS, extraction and both layout-side faults pass (`signoff
+run signoff/cmp_array.toml --only drc,lvs,pex,faults`). Inner nets now carry their schematic names
+as labels. Failures met, each with its fix:
+- **No output crossing at all** with only the second stage redrawn (slow_cold: forced 2, wrong 4, 116
+  fJ): the old latch wiring. The two-row compact latch: wrong and forced 0, decision 1.218 ns.
+- **Decision above 1 ns**: out and qb ran on both sides of the StrongARM (about 10 fF each) and lanes
+  coupled 2.6-2.8 fF (x1-x2, qb-x1, out-x2); the output latch in rows of its own and the lanes apart:
+  0.993 ns at slow_cold. With 1.56 mV of overdrive the decision follows the symmetry: clk_g's lane on
+  the axis 1.083 ns at slow_hot, mirror-ordered channels 1.002 ns.
+- **Two wrong decisions at fast_hot**: o2p 16.03 fF against o2n 17.10 fF (o2n-t2 7.43 against o2p-t2
+  6.12); t2 between them in their channel (16.06 / 16.00 fF): wrong 0, 9 ps more at slow_hot.
+- **The energy figure moved with hi's neighbour** (hi's edge at 40.6 ns lies in the quiet-current
+  window 39.6-41.4 ns of the unit bench): hi's lane beside vdd's raised 116 to 127 fJ at slow_hot with
+  no latch node changed; the clock and hi lanes have no long neighbour now. The bench's quiet window
+  is a point to check (not changed).
+The unit bench on Magic's extraction (layout key in, 07:52-07:56; schematic beside it): pole 2.012 /
+2.214 / 1.994 / 1.823 ns (1.741 / 1.921 / 1.769 / 1.573), decision 0.532 / 0.949 / 1.012 / 0.450 ns,
+energy 141.6 / 110.0 / 113.0 / 201.4 fJ (65 / 48 / 50 / 94) at tt / slow_cold / slow_hot / fast_hot;
+gains, forced and wrong met; unit_recovery met at the slow corners (margins 19.6 and 14.3 mV);
+feedthrough 0.449 / 0.370 LSB at the slow corners. Why they stay open: with p1's wiring scaled to
+5 fF in a diagnostic deck the pole is still 2.06 ns at slow_cold (the extraction adds 0.25-0.3 ns
+at every corner, not all from p1); halving every latch node's wiring leaves 138 fJ at fast_hot,
+where the schematic alone has 94 fJ: both need a circuit change (the preamp's load or current, a
+leaner latch), not layout. So the macro benches keep the schematic unit (pending drawn_unit_in_macro).
+
+**The extracted unit costs 1.77 times the schematic's CPU a macro period.** `signoff sim
+signoff/monwin.toml overrange --corner tt` in two copies of the same tree, one with the unit's layout
+key, started together (2026-12-24 08:36-08:45 UTC): 21.1 s a period against 11.9 s (an earlier pair
+on commit 9d37176, 06:58-07:08: 22.6 against 13.1 s, 1.73). Cause: Magic's netlist has a device a
+finger (80 transistors a unit against 37) and the shorted dummies (10 transistors, 6 resistor strips);
+the 351-380 capacitors cost little (a copy with them removed was no faster). A netlist with each
+device's fingers merged and the dummies dropped ran at 1.05 times the schematic (08:01). Merging with
+Magic's own `ext2spice merge aggressive` writes each merged device with one finger's junctions and
+m, which put 28 fF more on the input and 0.33 ns on the pole; merging by layout/flatten.py,
+layout/extract.tcl and layout/merge.py (w and junctions summed, ng the fingers, so mismatch sees the
+whole area) gave pole 1.989 / 2.179 / 1.962 / 1.810 ns, close to Magic's own, but decision 0.1 ns
+slower (1.047 ns at slow_cold, 1.119 at slow_hot) and 2 wrong periods at fast_hot, not yet
+understood; that path stays on a branch (integ). CI's schedule model (the clean-clone run's bench
+costs): about 85 minutes with the schematic unit after the bench changes below, 141-144 with the
+unit as extracted, 89 with its fingers merged.
+
+**Bench changes for CI's time** (`signoff sim ... --corner tt`, each before and after in one tree,
+2026-12-24 07:05-08:20): ramp, staircase and tone decks end at the last read conversion's dout (a
+period less a segment; tone at tt 35.97 dB and h3 -49.06 dBc both ways, 68.62 -> 67.62 periods); the
+staircase in two segments of 32 levels (every figure the same, 111 -> 99.75 periods, 23.3 -> 18.7 CPU
+minutes); the step bench in a first segment and three more (rows unchanged, 46 steps within +-0.6 ns
+of clk_u, 212.1 -> 197.5 periods, 46.4 -> 42.6 CPU minutes; en_margin 1.108 -> 1.049 ns at tt as steps
+change segment); `make test` runs eight benches at once with two segments each (a peak of about 18
+simulations, against 34 with four). The order of the [[bench]] blocks does not set the start order:
+sign-off starts benches in the order of the first row naming them.
+
 ## Benches
 
 **The kick bench (benches/kick.sp) stands for the step bench's kick figures at block level.** The
@@ -610,7 +670,8 @@ The benches open with one line; what they run is here (as of 2026-12-24).
 **Macro benches (benches/macro.py).** Used by the command benches ramp, staircase, step, trim, tone,
 power, modes and overrange. Each writes its decks into $SIGNOFF_DIR, loads the macro through the
 loader of procedure/ngspice_backend.tcl (the one the trim procedure uses), and runs up to
-MONWIN_SEGMENTS (4) segments side by side, each with its own warm-up (DR-11). Every figure comes
+MONWIN_SEGMENTS (2 under `make test`) segments side by side, each with its own warm-up (DR-11); the
+ramp, staircase and tone decks end at the last read conversion's dout. Every figure comes
 from saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
 from the drivers' outputs, window edges from the range finders' outputs. clk rises at 1 ns + 8 ns n;
 conversion n samples at the n-th rise of clk_u, the encoder registers it at the next rise of clk_rf,
@@ -624,13 +685,14 @@ DNL of codes 1..62 is their count over four, less one.
 
 **Staircase (every corner).** Trim held, then the 64 mid-code DC levels (c - 31.5) LSB, one a
 period, each changing 1.5 ns after the previous nominal strobe (checked against the segment's own
-clk_u: the bench fails if a change lands before it); four segments of 16 levels. The enabled span is
+clk_u: the bench fails if a change lands before it); two segments of 32 levels. The enabled span is
 read from the drivers' enables at the unit-latch instant. STAIRCASE_PERIOD_NS sets the period (the
 stretch row's 150 MS/s run).
 
 **Step (every corner).** Full-scale steps between the middles of codes 1 and 62 through 50 ohm with
 100 ps edges, rising and falling, at 16 phases of the clock and every 50 ps within 0.6 ns of clk_u,
-whose delay is measured at the end of a first 22-period segment. Judged on the circuit's own nodes:
+whose delay is measured at the end of a first 22-period segment; the other phases and the near
+steps (to about +-0.65 ns) in three more. Judged on the circuit's own nodes:
 outside_codes (conversions after a step outside the two levels' codes 1 and 62), late_errors
 (conversions after the first one whose strobe follows the step's 50 % point, more than 1 LSB from the
 new code), deselected_decisions (invariant 1), window_changes (invariant 2), tap_kick_lsb (largest
