@@ -132,6 +132,15 @@ unit's output stage (24 to 11 devices), the range finder's logic (94 to 56 devic
 ladder's decoders (460 to 266 devices) and the clock generator's MIMs (replaced by MOS capacitors)
 made the saving.
 
+The drawn unit in the macro (cost budget for the array's step): `signoff sim signoff/monwin.toml
+overrange --corner tt` in two copies of one tree, one with the unit's layout key (Magic's extraction,
+capacitance only), started together on this machine on 2026-12-24 at 08:36 UTC: **21.1 s a period with
+63 extracted units against 11.9 s with the schematic unit, 1.77 times** (1.73 in a pair on commit
+9d37176 at 06:58). The cost is the extraction's one device a finger and its dummies; with each
+device's fingers merged it was 1.05 times (design notes, "The latch drawn compact"). At 1.77 the
+sign-off run would take about 140 minutes on 8 cores (estimate), so the macro benches still simulate
+the schematic unit (signoff/pending: drawn_unit_in_macro, ci_minutes).
+
 ## Set-up, main job, tests
 
 On a fresh machine of the project's kind (the chip image: ngspice 45 with d_cosim, xschem, Icarus
@@ -164,8 +173,9 @@ klayout), Icarus Verilog (`iverilog`, `vvp`; the one in /usr/local/bin, which ma
 d_cosim), Yosys (`make synth` maps the encoder onto sg13g2_stdcell), Tcl and Python 3 with NumPy.
 
 The whole-macro benches (ramp, staircase, step, trim, tone, power, modes, overrange) each run up to
-`MONWIN_SEGMENTS` (4) ngspice segments side by side, one thread each, and print `bench_minutes`,
-`cpu_minutes`, `cpu_s_per_period` and `simulated_periods`; `make test` runs six benches at once.
+`MONWIN_SEGMENTS` ngspice segments side by side (4 by hand, 2 under `make test`), one thread each,
+and print `bench_minutes`, `cpu_minutes`, `cpu_s_per_period` and `simulated_periods`; `make test` runs
+eight benches at once.
 Benches share no results: ramp, staircase and trim each run the production trim search themselves at
 1.2 V and 27 C of their corner's process. `python3 tools/speed_ratio.py` sets the CPU a period of
 this tree beside that of commit 6853122 (the first cut), both simulated at once on one machine.
