@@ -812,3 +812,13 @@ slow_cold`, 2026-12-24 07:13-07:30 UTC, the circuit of commit aaed05d): enable m
 (limit 0.2; 0.90 before), step_between and step_settled 0, no deselected decision, no window change,
 t_d 2.25 ns in the macro; tap_kick 7.27 LSB (6.76 before: the larger second-stage current swings the
 tails harder) and input_kick 0.49 LSB, both still missed.
+
+### The clean-clone CI run of commit fcab92c (2026-12-24 10:46-12:11 UTC, 85.1 minutes on 8 cores)
+
+Macro sign-off FAIL, the drawn core's OPEN; faults 3 of 3 caught. Two new failures, neither analysed
+yet: **power 7.12 mW at tt** (limit 7.0): the mid-scale DC case drew 5.61 mA in normal mode against
+4.94 mA in the power bench on the same unit before the clock generator's capacitors went from 2.2u to
+1.75u fingers (the all-on and tone cases unchanged), so the shorter t_d is the likely cause; and **the
+ramp bench at tt stopped** ('Timestep too small' at 411.5 ns in its second segment) after its decks
+were shortened to end at the last read conversion. current_ratio 0.736 and aperture_gap met; tap_kick
+4.71-7.26 LSB and input_kick 0.22-0.49 LSB still missed.
