@@ -1,5 +1,6 @@
 """Monwin macro benches: stimulus, segmented ngspice runs and measurement on the circuit's own nodes."""
 import atexit
+import math
 import os
 import re
 import resource
@@ -123,6 +124,18 @@ SAVED = (["clk_u", "clk_rf"] + [f"en{g}" for g in range(8)] + [f"hi{g}" for g in
 TOP = ["vinp", "vinn", "ip", "in"] + [f"d{b}" for b in range(6)]  # the pins and the ideal sources
 
 
+def start_state(corner, vin, allon):
+    """.ic of the eight window latches and the allon flop in the state that a steady input vin and mode
+    set (W_j: T_(8j-4) <= vin < T_(8j+12)), so that the operating point has the groups enabled that the first
+    conversions keep: a start with every group on kicks vbn as the first strobe turns four groups off."""
+    code = math.floor(vin / LSB + 32)
+    sets = [(j == 0 or code >= 8 * j - 4) and (j == 7 or code < 8 * j + 12) for j in range(8)]
+    on, off = f"{corner.vdd:g}", "0"
+    latches = [f"v(xdut.w{j})={on if s else off} v(xdut.xw{j}.qb)={off if s else on}" for j, s in enumerate(sets)]
+    flop = f"v(xdut.allon_s)={on if allon else off} v(xdut.allon_sn)={off if allon else on}"
+    return ".ic " + " ".join(latches + [flop])
+
+
 def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="", vcm=0.75, period=PERIOD):
     """A deck of the whole macro: differential input vin_points through 50 ohm on each side."""
     lo, hi = words
@@ -147,6 +160,7 @@ def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="",
         *[f"vth{n} th{n} 0 {bits(hi, n):g}" for n in range(4)],
         f"val allon 0 {allon}",
         "xdut vinp vinn refp refn ibias clk tl3 tl2 tl1 tl0 th3 th2 th1 th0 allon d5 d4 d3 d2 d1 d0 vdd 0 monwin",
+        start_state(corner, vin_points[0][1], bool(allon_points) and allon_points[0][1] > corner.vdd / 2),
         extra,
         f".save {saves} i(vdd) i(vrp) i(vrn) i(ib)",
         f".tran 0.1n {tstop:.6g} 0 {MAX_STEP:g}",
