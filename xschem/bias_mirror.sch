@@ -7,7 +7,7 @@ E {}
 T {Monwin bias: cascode mirrors from the 20 uA pin (current flows into ibias); each output line has a diode of its own.
 vbn: gate of an NMOS unit source (W=2u L=1u, 5 uA at Vds >= 0.2 V); vbnc: its cascode gate;
 vbf: gate of a PMOS unit source (W=4u L=1u, 5 uA from vdd). 100 uA in all (budget 0.1 mA).
-vbn carries about 16 pF of tail gates and vbf about 25 pF of bleed gates: their diodes set how fast a kick
+vbn carries about 30 pF of tail gates (63 units x 17 unit devices) and vbf about 40 pF of bleed gates: their diodes set how fast a kick
 from the switched tails recovers (design notes, bias lines).} -1100 -800 0 0 0 0.3 0.3 {}
 T {N1/N3: pin diode, 4 units (W=2u L=1u, the tails' width, so narrow-width Vth matches) at 20 uA under a W=2u L=0.5u cascode; vbr = Vgs(N1), x1 ~0.2 V.} -1100 -560 0 0 0 0.25 0.25 {}
 T {R1: 5 kohm rppd from the pin to vbr; with C1 it filters the pin (tau ~7 ns).} -1100 -100 0 0 0 0.25 0.25 {}
