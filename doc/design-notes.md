@@ -822,3 +822,71 @@ yet: **power 7.12 mW at tt** (limit 7.0): the mid-scale DC case drew 5.61 mA in 
 ramp bench at tt stopped** ('Timestep too small' at 411.5 ns in its second segment) after its decks
 were shortened to end at the last read conversion. current_ratio 0.736 and aperture_gap met; tap_kick
 4.71-7.26 LSB and input_kick 0.22-0.49 LSB still missed.
+
+### Power, the bias lines and the ramp's stop (2026-12-24, 15:33-17:00 UTC, after the CI run of fcab92c)
+
+**The power bench measured the bias lines' start, not the macro's steady state.** The CI run's 5.61 mA
+(mid-scale DC, tt) against 4.94 mA before the clock generator change (commit aaed05d) repeated in two
+copies run together, one with the older clkgen.sch (`signoff sim signoff/monwin.toml power --corner tt`,
+15:35-15:45: 5.608 and 4.940 mA; all-on 7.619 and 7.624 mA). The whole period's current was higher,
+not one edge (0.6 mA at every phase), the enables were the same (groups 2-5, 32 units), and the
+operating points at t = 0 were the same. `.save all` runs of 50 ns of that deck (15:49-15:51) showed
+vbn at 0.366 V at t = 0 moving within the first strobe to 0.354 V with the old clock generator and to
+0.375 V with the new one, then creeping back by a few tenths of a mV a period; every tail follows vbn
+(11 mV is about 10 % of its current), as does t_d. Causes:
+- At the operating point the window latches sit reset, so no window is set and every group is on
+  (fail-safe). The first strobe turns four groups off: 32 x 8 second-stage tail devices go from
+  saturation to zero drain voltage, and their gate charge moves onto vbn. The allon flop likewise
+  starts at any level.
+- vbn carries about 30 pF of tail gates and was held by the pin's diode alone (4 units at 20 uA): a
+  time constant near 100 ns, so the kick decayed over some 40 periods. This was also the drift of
+  clk_u through a macro run (open item clk_u_drift: clk to clk_u 3.11 ns at the start, 2.62 ns by
+  period 45).
+- 40-period runs of the DC and all-on decks (16:10-16:29): with the old bias, 5.34 and 6.84 mA at
+  period 39 and still moving. The ratio there is 0.78, not the 0.65-0.74 of the bench's first
+  periods. The earlier current_ratio figures (0.648 at 07:01, 0.736 in the CI run of fcab92c) were
+  start-up figures.
+
+Fixes:
+- bias_mirror: vbn and vbf each get a diode of their own, fed from the pin's mirror through a
+  cascoded PMOS mirror. vbn's diode is 8 units at 40 uA, twice the pin diode's gm, and no longer
+  ties the pin's node to the kicked line. vbf's diode is 4 units at 20 uA, four times the old 5 uA.
+  In all 100 uA, the architecture's budget of 0.1 mA.
+- The benches: the macro benches start the eight window latches and the allon flop in the state of
+  the first input (`.ic`, benches/macro.py `start_state`; a `.nodeset` was not kept by the
+  operating point).
+
+Bias bench, unit tail source (`signoff sim signoff/monwin.toml bias --corner C`, 16:26): 4.88 / 4.94 /
+4.76 / 5.05 uA at tt / slow_cold / slow_hot / fast_hot, against 4.84 / 4.95 / 4.72 / 4.83 before.
+Without the PMOS cascodes, fast_hot was 5.19 uA: P10's drain sits 0.3-0.5 V lower than its diode's.
+A first vbpc device of W/L 1/6 left vbpc at 0.12 V (no cascode at all); it is now W/L 1/2. The
+fast_hot excess of 4 % that is left comes from the copies' cascodes: N7 and its kind are saturated,
+while N3 above the pin diode runs at 0.05 V.
+
+Power bench on both fixes (`signoff sim signoff/monwin.toml power --corner tt`, 16:48-16:56):
+- DC case flat from the first period at 5.445 mA; all-on 6.94 mA. t_d is 2.16 ns in every period
+  (no drift).
+- **power 6.93 mW** (limit 7.0). The bias's extra 70 uA is 0.08 mW of it; the old bias's steady
+  state was about 6.85 mW.
+- **current_ratio 0.784** (limit 0.75): missed, and now at its real figure.
+
+Why the ratio misses: a unit that a window enables adds 48 uA, while about 3.9 mA stays on whatever
+the input (63 preamps of 40 uA, 2.5 mA; floors 0.3 mA; range finders 0.4 mA; clocks, drivers, bias
+and latches). For 0.75 at 48 uA a switched unit, the fixed part must come under 2.9 mA. Raising the
+switched current instead (64 uA a unit) would put the DC case at 7.5 mW. The architecture's budget
+had 20 uA a preamp and 60 uA switched; the preamp now has two 20 uA pairs (RV-12, RV-13). So the
+split must move inside the unit, for example part of a deselected unit's preamp current switched
+(pending current_ratio).
+
+**The ramp's stop at tt was the pin's node.** Segment 1 of the CI run's ramp, rerun alone from the CI
+clone (15:33-15:47), stopped at the same 411.548 ns. There unit 28, at the input, resolves late from
+a 1 mV overdrive while a window change kicks vbn. Reruns of that deck from 405 ns (15:50-16:05):
+- without the encoder: the same stop, now with ngspice's "trouble with node ibias";
+- trap integration: a stop at 403.4 ns;
+- reltol 1e-4: no stop (not kept: it hides the node, tool notes).
+The pin's node was held only by R1 (5 kohm) to vbn, with the 18 x 18 um MIM C4, whose kit model
+has 55 mohm in series, a femtosecond pole. So every kick on vbn moved it. With the new bias the pin
+feeds vbr, which no switched tail touches, and C4 is gone. The whole ramp bench at tt on the new
+bias (`signoff sim signoff/monwin.toml ramp --corner tt`, MONWIN_SEGMENTS=4, 16:31-16:57; decks with
+a `.nodeset` of the windows, not the `.ic` kept later) ran through: words 3 and 3, no missing code,
+DNL +-0.25 LSB. Not rerun: the other corners and benches, which the next CI run covers.
