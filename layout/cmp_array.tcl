@@ -477,7 +477,7 @@ proc cmp_unit {} {
     mkdev p_b   $pm [dict merge $mb [list w [expr {$w_bl / 2.0}] l $l_bl nf 6 viagate 0 viadrn 0 diffcov 12]]
     set s2 [list w [expr {$w_2 / 4.0}] l $l_2]
     mkdev n_2   $nm [dict merge $mb $s2 {nf 8 viagate 0 diffcov 50}]   ;# second stage, gates down
-    mkdev n_2d  $nm [dict merge $mt $s2 {nf 1 viagate 0}]              ;# its dummies, all up
+    mkdev n_2n  $nm [dict merge $mb $s2 {nf 2 viagate 0}]   ;# MNA MNB (Miller neutralisation), its end fingers
     mkdev n_c   $nm [dict merge $mb {w 0.5 l 1 nf 2 viagate 0}]   ;# MC1 MC2 on one vdd contact
     mkdev n_td  $nm [dict merge $mt [list w $w_t l $l_t nf 1 viagate 0]]
     mkdev n_t8  $nm [dict merge $mt [list w $w_t l $l_t nf 8]]
@@ -532,14 +532,15 @@ proc cmp_unit {} {
             {QBD1 n_qd {vss vss} {vss} dn}}] \
         [list vdd 1 {p1p p1n} {{MBL p_b {vdd vdd p1n vdd p1p vdd vdd} {vdd vbf vbf vbf vbf vdd}}}]] t1 P 0 "" top]
     # pair A (vinp against tap a_k): MA1 MA2 MA2 MA1; the clamps (MC1 the left finger, MC2 the
-    # right) and the second stage M22 M21 M21 M22. The pairs' sources leave away from P.
+    # right) and the second stage M22 M21 M21 M22 between MNA and MNB (the group's end fingers,
+    # source and drain on one net). The pairs' sources leave away from P.
     lappend rows [list g [list \
         [list vss 0 {vinp vra ta} {{QAD0 n_qdt {vss vss} {vss} up} \
             {MA n_qa {ta p1n ta p1p ta p1p ta p1n ta} {vinp vinp vra vra vra vra vinp vinp}} \
             {QAD1 n_qdt {vss vss} {vss} up}}] \
-        [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {SD0 n_2d {vss vss} {vss} up} \
+        [list vss 0 {t2 o2n o2p vdd} {{MC n_c {p1p vdd p1n} {p1n p1p}} {MNA n_2n {o2p o2p o2p} {p1p p1p}} \
             {M2 n_2 {t2 o2p t2 o2n t2 o2n t2 o2p t2} {p1n p1n p1p p1p p1p p1p p1n p1n}} \
-            {SD1 n_2d {vss vss} {vss} up}}]] P a1 0 up]
+            {MNB n_2n {o2n o2n o2n} {p1n p1n}}}]] P a1 0 up]
     # the latch rows' x offsets (each row's mirror axis over the o2p, o2n lanes' middle) and lanes
     set XL 9.25
     set XP 10.28

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cmp_unit: unit comparator of Monwin, 37 MOS. Differential-difference preamp (always on, 40 uA),
+T {cmp_unit: unit comparator of Monwin, 39 MOS. Differential-difference preamp (always on, 40 uA),
 second stage (45 uA selected, 5 uA floor deselected), StrongARM latch on clk_g, output latch preloaded with
 hi at clk_u and overwritten by the StrongARM's decision. Trips at v(vinp)-v(vinn) = v(vra)-v(vrb); out = 1
 when Vin >= threshold. Bias: vbn = one 5 uA NMOS unit (W2u/L1u), vbf = one 5 uA PMOS unit (W4u/L1u).
@@ -167,6 +167,23 @@ C {lab_pin.sym} 1250 -370 0 0 {name=lR21m lab=o2p}
 C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=lR22p lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=lR22m lab=o2n}
+T {MNA,MNB: Miller neutralisation of M21,M22, W/L 5u/0.3u,
+source and drain on one net (2 x 5u of overlap = M21's
+drain overlap): p1p onto o2p, p1n onto o2n, so p1 sees
+about 2 Cgd instead of (1 + A2) Cgd. They stand as the
+second stage's end fingers (its dummies before).
+Preamp pole 1.92 -> 1.45 ns on the schematic at
+slow_cold; no current, no mismatch share.} 1750 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -400 0 0 {name=MNA l=0.3u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -430 0 0 {name=lMNAd lab=o2p}
+C {lab_pin.sym} 1730 -400 0 0 {name=lMNAg lab=p1p}
+C {lab_pin.sym} 1770 -370 0 0 {name=lMNAs lab=o2p}
+C {lab_pin.sym} 1770 -400 0 0 {name=lMNAb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MNB l=0.3u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=lMNBd lab=o2n}
+C {lab_pin.sym} 1980 -400 0 0 {name=lMNBg lab=p1n}
+C {lab_pin.sym} 2020 -370 0 0 {name=lMNBs lab=o2n}
+C {lab_pin.sym} 2020 -400 0 0 {name=lMNBb lab=vss}
 T {STRONGARM on clk_g (clk_g low: reset, ap = an = x1 = x2 = vdd). MLT: clocked tail W2u/L0.13u. ML1,ML2: inputs
 W/L 3u/0.4u (1.2 um^2, was 0.9; RV-13): latch offset is divided by both gains. ML3-ML6: cross-coupled W1u, minimum L for speed.
 MR1-MR4: reset of ap, an, x1, x2, W0.5u (small: energy a decision). x1 and x2 also gate NX1 and NX2 below:
