@@ -569,7 +569,7 @@ proc cmp_unit {} {
     # the channels' nets, in the order given here (tracks from the bottom up), then as met
     array set CH {t0 {vss ta tb t2 t2s} t1 {vbn en vss tb vinn vrb vbf vdd} P {p1p - - - p1n}
                   a1 {vinp vss vra ta - o2n t2 o2p - vdd} lg {o2p|o2n - ap clk_g an}
-                  lm {lt x1|x2 ap|an} lp {ap clk_g an - qb out} lq {out|qb hi|qt pm|qs} lr {hi x1 qb clk_u out x2}}
+                  lm {lt x1|x2 ap|an} lp {ap clk_g an - qb out} lq {out|qb - hi|qt - pm|qs} lr {hi - x1 x2 - qb clk_u out}}
     proc addnet {var n} { upvar $var l; if {[lsearch [split [join $l |] |] $n] < 0} { lappend l $n } }
     set r 0
     foreach rw $rows {
@@ -644,8 +644,8 @@ proc cmp_unit {} {
     # ---- TopMetal2 lines of the ports shared along a row of units, {y width}; vinp and vinn over
     # the neutralisation caps, between the preamp outputs' channel and the loads
     array set ::TOPLINE {vss {3.0 3.0} vbn {9.0 2.0} vbf {15.0 2.0} en {21.0 2.0}
-                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} hi {63.0 2.0} clk_u {77.0 2.0}
-                         clk_g {81.0 2.0}}
+                         vinp {37.0 2.0} vinn {47.0 2.0} vdd {57.0 3.0} clk_u {77.0 2.0} clk_g {81.0 2.0}
+                         hi {87.0 2.0}}
 
     # ---- MIMs under the input lines. Neutralisation CNA (vinp onto p1p) and CNB (vinn onto p1n), by
     # the schematic's plate order: with the output on the top plate (cn_out_top 1) its TopMetal1
