@@ -125,7 +125,7 @@ C {lab_pin.sym} 1230 -700 0 0 {name=lMC2g lab=p1p}
 C {lab_pin.sym} 1270 -670 0 0 {name=lMC2s lab=p1n}
 C {lab_pin.sym} 1270 -700 0 0 {name=lMC2b lab=vss}
 T {SECOND STAGE. M21,M22: W/L 10u/0.3u (3.0 um^2), 22.5 uA each when selected. Their offset is divided by the
-preamp gain; their gate and Miller capacitance load the preamp (pole 1.92 ns at slow_cold; 11u gives 2.0).
+preamp gain; their gate capacitance loads the preamp, their Miller part is neutralised by MNA, MNB (below).
 W/L 33 keeps them near moderate inversion at 22.5 uA, so gain holds at the same drop (4.01 at fast_hot).
 45 uA selected against 5 uA of floor keeps normal over all-on current under 0.75 (row current_ratio).} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M21 l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,12 +168,12 @@ C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R22 w=0.5e-6 l=37e-6 model=rppd body=
 C {lab_pin.sym} 1500 -430 0 0 {name=lR22p lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=lR22m lab=o2n}
 T {MNA,MNB: Miller neutralisation of M21,M22, W/L 5u/0.3u,
-source and drain on one net (2 x 5u of overlap = M21's
-drain overlap): p1p onto o2p, p1n onto o2n, so p1 sees
-about 2 Cgd instead of (1 + A2) Cgd. They stand as the
-second stage's end fingers (its dummies before).
-Preamp pole 1.92 -> 1.45 ns on the schematic at
-slow_cold; no current, no mismatch share.} 1750 -560 0 0 0.2 0.2 {}
+source and drain on one net (their overlap, 2 x 5u, is
+M21's 10u of drain overlap): p1p onto o2p, p1n onto o2n,
+so p1 sees about 2 Cgd, not (1 + A2) Cgd. Drawn as the
+second stage's end fingers (its dummies before). Pole
+at slow_cold 1.92 -> 1.54 ns (schematic), 2.21 -> 1.82
+ns (extraction); no current, no mismatch share.} 1750 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -400 0 0 {name=MNA l=0.3u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -430 0 0 {name=lMNAd lab=o2p}
 C {lab_pin.sym} 1730 -400 0 0 {name=lMNAg lab=p1p}
