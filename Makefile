@@ -33,6 +33,22 @@ $(LAYOUT_GDS): layout/cmp_array.tcl layout/extblock.py
 	@grep -q '^cmp_unit: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout script did not finish"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# The drawn unit's netlist that the benches simulate (signoff/monwin.toml, key `extracted`): Magic's
+# extraction of the flattened cell, capacitance only, each device's fingers merged (layout/merge.py).
+UNIT_SIM := build/layout/cmp_unit_sim.spice
+layout: $(UNIT_SIM)
+$(UNIT_SIM): $(LAYOUT_GDS) build/xschem/cmp_unit.spice layout/flatten.py layout/extract.tcl layout/merge.py
+	@rm -f $@ build/layout/cmp_unit_flat.gds build/layout/cmp_unit_flat.spice
+	@command -v magic >/dev/null || { echo "magic not found: no $@"; exit 1; }
+	$(PYTHON_EXE) layout/flatten.py $(LAYOUT_GDS) build/layout/cmp_unit_flat.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null > extract.log 2>&1 \
+	    || { tail -20 extract.log; echo "extraction failed: no $@"; exit 1; }
+	@grep -q '^\.subckt cmp_unit ' build/layout/cmp_unit_flat.spice \
+	    || { tail -20 build/layout/extract.log; echo "no cmp_unit extracted: no $@"; exit 1; }
+	$(PYTHON_EXE) layout/merge.py build/layout/cmp_unit_flat.spice build/xschem/cmp_unit.spice cmp_unit $@.tmp \
+	    || { rm -f $@.tmp; echo "merge failed: no $@"; exit 1; }
+	@mv $@.tmp $@
+
 # The main job: the typical ramp after the production trim, with its DNL.
 ramp: all
 	signoff sim signoff/monwin.toml ramp --corner tt
