@@ -40,7 +40,7 @@ layout: $(UNIT_SIM)
 $(UNIT_SIM): $(LAYOUT_GDS) build/xschem/cmp_unit.spice layout/flatten.py layout/extract.tcl layout/merge.py
 	@rm -f $@ build/layout/cmp_unit_flat.gds build/layout/cmp_unit_flat.spice
 	@command -v magic >/dev/null || { echo "magic not found: no $@"; exit 1; }
-	$(PYTHON_EXE) layout/flatten.py $(LAYOUT_GDS) build/layout/cmp_unit_flat.gds
+	$(PYTHON_EXE) layout/flatten.py $(LAYOUT_GDS) build/layout/cmp_unit_flat.gds || { echo "flattening failed: no $@"; exit 1; }
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null > extract.log 2>&1 \
 	    || { tail -20 extract.log; echo "extraction failed: no $@"; exit 1; }
 	@grep -q '^\.subckt cmp_unit ' build/layout/cmp_unit_flat.spice \

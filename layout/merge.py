@@ -96,6 +96,9 @@ for words in body:
     else:
         order.append((words, None))
 
+if not devices:
+    fail(f"{flat_path}: no transistors extracted")
+
 with open(out_path, "w") as f:
     f.write(f"* {cell}: Magic's extraction (capacitance only), fingers merged, dummies dropped\n")
     f.write(f".subckt {cell} {' '.join(ports)}\n")
