@@ -3,12 +3,10 @@ import re
 import sys
 from collections import OrderedDict
 
-# Each device keeps one finger's geometry and gets m = its fingers, not w summed with ng: the kit's
-# model divides the gate's outer fringe (cfrw) by ng, so ng fingers in one instance would lose
-# (ng-1)/ng of it, while m multiplies every part of a finger alike. Junctions are each finger's
-# mean (PSP multiplies them by m). Mismatch: the kit's sigma goes with m*w*l, the whole area.
-# Every MOS gets pre_layout=0: the extraction holds the wiring and junctions, and the kit's default
-# (pre_layout=1) would add its pre-layout overlap allowance on top.
+# A device's fingers become one instance with m, not ng: the kit's model divides the outer
+# fringe (cfrw) by ng. Junctions: a finger's mean, as PSP multiplies them by m. Mismatch: the kit's
+# sigma goes with m*w*l, the whole area. pre_layout=0, as in sign-off's own extraction: the kit's
+# default (1) lengthens the overlap (lov, dlq) for a schematic without layout.
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 JUNCTION = ("ad", "as", "pd", "ps")
