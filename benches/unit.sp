@@ -162,11 +162,12 @@ let i_sel_ua = isel*1e6
 let i_desel_ua = ides*1e6
 * decision energy in period 4: supply energy above the quiet current, plus the charge the unit's
 * clock pins draw on their rising edges, at vdd. The quiet current is taken with both clocks low and
-* the latch settled (39.6-41.4 ns), so the few uA that the preload pass draws while clk_u is high
-* after a decision that disagrees with hi (this period's case) count as decision energy.
-meas tran iq avg idd from=39.6n to=41.4n
+* the latch settled (38.8-40.5 ns), so the few uA that the preload pass draws while clk_u is high
+* after a decision that disagrees with hi (this period's case) count as decision energy. Both windows
+* end before hi's edge at 40.6 ns, whose coupling into vddu is hi's driver's energy, not the unit's.
+meas tran iq avg idd from=38.8n to=40.5n
 let pdyn = (idd - iq)*vd
-meas tran edyn integ pdyn from=33n to=41n
+meas tran edyn integ pdyn from=33n to=40.5n
 let iclk = -i(vclkg) - i(vclku)
 meas tran qclk integ iclk from=33.45n to=34.5n
 let e_latch_fj = (edyn + qclk*vd[0])*1e15
