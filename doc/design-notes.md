@@ -890,3 +890,81 @@ feeds vbr, which no switched tail touches, and C4 is gone. The whole ramp bench 
 bias (`signoff sim signoff/monwin.toml ramp --corner tt`, MONWIN_SEGMENTS=4, 16:31-16:57; decks with
 a `.nodeset` of the windows, not the `.ic` kept later) ran through: words 3 and 3, no missing code,
 DNL +-0.25 LSB. Not rerun: the other corners and benches, which the next CI run covers.
+
+### The drawn unit in every bench (2026-12-24, 15:40-17:12 UTC)
+
+**The merged netlist was slower than Magic's own because it lost `pre_layout=0`.** Magic's ext2spice
+writes no `pre_layout`; sign-off adds `pre_layout=0` to its own flat netlist, and the first merge
+(branch integ) did not. With the kit's default of 1, every transistor gets the schematic's allowance
+(overlap `lov` 9 nm longer, `dlq` 20-30 nm) on top of the drawn layout. Writing the fingers as `ng`
+instead of `m` took away most of the kit's outer fringe (`cfrw` is divided by ng), which hid the first
+fault in the pole but not in the decision. Unit bench runs on swapped cells files, slow_cold
+(15:40-16:05):
+
+| netlist | pole ns | input fF | decision ns | energy fJ | wrong at fast_hot |
+|---|---|---|---|---|---|
+| `m`, `pre_layout=0` (kept) | 2.2135 | 241.95 | 0.9487 | 110.0 | 0 |
+| `ng`, default (integ) | 2.1790 | 237.47 | 1.0466 | 118.0 | 2 |
+| `ng`, `pre_layout=0` | 1.8366 | 206.80 | 0.906 | 107.3 | 0 |
+| `m`, default | 2.5549 | 272.34 | 1.097 | 121.0 | 2 |
+
+Fix: layout/merge.py writes each device's fingers as one instance with `m` and one finger's geometry,
+junctions the fingers' mean, `pre_layout=0`, and drops only devices with every terminal on one net.
+- The unit bench on it and on Magic's own netlist, at four corners (15:45-15:49): every figure the
+  same. unit_recovery at slow_cold and slow_hot (15:49-15:50): 0 errors both ways, margins 19.6 and
+  14.3 mV.
+- Cost: `signoff sim signoff/monwin.toml overrange --corner tt` with and without the entry, started
+  together (three pairs, 15:52-16:22): 51.1 against 49.0 CPU seconds a period summed, 1.04 times.
+- Open: which fringe is physical. One instance with `ng`, like the schematic's `ng=8` pairs, gets
+  1/ng of the kit's outer fringe; each drawn finger gets all of it. At slow_cold that is 0.38 ns of
+  pole and 35 fF of input. The netlist keeps Magic's per-finger view, the dearer one.
+
+**The pole on the extraction: Miller neutralisation of the second stage.** p1's own wiring (p1p
+13.2, p1n 13.9 fF) was 0.254 ns of the 0.293 ns that the extraction added at slow_cold, about 0.019
+ns a fF. The second stage's gate and Miller capacitance is the largest share of p1's roughly 116 fF
+(about 49 fF, estimated). Fix: MNA (gate p1p, source and drain on o2p) and MNB, 5u/0.3u, ng=2, drawn
+as the second stage's end fingers in place of its dummies. Their overlap equals M21's drain overlap,
+so p1 sees about 2 Cgd instead of (1+A2) Cgd. A 2.5u pair gave 0.23 ns on the schematic, 5u 0.47 ns.
+They carry no current and add nothing to the offset (unit_shares, 16:40: 1.574 / 1.489 / 1.724 /
+1.710 mV on the extraction).
+
+**Energy on the extraction, by branch** (fast_hot, the deck with the neutralisers): the StrongARM's
+reset PMOS MR1-4 70 fJ (45 for the whole latch at reset on the schematic), the output latch's PMOS
+(MWP, MWN, PA, PB) 43 fJ, the StrongARM's cross-coupled PMOS 27 fJ. The clock pins' charge is 42.6 fJ
+against 15.3 (clk_g 12.9 fF and clk_u 8.7 fF of wiring). Deleting one net group's C lines at a time
+(base 191.9 fJ): ap/an -50, x1/x2 -67, out/qb -53, clocks -43, hi -39. These add up to more than
+C V^2, because slower latch nodes stretch the output latch's write fight. Measures tried, each with
+its cost:
+- hi's TopMetal2 line moved from beside vdd's line to above clk_g: -10 fJ at slow_hot, -30 at
+  fast_hot. x1 then weighed 0.64 fF less than x2 and the decision rose to 1.044 ns at slow_hot;
+  x1 and x2 side by side gave 0.995 ns.
+- Rejected for their cost:
+  - NA 0.3u: +10 fJ.
+  - MR3/MR4 dropped: -25 fJ at fast_hot, but 2 forced periods at slow_hot.
+  - ML1/ML2 at 2u: -3.5 fJ, +0.12 ns.
+  - clk_g spaced from ap/an: -3 fJ, decision 1.011 ns.
+- The unit bench's quiet window (39.6-41.4 ns) held hi's edge at 40.6 ns; both windows now end at
+  40.5 ns. That moved the energy by under 1 fJ (17:10-17:12), so the edge was not the excess.
+Unit bench on the merged extraction at tt / slow_cold / slow_hot / fast_hot (`signoff sim
+signoff/monwin.toml unit --corner tt,slow_cold,slow_hot,fast_hot`, 17:10-17:12):
+- met: decision 0.521 / 0.914 / 0.997 / 0.363 ns, pole 1.703 / 1.820 / 1.726 / 1.593 ns, preamp
+  gain 3.78 / 4.37 / 3.07 / 3.20, second gain 5.02 / 5.91 / 4.61 / 4.08, forced and wrong 0;
+- missed: energy 132.1 / 102.7 / 106.2 / 175.3 fJ (pending unit_latch_energy). It needs a leaner
+  output latch and less clock load.
+Thin margins: the decision at slow_hot (3 ps) and the preamp gain at slow_hot (3.07).
+
+Other rows on the extraction:
+- Wiring (fF): p1p 14.16, p1n 14.87 (2.71 between them); o2p 19.84, o2n 20.11; ap 7.52, an 7.35,
+  x1 6.51, x2 6.77, out 5.73, qb 5.56.
+- unit_recovery met (margins 23.0 / 14.5 mV).
+- Feedthrough 0.450 / 0.369 LSB at the slow corners (`signoff sim signoff/cmp_array.toml
+  feedthrough`, 16:40-16:47).
+- `signoff run signoff/cmp_array.toml --only drc,lvs,pex,faults` passes (16:51), and the DR-2 fault
+  by hand gives unit_forced 4 at fast_hot.
+
+**Power on the drawn unit.** `signoff sim signoff/monwin.toml power --corner tt` on a clean clone of
+commit 0370d1c (every bench on the merged extraction, 17:15-17:24): mid-scale DC 5.641 mA, all-on
+7.235 mA, power 7.17 mW (limit 7.0), current_ratio 0.780 (limit 0.75). On the schematic unit the same
+bench gave 6.93 mW. The drawn latch's extra energy, about 70 fJ a decision at tt, is 0.24 mW for 32
+selected units at 125 MS/s. Both rows wait on the leaner latch and the unit's current split
+(pending power, current_ratio, unit_latch_energy).
