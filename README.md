@@ -136,10 +136,12 @@ The drawn unit in the macro (cost budget for the array's step): `signoff sim sig
 overrange --corner tt` in two copies of one tree, one with the unit's layout key (Magic's extraction,
 capacitance only), started together on this machine on 2026-12-24 at 08:36 UTC: **21.1 s a period with
 63 extracted units against 11.9 s with the schematic unit, 1.77 times** (1.73 in a pair on commit
-9d37176 at 06:58). The cost is the extraction's one device a finger and its dummies; with each
-device's fingers merged it was 1.05 times (design notes, "The latch drawn compact"). At 1.77 the
-sign-off run would take about 140 minutes on 8 cores (estimate), so the macro benches still simulate
-the schematic unit (signoff/pending: drawn_unit_in_macro, ci_minutes).
+9d37176 at 06:58). The cost is the extraction's one device a finger and its dummies. Every bench now
+simulates the project's own netlist of the drawn unit (`make layout`: Magic's flat extraction with
+each device's fingers merged, layout/merge.py), which gives Magic's figures to the last printed digit
+in the unit bench at four corners: **1.04 times** the schematic's CPU a period (the same command, three
+pairs started together, 2026-12-24 15:52-16:22: 51.1 against 49.0 s summed; design notes, "The drawn
+unit in every bench").
 
 ## Set-up, main job, tests
 
