@@ -26,25 +26,25 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit b5d7e38, `make test`: every locked row at every corner it names, the three planted faults of the macro and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction of the unit passed and its layout fault caught) of 2026-12-24, 03:27 to 04:59 UTC: 92.1 minutes on 8 cores with nothing else running (the target of 90 not met, signoff/pending ci_minutes). Sign-off printed FAIL only through its pending list: two rows missed that the list did not name (current_ratio 0.761 at tt, aperture_gap 2.35 ns at slow_hot) and one met that it still named (step_between, 0 at every corner); the list was corrected after the run (text only). The one source change after it is an input check in benches/macro.py (MONWIN_SEGMENTS must be a whole number of at least 1), after which the overrange bench at tt gave the same figure (`signoff sim signoff/monwin.toml overrange --corner tt`, 2026-12-24 05:03). Verdict: FAIL. Rows as sign-off printed them (spec/table.md);
+Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit 75da088, `make test`: every locked row at every corner it names on the drawn unit's merged extraction, the three planted faults of the macro (caught) and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction passed and its layout fault caught) of 2026-12-24, 17:27 to 19:16 UTC: 108.7 minutes on 8 cores with nothing else running (target 90 not met, signoff/pending ci_minutes). Sign-off printed FAIL only through its pending list: the offset bench's sample 2 at slow_cold stopped ('Transient op failed'), so unit_offset_sigma and offset_one_draw had no value there; the list was corrected after the run (text only, no source change). Verdict: FAIL. Rows as sign-off printed them (spec/table.md);
 'on the schematic' means the drawn core is not in yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | codes 0..63 that never appear on a 256-cycle full-scale ramp (samples 1/8 LSB off the ideal transitions), trim set by the production procedure | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| largest \|DNL\| of codes 1..62 on the same ramp, against the ideal 1 LSB (four samples) | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| largest \|DNL\| of codes 1..62 on the same ramp, against the ideal 1 LSB (four samples) | at most 0.5 | 0.25 | LSB | tt | 0.25 | 0.25 | met on the schematic |
 | of the 64 mid-code DC levels, (c - 31.5) LSB for c = 0..63, trim held, those that do not convert to their own code c | at most 0 | 0 | levels | tt | 0 | 0 | met on the schematic |
 | least number of codes by which the comparators enabled at the unit-latch instant reach beyond the input code, either side, over the staircase levels; a side enabled to the end of the scale counts as 63 | at least 8 | 11 | codes | tt | 11 | 12 | met on the schematic |
 | full-scale steps between the middles of codes 1 and 62 (so that codes 0 and 63 count as outside), through 50 ohm with 100 ps edges, rising and falling, at 16 phases of the clock and every 50 ps within 0.6 ns of the unit-latch strobe: codes outside the two settled codes | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | same steps: codes more than 1 LSB from the new settled code in any conversion after the first one whose sampling instant follows the step's 50 % point | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | invariant 1: (conversion, comparator) pairs in which a deselected comparator's bit, as the encoder takes it, is not the level that its window forces | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | invariant 2: window-decision edges other than the one decision that follows each range-finder strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 | 1.7525 | mV | slow_hot sample 2 | 1.3977 | 1.7525 | met on the schematic |
-| offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | -0.0234 | LSB | tt | -0.0234 | -0.0234 | met on the schematic |
-| gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 |  | mV |  |  |  | not measured |
+| offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | -0.0703 | LSB | slow_cold | -0.0703 | -0.0234 | met on the schematic |
+| gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | 0.0937 | LSB | slow_cold | 0 | 0.0937 | met on the schematic |
 | largest move of an end transition for one step of either trim word, over all 16 codes | at most 0.4 | 0.11048 | LSB | slow_hot | 0.099356 | 0.11048 | met on the schematic |
-| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 6.0437 | mW | tt | 6.0437 | 6.0437 | met on the schematic |
-| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.76132 |  | tt | 0.76132 | 0.76132 | missed on the schematic |
+| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 7.1665 | mW | tt | 7.1665 | 7.1665 | missed on the schematic |
+| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.77962 |  | tt | 0.77962 | 0.77962 | missed on the schematic |
 | of 200 model instances with mismatch drawn from this corner's block benches: those with no missing code and \|DNL\| <= 0.75 LSB | at least 90 |  | % |  |  |  | not measured |
 | model SNDR for a coherent full-scale tone near 10 MHz at 125 MS/s, with this corner's block figures | at least 34 |  | dB |  |  |  | not measured |
 | largest distance between a code transition of the model and of the transistors on the typical ramp | at most 0.5 |  | LSB |  |  |  | not measured |
@@ -52,11 +52,11 @@ Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean
 | the 64-level staircase, trim held, at 150 MS/s | at most 0 |  | levels |  |  |  | not measured (stretch) |
 | model SNDR as in model_sndr | at least 35.5 |  | dB |  |  |  | not measured (stretch) |
 | RV-4: largest time from a trim-word bit edge to both end transitions (T_1, T_63) staying within 0.05 LSB of their final value, over single-step, all-bit, 0->15 and 15->0 word changes of each word, every tap loaded with 300 fF; the trim back end reads a code 8.65 ns after a word change | at most 4 | 3.3323 | ns | slow_hot | 2.6462 | 3.3323 | met on the schematic |
-| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 2.3486 | ns | slow_hot | 1.9737 | 2.3486 | missed on the schematic |
-| RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 37.919 | dB | slow_hot | 37.919 | 38.028 | met on the schematic |
-| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 | 0.90328 | ns | slow_cold | 0.90328 | 1.6566 | met on the schematic |
-| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 | 6.7637 | LSB | slow_cold | 5.1932 | 6.7637 | missed on the schematic |
-| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 | 0.51792 | LSB | slow_cold | 0.16431 | 0.51792 | missed on the schematic |
+| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 1.8279 | ns | slow_hot | 1.4044 | 1.8279 | met on the schematic |
+| RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 35.917 | dB | slow_hot | 35.917 | 37.337 | met on the schematic |
+| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 | 0.56308 | ns | slow_cold | 0.56308 | 1.1502 | met on the schematic |
+| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 | 5.788 | LSB | slow_cold | 4.1666 | 5.788 | missed on the schematic |
+| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 | 0.55751 | LSB | slow_cold | 0.2669 | 0.55751 | missed on the schematic |
 | DR-4: allon toggled at 16 phases on DC levels; conversions more than 1 LSB from the level's code | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-5: +-1.1 and +-1.5 FS levels and steps; conversions from the second after a change that are not 0 or 63 | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-3: full-window jumps; window edges beyond one per strobe, on one range finder | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
@@ -66,20 +66,21 @@ Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean
 | range finder: mean supply current with a strobe every period (architecture's budget, 50 uA a window) | at most 50 | 52.697 | uA | fast_hot | 45.388 | 52.697 | missed on the schematic |
 | DR-7: clk_u to clk_g delay spread over the input states that enable a group | at most 10 | 0.64 | ps | slow_hot | 0.1 | 0.64 | met on the schematic |
 | driver states whose en, hi or clk_g is wrong | at most 0 | 0 | states | tt | 0 | 0 | met on the schematic |
-| clk_u to out final at 1/8 LSB overdrive | at most 1 | 0.6119 | ns | slow_hot | 0.25659 | 0.6119 | met on the schematic |
-| DR-8: input capacitance of one unit at vinp | at most 300 | 216.49 | fF | slow_hot | 202.76 | 216.49 | met on the schematic |
-| DR-9: preamp time constant | at most 2 | 1.8333 | ns | slow_cold | 1.5286 | 1.8333 | met on the schematic |
-| DR-6: preamp gain | at least 3 | 3.1408 |  | slow_hot | 3.1408 | 4.2955 | met on the schematic |
-| DR-6: second-stage gain | at least 4 | 4.0531 |  | fast_hot | 4.0531 | 5.8313 | met on the schematic |
-| DR-2: periods in which a deselected unit's out is not its force level | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
-| second review, case 2: en and clk_g arriving -0.4..+1.1 ns around clk_u (a balanced range-finder edge); periods whose out, as the encoder takes it, is not the level on which the force level and the decision agree | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
-| second review, case 1: largest shift of a middle threshold (k = 16..48) with the input's slope, at the instant a full-scale 10 MHz tone crosses it; 0.55 LSB keeps the third harmonic near -47 dBc (about 0.5 dB of SNDR) | at most 0.55 | 0.32936 | LSB | slow_hot | 0.12991 | 0.32936 | met on the schematic |
-| one draw a sample (RV-13): after the search, each unit 0.3 mV above and below its trip point found, from reset; decisions that differ from that trip point (a new mismatch draw at reset would flip about four in five) | at most 0 | 0 | decisions | slow_cold sample 1 | 0 | 0 | met on the schematic |
-| RV-5: a selected unit after a full-scale jump, with 0.5 LSB of overdrive at the next strobe one period after the jump (comparator 63 rising, comparator 1 falling, three jumps each): periods whose out is not the right level before clk_u falls or at the next strobe | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
-| periods in which a selected unit decides wrongly at +-1/8 LSB | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
-| energy of a decision, StrongARM and output latch | at most 100 | 95.151 | fJ | fast_hot | 48.235 | 95.151 | met on the schematic |
+| clk_u to out final at 1/8 LSB overdrive | at most 1 | 0.9965 | ns | slow_hot | 0.3626 | 0.9965 | met |
+| DR-8: input capacitance of one unit at vinp | at most 300 | 250.57 | fF | slow_hot | 230.06 | 250.57 | met |
+| DR-9: preamp time constant | at most 2 | 1.8201 | ns | slow_cold | 1.5934 | 1.8201 | met |
+| DR-6: preamp gain | at least 3 | 3.0706 |  | slow_hot | 3.0706 | 4.371 | met |
+| DR-6: second-stage gain | at least 4 | 4.0794 |  | fast_hot | 4.0794 | 5.9106 | met |
+| DR-6: one unit's offset sigma from the kit's mismatch coefficients and each stage's gain, the sum of the stages' shares (the bench prints each share); the limit of unit_offset_sigma | at most 2 | 1.7245 | mV | slow_hot | 1.4891 | 1.7245 | met |
+| DR-2: periods in which a deselected unit's out is not its force level | at most 0 | 0 | periods | tt | 0 | 0 | met |
+| second review, case 2: en and clk_g arriving -0.4..+1.1 ns around clk_u (a balanced range-finder edge); periods whose out, as the encoder takes it, is not the level on which the force level and the decision agree | at most 0 | 0 | periods | tt | 0 | 0 | met |
+| second review, case 1: largest shift of a middle threshold (k = 16..48) with the input's slope, at the instant a full-scale 10 MHz tone crosses it; 0.55 LSB keeps the third harmonic near -47 dBc (about 0.5 dB of SNDR) | at most 0.55 | 0.44988 | LSB | slow_cold | 0.084725 | 0.44988 | met on the schematic |
+| one draw a sample (RV-13): after the search, each unit 0.3 mV above and below its trip point found, from reset; decisions that differ from that trip point (a new mismatch draw at reset would flip about four in five) | at most 0 |  | decisions |  |  |  | not measured |
+| RV-5: a selected unit after a full-scale jump, with 0.5 LSB of overdrive at the next strobe one period after the jump (comparator 63 rising, comparator 1 falling, three jumps each): periods whose out is not the right level before clk_u falls or at the next strobe | at most 0 | 0 | periods | tt | 0 | 0 | met |
+| periods in which a selected unit decides wrongly at +-1/8 LSB | at most 0 | 0 | periods | tt | 0 | 0 | met |
+| energy of a decision, StrongARM and output latch | at most 100 | 175.25 | fJ | fast_hot | 102.7 | 175.25 | missed |
 | RV-12: kick bench (ladder and 63 units, full-scale steps through 50 ohm whose edges start 0.85, 0.35 and 0.12 ns before clk_u and 0.15 ns after it): strobes after the warm-up at which end unit 1 reads 0 or unit 63 reads 1 | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic |
-| a unit tail source set by vbn, within +-20 % of 5 uA over corners | at least 4, at most 6 | 4.7205 | uA | slow_hot | 4.7205 | 4.9472 | met on the schematic |
+| a unit tail source set by vbn, within +-20 % of 5 uA over corners | at least 4, at most 6 | 4.7557 | uA | slow_hot | 4.7557 | 5.0464 | met on the schematic |
 | the encoder's SystemVerilog bench: clean codes, single and multi-bit bubbles (DR-7), latency | at most 0 | 0 |  | tt | 0 | 0 | met |
 | the encoder in ngspice through d_cosim: thermometer patterns whose code is wrong | at most 0 | 0 |  | tt | 0 | 0 | met |
 
@@ -88,36 +89,36 @@ minutes, and CPU seconds per simulated 8 ns period over its segments (with other
 
 | bench | corner | minutes | CPU minutes | CPU s a period | simulated periods |
 |---|---|---|---|---|---|
-| modes | fast_hot | 6.39 | 11.2 | 15.5 | 43.25 |
-| modes | slow_cold | 6.23 | 10.7 | 14.8 | 43.25 |
-| modes | slow_hot | 6.24 | 10.2 | 14.2 | 43.25 |
-| modes | tt | 6.25 | 10.6 | 14.7 | 43.25 |
-| offset | slow_cold_sample_1 | 11 | 5.9 | 14.1 | 25.12 |
-| offset | slow_cold_sample_2 | 14 | 6.35 | 15.2 | 25.12 |
-| offset | slow_hot_sample_1 | 12.1 | 5.75 | 13.7 | 25.12 |
-| offset | slow_hot_sample_2 | 12.2 | 6.02 | 14.4 | 25.12 |
-| overrange | fast_hot | 6.06 | 6.06 | 14.8 | 24.62 |
-| overrange | slow_cold | 5.96 | 5.95 | 14.5 | 24.62 |
-| overrange | slow_hot | 5.94 | 5.93 | 14.4 | 24.62 |
-| overrange | tt | 6.3 | 6.11 | 14.9 | 24.62 |
-| power | tt | 9.43 | 11.5 | 16.3 | 42.38 |
-| ramp | tt | 37.9 | 60.5 | 12 | 303 |
-| staircase | fast_hot | 18.9 | 24.6 | 13.3 | 111 |
-| staircase | slow_cold | 19.4 | 24.9 | 13.5 | 111 |
-| staircase | slow_hot | 19.3 | 24.1 | 13 | 111 |
-| staircase | tt | 18.7 | 24.4 | 13.2 | 111 |
-| step | fast_hot | 34 | 51.4 | 14.5 | 212.1 |
-| step | slow_cold | 34.7 | 51.9 | 14.7 | 212.1 |
-| step | slow_hot | 32.5 | 48.1 | 13.6 | 212.1 |
-| step | tt | 34 | 47.8 | 13.5 | 212.1 |
-| tone | slow_hot | 23.9 | 22.8 | 19.9 | 68.62 |
-| tone | tt | 24.8 | 22.8 | 19.9 | 68.62 |
-| trim | fast_hot | 11.5 | 16.2 | 13.3 | 73 |
-| trim | slow_cold | 14.7 | 16.8 | 13.8 | 73 |
-| trim | slow_hot | 12.2 | 16.2 | 13.3 | 73 |
-| trim | tt | 16.2 | 19.8 | 12.8 | 92.5 |
+| modes | fast_hot | 8.3 | 11.9 | 16.5 | 43.25 |
+| modes | slow_cold | 9.44 | 13 | 18 | 43.25 |
+| modes | slow_hot | 8.16 | 11.5 | 15.9 | 43.25 |
+| modes | tt | 8.36 | 11.5 | 15.9 | 43.25 |
+| offset | slow_cold_sample_1 | 23.8 | 14.9 | 35.6 | 25.12 |
+| offset | slow_cold_sample_2 | 13.9 | 0.000169 | 0.000806 | 12.56 |
+| offset | slow_hot_sample_1 | 21.5 | 14.3 | 34.2 | 25.12 |
+| offset | slow_hot_sample_2 | 21.9 | 16.1 | 38.4 | 25.12 |
+| overrange | fast_hot | 6.82 | 6.67 | 16.3 | 24.62 |
+| overrange | slow_cold | 8.57 | 7.48 | 18.2 | 24.62 |
+| overrange | slow_hot | 8.27 | 7.52 | 18.3 | 24.62 |
+| overrange | tt | 7.72 | 6.33 | 15.4 | 24.62 |
+| power | tt | 15.6 | 13 | 18.4 | 42.38 |
+| ramp | tt | 65.7 | 78.2 | 15.7 | 299 |
+| staircase | fast_hot | 29.3 | 29.4 | 17.7 | 99.75 |
+| staircase | slow_cold | 34.7 | 33.1 | 19.9 | 99.75 |
+| staircase | slow_hot | 37.6 | 34 | 20.4 | 99.75 |
+| staircase | tt | 28.4 | 28.7 | 17.3 | 99.75 |
+| step | fast_hot | 58 | 57.7 | 17.5 | 197.5 |
+| step | slow_cold | 68.3 | 59.8 | 18.2 | 197.5 |
+| step | slow_hot | 67.3 | 58.6 | 17.8 | 197.5 |
+| step | tt | 65 | 56.5 | 17.2 | 197.5 |
+| tone | slow_hot | 28.6 | 23.5 | 20.8 | 67.62 |
+| tone | tt | 29.7 | 24.4 | 21.7 | 67.62 |
+| trim | fast_hot | 15.9 | 19.5 | 16 | 73 |
+| trim | slow_cold | 21.3 | 23.5 | 19.3 | 73 |
+| trim | slow_hot | 19.3 | 20.8 | 17.1 | 73 |
+| trim | tt | 18.5 | 24.3 | 15.8 | 92.5 |
 
-CPU minutes of these benches together: 575.
+CPU minutes of these benches together: 706.
 
 <!-- results:end -->
 
@@ -141,7 +142,10 @@ simulates the project's own netlist of the drawn unit (`make layout`: Magic's fl
 each device's fingers merged, layout/merge.py), which gives Magic's figures to the last printed digit
 in the unit bench at four corners: **1.04 times** the schematic's CPU a period (the same command, three
 pairs started together, 2026-12-24 15:52-16:22: 51.1 against 49.0 s summed; design notes, "The drawn
-unit in every bench").
+unit in every bench"). Under `make test`'s eight loaded bench runs it cost more: the macro
+benches ran at 15.7-17.3 CPU seconds a period in the clean-clone CI run of commit 75da088 (2026-12-24
+17:27-19:16 UTC), against 12.5 in that of commit fcab92c with the schematic unit, and `.ci/run` took
+108.7 minutes (pending ci_minutes).
 
 ## Set-up, main job, tests
 

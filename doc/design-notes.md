@@ -968,3 +968,29 @@ commit 0370d1c (every bench on the merged extraction, 17:15-17:24): mid-scale DC
 bench gave 6.93 mW. The drawn latch's extra energy, about 70 fJ a decision at tt, is 0.24 mW for 32
 selected units at 125 MS/s. Both rows wait on the leaner latch and the unit's current split
 (pending power, current_ratio, unit_latch_energy).
+
+### The clean-clone CI run of commit 75da088 (2026-12-24 17:27-19:16 UTC, 108.7 minutes on 8 cores)
+
+This is the first sign-off run with every bench on the drawn unit (its merged extraction) and with
+the new bias lines. The macro ended SIGNOFF FAIL only through its pending list; the drawn core ended
+OPEN; faults 3 of 3 caught.
+- Met at every corner they name:
+  - ramp (no missing code, DNL 0.25 LSB); it ran through where the CI run of fcab92c stopped;
+  - the staircase, span, step_between, step_settled, both invariants, the three trim rows;
+  - aperture_gap 1.83 ns at worst, enable_margin 0.563 ns at slow_cold, tone_sndr 35.9 / 37.3 dB;
+  - every unit row but energy.
+- Missed as listed:
+  - power 7.17 mW and current_ratio 0.780 (tt);
+  - unit_latch_energy 102.7-175.3 fJ;
+  - tap_kick 4.17-5.79 LSB (6.76 at slow_cold before), input_kick 0.27-0.56 LSB;
+  - rf_current 52.7 uA at fast_hot.
+- Not in the list, so FAIL: **unit_offset_sigma and offset_one_draw had no value at slow_cold,
+  sample 2.** The offset bench on the drawn unit stopped there at a search step with 'Transient op
+  failed, timestep too small' after 13.9 minutes. Its three other samples met (1.455 mV at
+  slow_cold; 1.649 and 1.643 mV at slow_hot; no repeat change). With the schematic unit every sample
+  had run. Not analysed: the merged extraction's ten nets on capacitors alone (dummy strips, held by
+  1e15 ohm, as sign-off holds them) are one suspect. The pending list was corrected after the run.
+- Time: the macro benches ran at 15.7-17.3 CPU seconds a period against 12.5 in the CI run of
+  fcab92c. The step bench took 58-68 minutes a corner, the ramp 65.7 and the offset samples 21.5-23.8.
+  The tone bench's two runs started last (18:39), since the order of its first row puts them there.
+  The next schedule should start the tone's long single segments first.
