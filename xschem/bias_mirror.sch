@@ -12,7 +12,7 @@ from the switched tails recovers (design notes, bias lines).} -1100 -800 0 0 0 0
 T {N1/N3: pin diode, 4 units (W=2u L=1u, the tails' width, so narrow-width Vth matches) at 20 uA under a W=2u L=0.5u cascode; vbr = Vgs(N1), x1 ~0.2 V.} -1100 -560 0 0 0 0.25 0.25 {}
 T {R1: 5 kohm rppd from the pin to vbr; with C1 it filters the pin (tau ~7 ns).} -1100 -100 0 0 0 0.25 0.25 {}
 T {N6/N7 (2 units) into P8 (2 PMOS units, 10 uA) under its cascode P8C: vbp, the reference of P9 and P10; the cascodes hold P8 and P10 at one Vds.} -700 -640 0 0 0 0.25 0.25 {}
-T {N10/N11 (1 unit, 5 uA) into P12 (W=1u L=2u, an eighth of the unit's W/L): vbpc = vdd - Vsg(P12), about 0.45 V, the PMOS cascodes' gate.} -1100 -700 0 0 0 0.25 0.25 {}
+T {N10/N11 (1 unit, 5 uA) into P12 (W=1u L=2u, an eighth of the unit's W/L): vbpc = vdd - Vsg(P12), 0.21-0.54 V over the corners (bias bench), the PMOS cascodes' gate.} -1100 -700 0 0 0 0.25 0.25 {}
 T {P9 (1 unit, 5 uA) into N5 (W=0.5u L=3u): vbnc = Vgs(N5), about 0.2 V plus one Vgs.} -300 -640 0 0 0 0.25 0.25 {}
 T {P10/P10C (8 units, 40 uA) into N1B/N3B (8 units): vbn, the tails' line, with twice the pin diode's gm.} 100 -680 0 0 0 0.25 0.25 {}
 T {N8/N9 (4 units, 20 uA) into P11 (4 PMOS units): vbf, the bleeds' line.} 500 -720 0 0 0 0.25 0.25 {}
