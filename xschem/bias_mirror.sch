@@ -6,7 +6,7 @@ S {}
 E {}
 T {Monwin bias: cascode mirrors from the 20 uA pin (current flows into ibias); each output line has a diode of its own.
 vbn: gate of an NMOS unit source (W=2u L=1u, 5 uA at Vds >= 0.2 V); vbnc: its cascode gate;
-vbf: gate of a PMOS unit source (W=4u L=1u, 5 uA from vdd). 100 uA in all (budget 0.1 mA).
+vbf: gate of a PMOS unit source (W=4u L=1u, 5 uA from vdd). 100 uA in all (budget 0.1 mA), and the start-up branch's 0.15-0.5 uA.
 vbn carries about 30 pF of tail gates (63 units x 17 unit devices) and vbf about 40 pF of bleed gates: their diodes set how fast a kick
 from the switched tails recovers (design notes, bias lines).} -1100 -800 0 0 0 0.3 0.3 {}
 T {N1/N3: pin diode, 4 units (W=2u L=1u, the tails' width, so narrow-width Vth matches) at 20 uA under a W=2u L=0.5u cascode; vbr = Vgs(N1), x1 ~0.2 V.} -1100 -560 0 0 0 0.25 0.25 {}
@@ -120,6 +120,26 @@ C {lab_pin.sym} -100 10 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -20 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -50 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 0 10 0 0 {name=l80 lab=vbf}
+T {Start-up: with vbnc at 0 every cascode is off, vbp and vbpc sit near vdd, P9 is off and N5 holds vbnc at 0, a second DC state that no current leaves.
+P13 (W=0.15u L=20u, gate at vss): a weak pull-up of su, 0.15-0.5 uA over the corners, all that the branch draws once the lines are up.
+N13 (W=1u L=1u, gate vbnc): sinks far more than P13 once vbnc passes a threshold, so su sits within 3 mV of vss at the working vbnc (0.58-0.75 V).
+N14 (W=0.5u L=0.5u, gate su): while vbnc is low, su is near vdd and N14 pulls vbp down, which turns on P9 (vbnc) and P10 (vbn) together;
+off, it leaks at most 7 nA from vbp (fast_hot, 85 C), 0.07 % of P8's 10 uA. All lines within 5 mV of their working point 0.8-1.0 us after a 10 ns ramp (startup bench).} 900 -800 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=P13 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -500 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 1020 -530 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 1020 -470 0 0 {name=l83 lab=su}
+C {lab_pin.sym} 1020 -500 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -350 0 0 {name=N13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -350 0 0 {name=l85 lab=vbnc}
+C {lab_pin.sym} 1020 -380 0 0 {name=l86 lab=su}
+C {lab_pin.sym} 1020 -320 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1020 -350 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=N14 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -350 0 0 {name=l89 lab=su}
+C {lab_pin.sym} 1220 -380 0 0 {name=l90 lab=vbp}
+C {lab_pin.sym} 1220 -320 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1220 -350 0 0 {name=l92 lab=vss}
 C {ipin.sym} -1300 -300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -1300 -260 0 0 {name=p2 lab=vbn}
 C {opin.sym} -1300 -220 0 0 {name=p3 lab=vbnc}

@@ -53,6 +53,54 @@ input device is four W=2u devices (m=4), and its cascode likewise; the units now
 4.95 uA over the four corners (bias bench). The cascode generator N5 was lengthened (L=3u) so the
 input device keeps 0.22-0.30 V of drain voltage at every corner.
 
+### No start-up: the mirror stayed off after power-up (2026-12-25, 06:10-06:47 UTC)
+
+**bias_mirror had a second DC state with no current, and nothing took it out.** vbnc, the cascode
+gate of every copy (the pin diode's own cascode N3 too), comes only from P9, whose gate is vbp; vbp
+is made by N6/N7, where N7's gate is vbnc. With vbnc at 0 every cascode is off, vbp and vbpc sit near
+vdd, P9 is off and N5 holds vbnc at 0; the pin's 20 uA only charges the pin's node. Every bench
+started from a DC operating point with an ideal 20 uA source, where the solver's stepping found the
+working state, so the fault never showed.
+
+The startup bench (row bias_startup): the mirror with its lines' loads in monwin (1143 NMOS gates W=2u
+L=1u on vbn, 252 PMOS gates W=6u L=2u on vbf, the drawn unit's wiring times 63), supply and pin current
+rising together from 0 over 10 ns and over 10 us, no initial condition and no node guess, the lines
+20 us after the ramp against the working operating point. On commit 7cfd282 (`signoff sim
+signoff/monwin.toml startup --corner tt,slow_cold,slow_hot,fast_hot`, 06:12): 618-621 mV at tt and
+-20 C, 650-698 mV at slow process at both temperatures, 562-563 mV at fast process and -20 C; only tt
+and fast process at 85 C started, by leakage, 1.5-8.3 us after the ramp's end.
+
+Fix: a start-up branch. P13, a weak PMOS with its gate at vss, pulls a node su up; N13, on vbnc,
+holds su at vss once vbnc is up; while vbnc is low su is high and N14 pulls vbp down, which turns on
+P9 (vbnc) and P10 (vbn) together. Sizes:
+- P13 W=0.5u L=10u drew up to 2.0 uA once the lines were up (the mirror's supply current at its
+  working point: 105.8 against 103.7 uA at fast process, 85 C, 1.32 V). W=0.15u L=10u drew 0.3-1.0 uA,
+  W=0.15u L=20u 0.15-0.49 uA (kept).
+- N13 W=1u L=1u keeps su under 3 mV at the working vbnc (0.58-0.75 V); N14 W=0.5u L=0.5u leaks at
+  most 7 nA from vbp when off (fast process, 85 C), 0.07 % of P8's 10 uA.
+
+After it (the same command, 06:19): **line_error_mv 0.33 at worst** (slow process, -20 C, 1.08 V;
+limit 5). The lines come within 5 mV of the working point 0.78-0.96 us after the 10 ns ramp and are
+there at the end of the 10 us ramp. Bias bench (`signoff sim signoff/monwin.toml bias --corner
+tt,slow_cold,slow_hot,fast_hot`, 06:48): unit tail current 4.8830 / 4.9371 / 4.7559 / 5.0496 uA
+against 4.8829 / 4.9371 / 4.7557 / 5.0464 uA without the branch (06:16); the fast_hot step is N14's
+leakage. The bench's i_bias_ua (the pin's 20 uA included) went from 100.96 to 101.25 uA at tt.
+
+**The whole macro from power-up** (`signoff sim signoff/macro_startup.toml macro_startup --corner
+tt,slow_cold`, 06:20-06:43, on commit 7cfd282 with this change in the working tree; the bench then
+also printed the code list, which now goes to codes.txt): every pin source rises with the supply over
+10 ns, the clock runs from 1 ns with the supply's swing, the input is the middle of code 32, no
+initial condition. 1 us, 125 periods, 22.7 and 22.4 CPU minutes (10.9 and 10.7 s a period, the two
+runs side by side).
+- tt: clk_u first rises at 60.5 ns. The clock generator's starved stages wait for vbn: 194 mV under
+  its final value at 40 ns, 50 mV at 60 ns. That first conversion and every one after it read 32
+  (117 of 117); dout shows the third right code at **84.1 ns**.
+- slow_cold: clk_u first rises at 93.9 ns; 113 of 113 codes right; the third at **116.2 ns**.
+- The lines: vbnc overshoots by 0.30 V (tt) and 0.20 V (slow_cold) near 60 ns, as N14 pulls vbp
+  down hard, then falls back with N5. vbf, the bleeds' line, is the slowest: 0.33-0.42 V from its
+  final value at the first right code and 45 mV at 400 ns. All three lines are within 5 mV of their
+  final values from 0.73 us on at both corners.
+
 ## Clock generator
 
 **t_d was 2.7 ns at tt and 3.5 ns at slow_cold** with a 55 fF starving capacitor (clkgen bench),
@@ -752,6 +800,19 @@ them, end_kick_lsb for T_1, T_2, T_62, T_63, and end_errors (strobes at which un
 **Aperture.** clkgen, a cc_driver with eight units (one judged, seven loading clk_g, en and hi), one
 range finder: t_d from clk_rf to the group's clk_g, the range finder's and the unit's preamp delays on
 the same input step; gap = t_d + RF delay - unit delay (row aperture_gap); t_dg_ps is clk_u to clk_g.
+
+**Start-up (bias mirror, row bias_startup; every corner at both supply ends and both temperature
+ends).** The bias mirror with its lines' gate and wiring loads in monwin. The pin's 20 uA rises with
+the supply from a source that needs 0.1 V of headroom below vdd. The working operating point is a DC
+run of its own with a node guess. Two transients, with no initial condition and no node guess: supply
+and pin current from 0 over 10 ns and over 10 us, then 20 us held. line_error_mv is the largest
+distance of vbn, vbnc and vbf from the working point at the end, the worse ramp. t_up_* is the time
+from the ramp's end until the lines stay within 5 mV of it.
+
+**Macro start-up (by hand: `signoff sim signoff/macro_startup.toml macro_startup --corner C`).** The
+whole macro, 1 us from a 10 ns ramp of every pin source, clock running, the middle of code 32; it
+prints the first clk_u rise and the time until dout has shown three right codes in a row. It is not
+part of `make test` (22 CPU minutes a corner).
 
 ## The third-cut unit in the whole macro (clean-clone CI run of commit b5d7e38, 2026-12-24 03:27-04:59)
 

@@ -61,3 +61,9 @@ another run.
 | RV-14 | CI would pass 120 minutes once the array is extracted | offset bench at half the step bound and 8 steps; benches share no results (no build/trim_words; each bench that needs the words runs the search); six bench runs at once; `.ci/run`'s time in the README | `.ci/run` 92.1 minutes on 8 cores (target 90, pending ci_minutes; README); sign-off lets no bench give another's figures (pending: trim_search_shared, a 'tool:' row); after it the decks end at the last read conversion, the staircase runs in two segments, the step bench in four, eight benches of two segments (design notes): about 85 minutes by a schedule model, not yet measured in a clean-clone run; measured: 85.1 minutes in the CI run of commit fcab92c (schematic unit), 108.7 minutes in that of commit 75da088 with every bench on the drawn unit (pending ci_minutes) |
 | RV-15 | enable_margin and the aperture bench misjudge; project files cite issues | own strobe = first clk_g rise after clk_u in a group enabled at clk_u; aperture bench strobes through a cc_driver's clk_g; project files in the project's terms | enable_margin 0.90 ns at slow_cold, 1.07 at slow_hot (met); aperture_gap 2.23 / 2.35 ns at the slow corners with the new unit in that run; with the clock generator's delay 0.44 ns shorter 1.68 / 1.79 / 1.90 / 1.56 ns at tt / slow_cold / slow_hot / fast_hot (aperture bench, 2026-12-24 07:29) and enable_margin 0.576 ns at slow_cold (step bench, 07:13-07:30); project files reworded |
 | RV-16 | the macro stops on a long full-scale tone | the range finders' clock tails at 0.75u (the 16 StrongARMs' tails fell together at 13 V/ns); the tone bench in one segment of 64 conversions at tt and slow_hot | the review's failing segment and three more long-tone runs ran through (design notes); tone_sndr met at tt and slow_hot in one 69-period segment each; pending: rv16_long_tone |
+
+## Findings after the review of the drawn unit
+
+| id | finding (short) | covered by | result now |
+|---|---|---|---|
+| start-up | bias_mirror stays off after power-up, a zero-current state that no bench starting from an operating point showed | start-up branch P13/N13/N14; row bias_startup (startup bench); the whole macro from power-up (design notes) | see README: bias_startup |
