@@ -147,6 +147,7 @@ def deck(corner, include, vin_points, tstop, words, allon_points=None, extra="",
     lines = [
         "* Monwin macro bench segment (benches/macro.py)",
         f'.include "{include}"',
+        f'.include "{Path(include).parent / "bias_start.inc"}"',  # the bias lines' working point (ngspice_backend.tcl)
         "vdd vdd 0 {vdd}",
         "vrp refp 0 0.95",
         "vrn refn 0 0.55",

@@ -1,4 +1,4 @@
-"""Macro start-up: the whole macro from a supply ramp (signoff/macro_startup.toml, run by hand).
+"""Macro start-up: the whole macro from a supply ramp (bench macro_startup of signoff/monwin.toml, run by hand).
 
 Every pin source rises from 0 with the supply over 10 ns: vdd, the references, the input's common
 mode, the trim bits (words 3 and 3) and the clock's swing; the 20 uA pin current rises with the

@@ -105,7 +105,43 @@ proc ::monwin::ngspice::prelude {folder vdd temp} {
     set f [open [file join $folder macro.inc] w]
     puts $f [join $lines \n]
     close $f
+    bias_start $folder
     return [file join $folder macro.inc]
+}
+
+# The bias lines' working point at this supply and temperature, written to FOLDER/bias_start.inc as an
+# .ic of the decks' instance xdut: the mirror alone (its lines carry gates only, so their DC values in
+# the macro are the same), a DC run with a node guess near the working point. With the lines free, the
+# macro's operating point failed in gmin stepping in 43 of the 51 decks of a CI run, and in source
+# stepping too in one; held at this point it converged in gmin stepping in all 51 (design notes, "No
+# start-up"). Decks that start from a supply ramp leave this file out.
+proc ::monwin::ngspice::bias_start {folder} {
+    set name [file join $folder bias_start.sp]
+    set f [open $name w]
+    puts $f [join [list "* Monwin bias lines' working point (procedure/ngspice_backend.tcl)" \
+        ".include \"[file join $folder macro.inc]\"" "vdd vdd 0 {vdd}" "ib vdd ibias 20u" \
+        "xb ibias vbn vbnc vbf vdd 0 bias_mirror" \
+        ".nodeset v(vbn)=0.37 v(vbnc)=0.67 v(vbf)={vdd-0.52} v(xb.vbp)={vdd-0.52} v(xb.vbpc)=0.35 v(xb.vbr)=0.37" \
+        ".control" "op" "let isup = -i(vdd)" \
+        {echo @@BIAS $&v(vbn) $&v(vbnc) $&v(vbf) $&v(xb.vbp) $&v(xb.vbpc) $&v(xb.vbr) $&isup} ".endc" ".end"] \n]
+    close $f
+    if {[catch {exec ngspice -b $name 2>@1} out]} { error "bias working point: ngspice failed: [string range $out end-300 end]" }
+    if {![regexp -line {^@@BIAS (.*)$} $out -> values] || [llength $values] != 7} {
+        error "bias working point: ngspice printed no lines ([string range $out end-300 end])"
+    }
+    foreach v $values {
+        if {![string is double -strict $v]} { error "bias working point: '$v' is not a number" }
+    }
+    # 120 uA is the pin's 20 uA and the mirror's 100; a mirror left in its zero state draws a few uA
+    if {[lindex $values 6] < 60e-6} {
+        error "bias working point: the mirror draws [format %.3g [lindex $values 6]] A, not its working current"
+    }
+    set ic {}
+    foreach node {vbn vbnc vbf xbias.vbp xbias.vbpc xbias.vbr} v [lrange $values 0 5] { lappend ic "v(xdut.$node)=$v" }
+    set f [open [file join $folder bias_start.inc] w]
+    puts $f "* The bias lines' working point at this corner, held while the operating point is found (ngspice_backend.tcl)"
+    puts $f ".ic [join $ic]"
+    close $f
 }
 
 # Opens the back end: SESSIONS ngspice sessions on the same circuit (one thread each), so that the
@@ -125,7 +161,7 @@ proc ::monwin::ngspice::open_backend {folder vdd temp {sessions 1}} {
     for {set n 0} {$n < $sessions} {incr n} {
         set name [file join $folder trim_backend_$n.sp]
         set f [open $name w]
-        puts $f "* Monwin trim back end, session $n\n.include \"$inc\"\n[circuit $period]\n.end"
+        puts $f "* Monwin trim back end, session $n\n.include \"$inc\"\n.include \"[file join $folder bias_start.inc]\"\n[circuit $period]\n.end"
         close $f
         set chan [open [list | ngspice -p $name 2>@1] r+]
         fconfigure $chan -buffering line

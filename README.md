@@ -173,7 +173,7 @@ SIGNOFF OPEN means that everything that failed stands on the pending list, `sign
 its reason, its best figure and the run that gave it. CI (`.ci/run`) installs what it uses, runs
 `make test` and prints the pending list. The whole macro's start-up from a 10 ns supply ramp is a run by
 hand beside the sign-off, not part of `make test` (22 CPU minutes a corner): `signoff sim
-signoff/macro_startup.toml macro_startup --corner tt` (design notes, "No start-up").
+signoff/monwin.toml macro_startup --corner tt`; no row names it, so `make test` leaves it out (design notes, "No start-up").
 
 Tools the project needs: `signoff` (the project's sign-off; it judges, it builds nothing), ngspice,
 xschem, Magic (draws the core from `layout/cmp_array.tcl`), KLayout's Python module (package
@@ -201,7 +201,7 @@ this tree beside that of commit 6853122 (the first cut), both simulated at once 
 | `procedure/` | the production trim procedure and its ngspice back end |
 | `benches/` | ngspice decks and the command benches of the sign-off |
 | `tests/faults/` | planted faults: patches of deliberate test bugs for DR-2, DR-3 and DR-5 (applied by the macro's faults check) and a layout slip in the unit (LAY-1, applied by the drawn core's) |
-| `signoff/` | `monwin.toml` (the configuration), `cmp_array.toml` (the drawn core: DRC, LVS, extraction and its feedthrough row on the extracted units; `signoff run signoff/cmp_array.toml`), `macro_startup.toml` (the whole macro from power-up, run by hand), the locked limits copy, `pending` |
+| `signoff/` | `monwin.toml` (the configuration), `cmp_array.toml` (the drawn core: DRC, LVS, extraction and its feedthrough row on the extracted units; `signoff run signoff/cmp_array.toml`), the locked limits copy, `pending` |
 | `doc/` | `cmp_unit_layout.png` (the drawn unit comparator), `review.md` (the project's review table: each finding and the row or run that covers it), `design-notes.md` (each design failure, cause and fix), `design_review.rst` (the second review's cases that held for the plan) |
 | `tools/` | `results.py` (writes the results table above from a sign-off run), `summary.py` (CI's closing count), `speed_ratio.py` (CPU a period against the first cut) |
 

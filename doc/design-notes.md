@@ -86,9 +86,10 @@ tt,slow_cold,slow_hot,fast_hot`, 06:48): unit tail current 4.8830 / 4.9371 / 4.7
 against 4.8829 / 4.9371 / 4.7557 / 5.0464 uA without the branch (06:16); the fast_hot step is N14's
 leakage. The bench's i_bias_ua (the pin's 20 uA included) went from 100.96 to 101.25 uA at tt.
 
-**The whole macro from power-up** (`signoff sim signoff/macro_startup.toml macro_startup --corner
-tt,slow_cold`, 06:20-06:43, on commit 7cfd282 with this change in the working tree; the bench then
-also printed the code list, which now goes to codes.txt): every pin source rises with the supply over
+**The whole macro from power-up** (bench macro_startup, `signoff sim` at tt and slow_cold, 06:20-06:43,
+on commit 7cfd282 with this change in the working tree, from a configuration that added the bench to
+signoff/monwin.toml, which now holds it; the bench then also printed the code list, which now goes to
+codes.txt; the macro decks had no bias_start.inc yet, which this deck leaves out): every pin source rises with the supply over
 10 ns, the clock runs from 1 ns with the supply's swing, the input is the middle of code 32, no
 initial condition. 1 us, 125 periods, 22.7 and 22.4 CPU minutes (10.9 and 10.7 s a period, the two
 runs side by side).
@@ -100,6 +101,33 @@ runs side by side).
   down hard, then falls back with N5. vbf, the bleeds' line, is the slowest: 0.33-0.42 V from its
   final value at the first right code and 45 mV at 400 ns. All three lines are within 5 mV of their
   final values from 0.73 us on at both corners.
+
+**With the start-up branch, the step bench's first segment at slow_cold found no operating point**
+(the clean-clone CI run of commit 9ce6d1b, 2026-12-25 06:51-08:18 UTC, SIGNOFF FAIL through it alone):
+gmin stepping and source stepping failed, then ngspice's transient operating point stopped ('Transient op
+failed, timestep too small'). The same segment with the old mirror converged by source stepping. The 51
+macro decks of that run (segments and trim sessions, each run to 0.3 ns from the CI clone, 08:30-09:25
+UTC), by how the operating point came:
+- lines free, this mirror: gmin stepping 8, source stepping 41, transient fallback 1, failed 1;
+- lines free, the mirror of commit 7cfd282: 33, 15, 3, 0. Gmin stepping failed where it had worked:
+  the branch turns on at one gmin, a step that the solver could not follow;
+- a .nodeset of the lines (typical values): one deck of the first 11 that had converged failed;
+- the pin fed by a source with 0.1 V of headroom: 4 of the first 24 fell to the transient fallback;
+- the six bias nodes held at the mirror's own working point (.ic), 09:16-09:23: gmin stepping in all 51.
+
+Fix: procedure/ngspice_backend.tcl computes that point when it writes a run's macro.inc (the mirror
+alone at the deck's supply and temperature, DC with a node guess, checked to draw its working current)
+into bias_start.inc, which every macro deck and trim session includes, as they already start the window
+latches by .ic. The lines carry gates only, so the held values are their DC values in the macro. Power
+bench on it (`signoff sim signoff/monwin.toml power --corner tt`, 08:59-09:07): 7.16703 mW and ratio
+0.779627, against 7.16694 and 0.779625 with the lines free in the CI run; overrange at tt and slow_cold
+(08:59-09:05) met, its operating points by dynamic gmin stepping. The macro start-up run leaves the file
+out. The other benches with the mirror (offset, kick, feedthrough, aperture, rf_edges) are unchanged.
+
+The offset bench's fixed-seed draws moved with the three new devices, which come before the units in
+its netlist: in the CI run of 9ce6d1b sigma was 1.477 / 1.244 mV at slow_cold samples 1 / 2 and 1.799 /
+1.471 mV at slow_hot (1.455, no value, 1.649, 1.643 before), repeat_changes 0 in each. So the old stop at
+slow_cold sample 2 is gone with its draw; its cause is still not found (pending offset_step_bound).
 
 ## Clock generator
 
@@ -717,7 +745,8 @@ The benches open with one line; what they run is here (as of 2026-12-24).
 
 **Macro benches (benches/macro.py).** Used by the command benches ramp, staircase, step, trim, tone,
 power, modes and overrange. Each writes its decks into $SIGNOFF_DIR, loads the macro through the
-loader of procedure/ngspice_backend.tcl (the one the trim procedure uses), and runs up to
+loader of procedure/ngspice_backend.tcl (the one the trim procedure uses), holds the bias lines at the
+mirror's own working point while the operating point is found (bias_start.inc), and runs up to
 MONWIN_SEGMENTS (2 under `make test`) segments side by side, each with its own warm-up (DR-11); the
 ramp, staircase and tone decks end at the last read conversion's dout. Every figure comes
 from saved node voltages: codes from dout, sampling instants from clk_u, enables and force levels
@@ -809,7 +838,7 @@ and pin current from 0 over 10 ns and over 10 us, then 20 us held. line_error_mv
 distance of vbn, vbnc and vbf from the working point at the end, the worse ramp. t_up_* is the time
 from the ramp's end until the lines stay within 5 mV of it.
 
-**Macro start-up (by hand: `signoff sim signoff/macro_startup.toml macro_startup --corner C`).** The
+**Macro start-up (by hand: `signoff sim signoff/monwin.toml macro_startup --corner C`).** The
 whole macro, 1 us from a 10 ns ramp of every pin source, clock running, the middle of code 32; it
 prints the first clk_u rise and the time until dout has shown three right codes in a row. It is not
 part of `make test` (22 CPU minutes a corner).
