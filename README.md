@@ -6,7 +6,10 @@ latched range finders with half-overlapping 16-code windows find the input's reg
 and current-control drivers give full second-stage current only to the three or four groups of
 eight unit comparators around it; the others idle at a floor current and are forced to the level
 their window sets. The ends of the reference ladder trim in steps of 0.1 LSB, set by a production
-procedure in Tcl (`procedure/trim.tcl`).
+procedure in Tcl (`procedure/trim.tcl`). The reference pins carry the ladder's current, refp sourcing
+it and refn sinking it, 0.994 mA at tt and 0.903 to 1.090 mA over the four corners (the ladder bench's
+iref_ma, words 3 and 3, in the clean-clone CI run of commit 8421032), so both pins must hold 0.95 and
+0.55 V under that load; every bench of the project drives them from ideal sources.
 
 ```
  vinp,vinn --50R--+------------------------------+-----------------+
@@ -26,7 +29,7 @@ procedure in Tcl (`procedure/trim.tcl`).
 ## Results
 
 <!-- results:begin (written by tools/results.py from a sign-off run; do not edit by hand) -->
-Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit 75da088, `make test`: every locked row at every corner it names on the drawn unit's merged extraction, the three planted faults of the macro (caught) and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction passed and its layout fault caught) of 2026-12-24, 17:27 to 19:16 UTC: 108.7 minutes on 8 cores with nothing else running (target 90 not met, signoff/pending ci_minutes). Sign-off printed FAIL only through its pending list: the offset bench's sample 2 at slow_cold stopped ('Transient op failed'), so unit_offset_sigma and offset_one_draw had no value there; the list was corrected after the run (text only, no source change). Verdict: FAIL. Rows as sign-off printed them (spec/table.md);
+Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean clone of commit 8421032, `make test`: every locked row at every corner it names on the drawn unit's merged extraction, the three planted faults of the macro (caught) and, beside it, the drawn core's `signoff run signoff/cmp_array.toml`, which ended SIGNOFF OPEN with DRC, LVS and extraction passed and its layout fault caught) of 2026-12-25, 09:22 to 11:02 UTC: 99.8 minutes on 8 cores with nothing else running (target 90 not met, signoff/pending ci_minutes). Sign-off printed SIGNOFF OPEN for both: every failed item stands on the pending list. Verdict: OPEN. Rows as sign-off printed them (spec/table.md);
 'on the schematic' means the drawn core is not in yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -39,12 +42,13 @@ Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean
 | same steps: codes more than 1 LSB from the new settled code in any conversion after the first one whose sampling instant follows the step's 50 % point | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | invariant 1: (conversion, comparator) pairs in which a deselected comparator's bit, as the encoder takes it, is not the level that its window forces | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | invariant 2: window-decision edges other than the one decision that follows each range-finder strobe | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 |  | mV |  |  |  | not measured |
+| untrimmed input-referred offset sigma over 63 unit comparators, each at its own ladder position, one fixed-seed mismatch draw a sample | at most 2 | 1.7993 | mV | slow_hot sample 1 | 1.2441 | 1.7993 | met on the schematic |
 | offset error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | -0.0703 | LSB | slow_cold | -0.0703 | -0.0234 | met on the schematic |
 | gain error at the corner's supply and temperature, with the words found at 1.2 V and 27 C | at least -0.5, at most 0.5 | 0.0937 | LSB | slow_cold | 0 | 0.0937 | met on the schematic |
 | largest move of an end transition for one step of either trim word, over all 16 codes | at most 0.4 | 0.11048 | LSB | slow_hot | 0.099356 | 0.11048 | met on the schematic |
-| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 7.1665 | mW | tt | 7.1665 | 7.1665 | missed on the schematic |
-| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.77962 |  | tt | 0.77962 | 0.77962 | missed on the schematic |
+| macro power at 125 MS/s, normal mode: the larger of a mid-scale DC input (middle of code 32, +6.25 mV) and a full-scale tone near 10 MHz; supply, reference and bias pins together | at most 7 | 7.167 | mW | tt | 7.167 | 7.167 | missed on the schematic |
+| supply current for the mid-scale DC input, normal mode over all-on mode | at most 0.75 | 0.77963 |  | tt | 0.77963 | 0.77963 | missed on the schematic |
+| largest difference of vbn, vbnc and vbf from their working operating point (the DC solution with a node guess near it), 20 us after the end of a ramp in which the supply and the 20 uA bias current rise together from 0, over 10 ns and over 10 us, the worse of the two; the bias mirror with the lines' loads of the top level, no initial condition and no node guess in the transient | at most 5 | 0.3257 | mV | slow_cold temp=-20 vdd=1.08 | 0.0001708 | 0.3257 | met on the schematic |
 | of 200 model instances with mismatch drawn from this corner's block benches: those with no missing code and \|DNL\| <= 0.75 LSB | at least 90 |  | % |  |  |  | not measured |
 | model SNDR for a coherent full-scale tone near 10 MHz at 125 MS/s, with this corner's block figures | at least 34 |  | dB |  |  |  | not measured |
 | largest distance between a code transition of the model and of the transistors on the typical ramp | at most 0.5 |  | LSB |  |  |  | not measured |
@@ -52,11 +56,11 @@ Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean
 | the 64-level staircase, trim held, at 150 MS/s | at most 0 |  | levels |  |  |  | not measured (stretch) |
 | model SNDR as in model_sndr | at least 35.5 |  | dB |  |  |  | not measured (stretch) |
 | RV-4: largest time from a trim-word bit edge to both end transitions (T_1, T_63) staying within 0.05 LSB of their final value, over single-step, all-bit, 0->15 and 15->0 word changes of each word, every tap loaded with 300 fF; the trim back end reads a code 8.65 ns after a word change | at most 4 | 3.3323 | ns | slow_hot | 2.6462 | 3.3323 | met on the schematic |
-| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 1.8279 | ns | slow_hot | 1.4044 | 1.8279 | met on the schematic |
+| DR-9: t_d plus the range finder's preamp delay less the unit's, each delay measured on the same input step (aperture bench: clkgen, one unit, one range finder) | at most 2 | 1.8279 | ns | slow_hot | 1.4043 | 1.8279 | met on the schematic |
 | RV-3: SNDR of a coherent full-scale tone (5 cycles in 64 samples, 9.77 MHz) on the transistor macro, words 3 and 3 | at least 34 | 35.917 | dB | slow_hot | 35.917 | 37.337 | met on the schematic |
-| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 | 0.56308 | ns | slow_cold | 0.56308 | 1.1502 | met on the schematic |
-| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 | 5.788 | LSB | slow_cold | 4.1666 | 5.788 | missed on the schematic |
-| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 | 0.55751 | LSB | slow_cold | 0.2669 | 0.55751 | missed on the schematic |
+| least time from an enable change to the unit-latch strobe during full-scale steps (t_d >= RF decision + enable settling + 0.2 ns) | at least 0.2 | 0.5621 | ns | slow_cold | 0.5621 | 1.1494 | met on the schematic |
+| DR-10, RV-2: largest move at clk_u of the differential middle thresholds (a28 - b36), (a36 - b28) from their median, during full-scale steps | at most 0.1 | 5.7877 | LSB | slow_cold | 4.1645 | 5.7877 | missed on the schematic |
+| RV-2: largest difference of v(vinp) - v(vinn) from the source at a unit strobe more than one period after the last step (the comparators' kick on the 50 ohm source); the tap kick's budget of DR-10 | at most 0.1 | 0.55751 | LSB | slow_cold | 0.26693 | 0.55751 | missed on the schematic |
 | DR-4: allon toggled at 16 phases on DC levels; conversions more than 1 LSB from the level's code | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-5: +-1.1 and +-1.5 FS levels and steps; conversions from the second after a change that are not 0 or 63 | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | DR-3: full-window jumps; window edges beyond one per strobe, on one range finder | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
@@ -74,13 +78,13 @@ Run: the clean-clone CI run (`.ci/run` with an empty HOME and CI=true on a clean
 | DR-6: one unit's offset sigma from the kit's mismatch coefficients and each stage's gain, the sum of the stages' shares (the bench prints each share); the limit of unit_offset_sigma | at most 2 | 1.7245 | mV | slow_hot | 1.4891 | 1.7245 | met |
 | DR-2: periods in which a deselected unit's out is not its force level | at most 0 | 0 | periods | tt | 0 | 0 | met |
 | second review, case 2: en and clk_g arriving -0.4..+1.1 ns around clk_u (a balanced range-finder edge); periods whose out, as the encoder takes it, is not the level on which the force level and the decision agree | at most 0 | 0 | periods | tt | 0 | 0 | met |
-| second review, case 1: largest shift of a middle threshold (k = 16..48) with the input's slope, at the instant a full-scale 10 MHz tone crosses it; 0.55 LSB keeps the third harmonic near -47 dBc (about 0.5 dB of SNDR) | at most 0.55 | 0.44988 | LSB | slow_cold | 0.084725 | 0.44988 | met on the schematic |
-| one draw a sample (RV-13): after the search, each unit 0.3 mV above and below its trip point found, from reset; decisions that differ from that trip point (a new mismatch draw at reset would flip about four in five) | at most 0 |  | decisions |  |  |  | not measured |
+| second review, case 1: largest shift of a middle threshold (k = 16..48) with the input's slope, at the instant a full-scale 10 MHz tone crosses it; 0.55 LSB keeps the third harmonic near -47 dBc (about 0.5 dB of SNDR) | at most 0.55 | 0.44988 | LSB | slow_cold | 0.084535 | 0.44988 | met on the schematic |
+| one draw a sample (RV-13): after the search, each unit 0.3 mV above and below its trip point found, from reset; decisions that differ from that trip point (a new mismatch draw at reset would flip about four in five) | at most 0 | 0 | decisions | slow_cold sample 1 | 0 | 0 | met on the schematic |
 | RV-5: a selected unit after a full-scale jump, with 0.5 LSB of overdrive at the next strobe one period after the jump (comparator 63 rising, comparator 1 falling, three jumps each): periods whose out is not the right level before clk_u falls or at the next strobe | at most 0 | 0 | periods | tt | 0 | 0 | met |
 | periods in which a selected unit decides wrongly at +-1/8 LSB | at most 0 | 0 | periods | tt | 0 | 0 | met |
 | energy of a decision, StrongARM and output latch | at most 100 | 175.25 | fJ | fast_hot | 102.7 | 175.25 | missed |
 | RV-12: kick bench (ladder and 63 units, full-scale steps through 50 ohm whose edges start 0.85, 0.35 and 0.12 ns before clk_u and 0.15 ns after it): strobes after the warm-up at which end unit 1 reads 0 or unit 63 reads 1 | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic |
-| a unit tail source set by vbn, within +-20 % of 5 uA over corners | at least 4, at most 6 | 4.7557 | uA | slow_hot | 4.7557 | 5.0464 | met on the schematic |
+| a unit tail source set by vbn, within +-20 % of 5 uA over corners | at least 4, at most 6 | 4.7559 | uA | slow_hot | 4.7559 | 5.0496 | met on the schematic |
 | the encoder's SystemVerilog bench: clean codes, single and multi-bit bubbles (DR-7), latency | at most 0 | 0 |  | tt | 0 | 0 | met |
 | the encoder in ngspice through d_cosim: thermometer patterns whose code is wrong | at most 0 | 0 |  | tt | 0 | 0 | met |
 
@@ -89,36 +93,36 @@ minutes, and CPU seconds per simulated 8 ns period over its segments (with other
 
 | bench | corner | minutes | CPU minutes | CPU s a period | simulated periods |
 |---|---|---|---|---|---|
-| modes | fast_hot | 8.3 | 11.9 | 16.5 | 43.25 |
-| modes | slow_cold | 9.44 | 13 | 18 | 43.25 |
-| modes | slow_hot | 8.16 | 11.5 | 15.9 | 43.25 |
-| modes | tt | 8.36 | 11.5 | 15.9 | 43.25 |
-| offset | slow_cold_sample_1 | 23.8 | 14.9 | 35.6 | 25.12 |
-| offset | slow_cold_sample_2 | 13.9 | 0.000169 | 0.000806 | 12.56 |
-| offset | slow_hot_sample_1 | 21.5 | 14.3 | 34.2 | 25.12 |
-| offset | slow_hot_sample_2 | 21.9 | 16.1 | 38.4 | 25.12 |
-| overrange | fast_hot | 6.82 | 6.67 | 16.3 | 24.62 |
-| overrange | slow_cold | 8.57 | 7.48 | 18.2 | 24.62 |
-| overrange | slow_hot | 8.27 | 7.52 | 18.3 | 24.62 |
-| overrange | tt | 7.72 | 6.33 | 15.4 | 24.62 |
-| power | tt | 15.6 | 13 | 18.4 | 42.38 |
-| ramp | tt | 65.7 | 78.2 | 15.7 | 299 |
-| staircase | fast_hot | 29.3 | 29.4 | 17.7 | 99.75 |
-| staircase | slow_cold | 34.7 | 33.1 | 19.9 | 99.75 |
-| staircase | slow_hot | 37.6 | 34 | 20.4 | 99.75 |
-| staircase | tt | 28.4 | 28.7 | 17.3 | 99.75 |
-| step | fast_hot | 58 | 57.7 | 17.5 | 197.5 |
-| step | slow_cold | 68.3 | 59.8 | 18.2 | 197.5 |
-| step | slow_hot | 67.3 | 58.6 | 17.8 | 197.5 |
-| step | tt | 65 | 56.5 | 17.2 | 197.5 |
-| tone | slow_hot | 28.6 | 23.5 | 20.8 | 67.62 |
-| tone | tt | 29.7 | 24.4 | 21.7 | 67.62 |
-| trim | fast_hot | 15.9 | 19.5 | 16 | 73 |
-| trim | slow_cold | 21.3 | 23.5 | 19.3 | 73 |
-| trim | slow_hot | 19.3 | 20.8 | 17.1 | 73 |
-| trim | tt | 18.5 | 24.3 | 15.8 | 92.5 |
+| modes | fast_hot | 7.88 | 12.7 | 17.6 | 43.25 |
+| modes | slow_cold | 7.75 | 10.9 | 15.2 | 43.25 |
+| modes | slow_hot | 7.52 | 10.9 | 15.1 | 43.25 |
+| modes | tt | 8.48 | 11.4 | 15.9 | 43.25 |
+| offset | slow_cold_sample_1 | 21.3 | 14.2 | 33.9 | 25.12 |
+| offset | slow_cold_sample_2 | 22.9 | 14.9 | 35.5 | 25.12 |
+| offset | slow_hot_sample_1 | 18.3 | 12.4 | 29.7 | 25.12 |
+| offset | slow_hot_sample_2 | 18.7 | 12.4 | 29.6 | 25.12 |
+| overrange | fast_hot | 6.77 | 6.57 | 16 | 24.62 |
+| overrange | slow_cold | 7.25 | 6.39 | 15.6 | 24.62 |
+| overrange | slow_hot | 6.81 | 6.14 | 15 | 24.62 |
+| overrange | tt | 8.15 | 6.61 | 16.1 | 24.62 |
+| power | tt | 15 | 13.1 | 18.5 | 42.38 |
+| ramp | tt | 62 | 72.8 | 14.6 | 299 |
+| staircase | fast_hot | 27.6 | 27.1 | 16.3 | 99.75 |
+| staircase | slow_cold | 26.3 | 25.7 | 15.5 | 99.75 |
+| staircase | slow_hot | 25.9 | 25.3 | 15.2 | 99.75 |
+| staircase | tt | 26.9 | 26.2 | 15.8 | 99.75 |
+| step | fast_hot | 56.8 | 56.6 | 17.2 | 197.5 |
+| step | slow_cold | 60.2 | 51.7 | 15.7 | 197.5 |
+| step | slow_hot | 56.5 | 49.4 | 15 | 197.5 |
+| step | tt | 61.6 | 52.6 | 16 | 197.5 |
+| tone | slow_hot | 26.8 | 22.6 | 20 | 67.62 |
+| tone | tt | 28.1 | 24 | 21.3 | 67.62 |
+| trim | fast_hot | 17.2 | 19.5 | 16 | 73 |
+| trim | slow_cold | 16.7 | 18.7 | 15.4 | 73 |
+| trim | slow_hot | 16.6 | 18.2 | 14.9 | 73 |
+| trim | tt | 18.6 | 23 | 14.9 | 92.5 |
 
-CPU minutes of these benches together: 706.
+CPU minutes of these benches together: 652.
 
 <!-- results:end -->
 
@@ -143,9 +147,9 @@ each device's fingers merged, layout/merge.py), which gives Magic's figures to t
 in the unit bench at four corners: **1.04 times** the schematic's CPU a period (the same command, three
 pairs started together, 2026-12-24 15:52-16:22: 51.1 against 49.0 s summed; design notes, "The drawn
 unit in every bench"). Under `make test`'s eight loaded bench runs it cost more: the macro
-benches ran at 15.7-17.3 CPU seconds a period in the clean-clone CI run of commit 75da088 (2026-12-24
-17:27-19:16 UTC), against 12.5 in that of commit fcab92c with the schematic unit, and `.ci/run` took
-108.7 minutes (pending ci_minutes).
+benches ran at 14.6-21.3 CPU seconds a period in the clean-clone CI run of commit 8421032 (2026-12-25
+09:22-11:02 UTC; the results table above), against 12.5 in that of commit fcab92c with the schematic
+unit, and `.ci/run` took 99.8 minutes (pending ci_minutes).
 
 ## Set-up, main job, tests
 

@@ -1084,3 +1084,18 @@ OPEN; faults 3 of 3 caught.
   fcab92c. The step bench took 58-68 minutes a corner, the ramp 65.7 and the offset samples 21.5-23.8.
   The tone bench's two runs started last (18:39), since the order of its first row puts them there.
   The next schedule should start the tone's long single segments first.
+
+### The clean-clone CI run of commit 8421032 (2026-12-25 09:22-11:02 UTC, 99.8 minutes on 8 cores)
+
+The first run with bias_mirror's start-up branch, the row bias_startup and the bias lines held at their
+working point while each macro deck's operating point is found. Both sign-offs ended SIGNOFF OPEN; faults
+3 of 3 caught and the drawn core's 1 of 1.
+- bias_startup met: 0.33 mV at worst (slow process, -20 C, 1.08 V; limit 5).
+- The operating points of all 42 segment decks of the macro benches came by gmin stepping (their run
+  logs); none fell to source stepping or to ngspice's transient fallback. The trim sessions keep no log.
+- unit_offset_sigma met in every sample: 1.477 / 1.244 mV at slow_cold, 1.799 / 1.471 mV at slow_hot;
+  offset_one_draw 0. Both rows are off the pending list.
+- power 7.167 mW and current_ratio 0.7796, against 7.1665 mW and 0.77962 in the CI run of 75da088: the
+  start-up branch's 0.15-0.5 uA. tap_kick, input_kick, rf_current, unit_latch_energy and the drawn core's
+  feedthrough row gave the same figures as that run.
+- Time: 99.8 minutes against 108.7; the step bench took 56.5-61.6 minutes a corner and the ramp 62.

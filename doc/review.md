@@ -58,7 +58,7 @@ another run.
 | RV-11 | the inputs cannot run on the unit's 0.2 um Metal3 tracks | full-width TopMetal2 lines (2 um; supplies 3 um) through the unit; resistance and row delay computed in the design notes | 189 mohm a pitch; vinp/vinn skew 6.5 ps fed from a row's centre (27.5 ps from an end; limit 25 ps): met by calculation for a centre feed; the extracted array is not built (drawn_core) |
 | RV-12 | step_between's cause is the pairs' feedforward (L = 2 um) | pairs 40u/1u with 15 fF neutralisation onto the opposite preamp output; kick bench row kick_end_errors at every corner; the step bench's phases every 50 ps within 0.6 ns of the measured clk_u | kick_end_errors 0 at every corner; step_between 0 codes at every corner (met; 2 before, 16 with the old unit and the phases near clk_u) |
 | RV-13 | unit_offset_sigma misses at slow_hot (2.08 mV), the comparator's own | bleed 12u/2u, second stage 8u/0.4u, StrongARM inputs 3u/0.4u; bench unit_shares prints each stage's share; row unit_offset_sigma at both slow corners | unit_offset_sigma 1.40 / 1.51 mV at slow_cold and 1.55 / 1.75 mV at slow_hot on the schematic unit (met; not yet on the extracted unit, pending drawn_unit_in_macro); shares at tt: pairs 0.63, second stage 0.28 (bench unit_shares, `signoff sim`, 2026-12-24; no row, so sign-off does not run it); current_ratio 0.761 in that run; with the second stage at 45 uA (MT2S 8 units, M21/M22 10u/0.3u) 0.648 (`signoff sim signoff/monwin.toml power --corner tt`, 2026-12-24 07:01-07:09) and unit_offset_sigma 1.55 / 1.76 mV at slow_hot (`signoff sim signoff/monwin.toml offset --corner slow_hot`, ended 07:36); the share bench has a row, unit_offset_est (1.58-1.72 mV); on the drawn unit (the CI run of commit 75da088): 1.455 mV at slow_cold sample 1, 1.649 / 1.643 mV at slow_hot; slow_cold sample 2 stopped ('Transient op failed'; pending unit_offset_sigma) |
-| RV-14 | CI would pass 120 minutes once the array is extracted | offset bench at half the step bound and 8 steps; benches share no results (no build/trim_words; each bench that needs the words runs the search); six bench runs at once; `.ci/run`'s time in the README | `.ci/run` 92.1 minutes on 8 cores (target 90, pending ci_minutes; README); sign-off lets no bench give another's figures (pending: trim_search_shared, a 'tool:' row); after it the decks end at the last read conversion, the staircase runs in two segments, the step bench in four, eight benches of two segments (design notes): about 85 minutes by a schedule model, not yet measured in a clean-clone run; measured: 85.1 minutes in the CI run of commit fcab92c (schematic unit), 108.7 minutes in that of commit 75da088 with every bench on the drawn unit (pending ci_minutes) |
+| RV-14 | CI would pass 120 minutes once the array is extracted | offset bench at half the step bound and 8 steps; benches share no results (no build/trim_words; each bench that needs the words runs the search); six bench runs at once; `.ci/run`'s time in the README | `.ci/run` 92.1 minutes on 8 cores (target 90, pending ci_minutes; README); sign-off lets no bench give another's figures (pending: trim_search_shared, a 'tool:' row); after it the decks end at the last read conversion, the staircase runs in two segments, the step bench in four, eight benches of two segments (design notes): about 85 minutes by a schedule model, not yet measured in a clean-clone run; measured: 85.1 minutes in the CI run of commit fcab92c (schematic unit), 108.7 minutes in that of commit 75da088 with every bench on the drawn unit, 99.8 in that of commit 8421032 (pending ci_minutes) |
 | RV-15 | enable_margin and the aperture bench misjudge; project files cite issues | own strobe = first clk_g rise after clk_u in a group enabled at clk_u; aperture bench strobes through a cc_driver's clk_g; project files in the project's terms | enable_margin 0.90 ns at slow_cold, 1.07 at slow_hot (met); aperture_gap 2.23 / 2.35 ns at the slow corners with the new unit in that run; with the clock generator's delay 0.44 ns shorter 1.68 / 1.79 / 1.90 / 1.56 ns at tt / slow_cold / slow_hot / fast_hot (aperture bench, 2026-12-24 07:29) and enable_margin 0.576 ns at slow_cold (step bench, 07:13-07:30); project files reworded |
 | RV-16 | the macro stops on a long full-scale tone | the range finders' clock tails at 0.75u (the 16 StrongARMs' tails fell together at 13 V/ns); the tone bench in one segment of 64 conversions at tt and slow_hot | the review's failing segment and three more long-tone runs ran through (design notes); tone_sndr met at tt and slow_hot in one 69-period segment each; pending: rv16_long_tone |
 
