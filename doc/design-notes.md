@@ -1091,7 +1091,7 @@ The first run with bias_mirror's start-up branch, the row bias_startup and the b
 working point while each macro deck's operating point is found. Both sign-offs ended SIGNOFF OPEN; faults
 3 of 3 caught and the drawn core's 1 of 1.
 - bias_startup met: 0.33 mV at worst (slow process, -20 C, 1.08 V; limit 5).
-- The operating points of all 42 segment decks of the macro benches came by gmin stepping (their run
+- The operating points of all 45 segment decks of the macro benches came by gmin stepping (their run
   logs); none fell to source stepping or to ngspice's transient fallback. The trim sessions keep no log.
 - unit_offset_sigma met in every sample: 1.477 / 1.244 mV at slow_cold, 1.799 / 1.471 mV at slow_hot;
   offset_one_draw 0. Both rows are off the pending list.
