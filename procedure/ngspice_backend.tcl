@@ -132,7 +132,7 @@ proc ::monwin::ngspice::bias_start {folder} {
     foreach v $values {
         if {![string is double -strict $v]} { error "bias working point: '$v' is not a number" }
     }
-    # 120 uA is the pin's 20 uA and the mirror's 100; a mirror left in its zero state draws a few uA
+    # about 100 uA from vdd at the working point, the pin's 20 uA among them; a mirror left in its zero state draws a few uA
     if {[lindex $values 6] < 60e-6} {
         error "bias working point: the mirror draws [format %.3g [lindex $values 6]] A, not its working current"
     }
